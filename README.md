@@ -1,0 +1,88 @@
+# Prelix
+
+Prelix is a standard-cell library for the SKY130 process (sky130A) and the
+Python flow that sizes and draws its cells. It is built around the pre-stop
+asynchronous comparator for LDPC check-node datapaths. Every cell starts as a
+netlist generator, is drawn by an own stick-diagram step on a dense 2.04 um
+row template, and is judged by the sign-off command.
+
+## 1. Set-up
+
+Two commands do the whole set-up on a fresh machine, from the repository root:
+
+| Command     | What it does                                                        |
+|-------------|---------------------------------------------------------------------|
+| `make`      | Builds every cell view from source and signs off the library        |
+| `make test` | Runs the tests and the sign-off that CI runs (`.ci/run` calls it)   |
+
+Both create two Python environments first: `.venv` (numpy, scipy, gdstk,
+pytest) for the flow and `.venv-hdl21` (Hdl21 with sky130-hdl21) for the
+netlist generators. Other targets are `make cells` (schematics, GDS, LEF and
+PNG pictures into `build/`), `make views` (copies rebuilt schematics and LEF
+over the committed ones) and `make signoff`.
+
+## 2. Tools
+
+The flow needs the following tools on PATH and the sky130A kit under
+`$PDK_ROOT`. `python -m prelix.tools` reports any that is missing.
+
+| Tool      | Use                                                                 |
+|-----------|---------------------------------------------------------------------|
+| `signoff` | The project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty and specification checks |
+| Magic, Netgen | Called by `signoff` for extraction, DRC and LVS                 |
+| KLayout   | DRC deck (through `signoff`) and the cell pictures                  |
+| ngspice   | Simulation                                                          |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/prelix.toml`
+means the library is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which `make test` prints. That list
+also holds every cell, specification row and fault of the plan that is not
+built yet, so it is empty only when the library is complete.
+
+## 3. Layout of the repository
+
+| Path               | Contents                                                     |
+|--------------------|--------------------------------------------------------------|
+| `prelix/template.py` | Row template, the only place holding layer numbers and template coordinates |
+| `prelix/netlist/`  | Hdl21 cell generators, writing `build/cells/NAME.spice`      |
+| `prelix/stick/`    | Euler ordering, contact heads, column placement, li1 routing, GDS writer |
+| `prelix/views/`    | LEF writer                                                   |
+| `cells/`           | Committed schematics (generated) and `sizes.toml`, the chosen widths |
+| `lef/`, `verilog/` | Committed views                                              |
+| `signoff/`         | `prelix.toml`, the locked `prelix.limits.toml`, `pending`    |
+| `tests/`           | pytest suites, `tests/cases/` (own inputs)                   |
+| `doc/`             | Template datasheet, design review table                      |
+
+The committed schematics and LEF files are generated; `signoff run` compares
+them with the ones rebuilt in `build/` (the `rebuilt` check).
+
+## 4. Cells
+
+The cells built so far are listed below with their sizes from the LEF written
+by `make cells`.
+
+| Cell             | Function           | Size (um)     | Devices                                |
+|------------------|--------------------|---------------|----------------------------------------|
+| `prelix__inv_1`  | Y = !A             | 1.38 x 2.04   | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55 |
+| `prelix__tap_1`  | Well ties          | 0.92 x 2.04   | none                                   |
+| `prelix__fill_1` | Filler             | 0.46 x 2.04   | none                                   |
+
+The tap cell is two sites wide, not one, for the reason given in the template
+datasheet (`doc/template.rst`, section 4).
+
+## 5. CI step times
+
+CI runs `.ci/run`, which installs the two environments and calls `make test`.
+Each step writes its time to `build/steps.txt`. The times below were measured
+by `.ci/run` on a clean clone on the 8-core development machine; a 2-core
+machine takes longer.
+
+| Step        | Time   |
+|-------------|--------|
+| venvs       | STEP_VENV |
+| pytest      | STEP_PYTEST |
+| schematics  | STEP_SCHEMATICS |
+| layout      | STEP_LAYOUT |
+| png         | STEP_PNG |
+| signoff     | STEP_SIGNOFF |
+| whole run   | STEP_TOTAL |
