@@ -125,3 +125,53 @@ def test_extra_space_zero_when_legal():
 def test_extra_space_rejects_interleaved_groups():
     with pytest.raises(ValueError):
         extra_space([(0.0, "A"), (0.6, "B"), (1.2, "A")])
+
+
+# ------------------------------------------------------------------------------
+# Straps and cell edges
+# ------------------------------------------------------------------------------
+
+def _reach():
+    return t.LICON_SIZE / 2 + t.LI1_SPACE
+
+
+def test_head_clears_strap_at_exact_spacing():
+    # strap edge exactly one li1 space from the head's licon: allowed on the line
+    lines = [(1.0, "A")]
+    strap = (1.0 + _reach(), 1.0 + _reach() + 0.17)
+    assert place_heads(lines, blocked=[strap]) == {"A": 1.0}
+
+
+def test_head_moves_off_strap_5nm_too_close():
+    lines = [(1.0, "A")]
+    strap = (1.0 + _reach() - 0.005, 1.0 + _reach() + 0.165)
+    head = place_heads(lines, blocked=[strap])["A"]
+    assert head <= strap[0] - _reach() + 1e-9
+    assert head == pytest.approx(0.995)
+
+
+def test_head_on_strap_side_in_both_orders():
+    # two fingers with an output strap between them: the head goes outside
+    lines = [(0.48, "A"), (0.90, "A")]
+    strap = (0.605, 0.775)
+    heads = [place_heads(lines, blocked=[strap])["A"],
+             place_heads(list(reversed(lines)), blocked=[strap])["A"]]
+    assert heads[0] == heads[1]
+    assert heads[0] <= strap[0] - _reach() + 1e-9 or heads[0] >= strap[1] + _reach() - 1e-9
+
+
+def test_bounds_keep_head_inside_cell():
+    lines = [(0.2, "A")]
+    assert place_heads(lines, bounds=(0.24, 1.14))["A"] == pytest.approx(0.24)
+
+
+def test_no_room_between_strap_and_edge_raises():
+    lines = [(0.48, "A")]
+    with pytest.raises(HeadPlacementError, match="clear of the li1 straps"):
+        place_heads(lines, blocked=[(0.0, 1.0)], bounds=(0.24, 0.9))
+
+
+@pytest.mark.parametrize("blocked", [[(1.0,)], [("x", 1.0)], [(1.2, 1.0)]])
+def test_garbled_strap_raises(blocked):
+    with pytest.raises(ValueError):
+        place_heads([(0.5, "A")], blocked=blocked)

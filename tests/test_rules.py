@@ -10,7 +10,8 @@ from prelix.netlist import rules
 
 @pytest.mark.parametrize("width, model", [
     (0.36, t.SPECIAL_NFET_MODEL),
-    (0.415, None),                      # off the 0.01 um grid
+    (0.415, t.SPECIAL_NFET_MODEL),
+    (0.412, None),                      # off the 0.005 um grid
     (0.41, t.SPECIAL_NFET_MODEL),
     (0.42, t.NFET_MODEL),
 ])
@@ -24,6 +25,7 @@ def test_nfet_name_by_width(width, model):
 
 def test_special_nfet_accepted_below_bin():
     assert rules.check_device(t.SPECIAL_NFET_MODEL, 0.36) == t.SPECIAL_NFET_MODEL
+    assert rules.check_device(t.SPECIAL_NFET_MODEL, 0.415) == t.SPECIAL_NFET_MODEL
     assert rules.check_device(t.SPECIAL_NFET_MODEL, 0.41) == t.SPECIAL_NFET_MODEL
 
 

@@ -16,13 +16,14 @@ class DeviceError(ValueError):
 
 
 def on_grid(width):
-    return abs(width / t.SIZE_GRID - round(width / t.SIZE_GRID)) < 1e-6
+    """Drawable widths lie on the 0.005 um manufacturing grid."""
+    return abs(width / t.DBU - round(width / t.DBU)) < 1e-6
 
 
 def nfet_model(width):
     """Model for an nfet finger of WIDTH um at minimum length."""
     if not on_grid(width):
-        raise DeviceError(f"nfet width {width} um is not on the {t.SIZE_GRID} um grid")
+        raise DeviceError(f"nfet width {width} um is not on the {t.DBU} um grid")
     if width < t.SPECIAL_NFET_MIN - 1e-9:
         raise DeviceError(f"nfet width {width} um is below {t.SPECIAL_NFET_MIN} um")
     if width > t.N_FINGER_MAX + 1e-9:
@@ -35,7 +36,7 @@ def nfet_model(width):
 def pfet_model(width):
     """Model for a pfet finger of WIDTH um."""
     if not on_grid(width):
-        raise DeviceError(f"pfet width {width} um is not on the {t.SIZE_GRID} um grid")
+        raise DeviceError(f"pfet width {width} um is not on the {t.DBU} um grid")
     if width < t.PFET_MIN_WIDTH - 1e-9:
         raise DeviceError(f"pfet width {width} um is below the first bin ({t.PFET_MIN_WIDTH} um)")
     if width > t.P_FINGER_MAX + 1e-9:

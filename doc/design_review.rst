@@ -1,0 +1,256 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst     Findings of the plan reviews and their cover
+.. ----------------------------------------------------------------------------
+
+=========================
+Prelix Design Review
+=========================
+
+1. Design
+=========
+
+Before any design work began, the plan was worked through case by case for
+failures in ordinary operation, in limits and mode changes, and in budgets.
+Each finding is tracked here with the test or sign-off check that covers it.
+Only the row template, the site LEF, the netlist generators, the stick step
+and the cells ``prelix__inv_1``, ``prelix__tap_1`` and ``prelix__fill_1`` are
+built, so a finding whose part does not exist yet names its row in
+``signoff/pending``.
+
+2. First Review
+===============
+
+The fifteen findings of the first review, with the fix now in the plan and
+the cover of each, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 7 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1. The kit's cells miss the kit's Liberty bounds
+     - In ngspice at 50 ps slew and 10 fF the kit's inv_1 rises in 107.3 ps at tt and 141.8 ps at ss against Liberty bounds of 91.8 and 130.6 ps, and nor2_1 and inv_2 miss theirs too.
+     - High
+     - The bound of a cell with a kit twin is the twin's delay from the same bench and run on the twin's ``signoff extract`` netlist. The specification row is the ratio, at most 1.00 (Prelix Architecture, section 9).
+     - Not built yet, pending row ``prelix:spec:inv_1_delay``
+   * - O2. Input latches race the start of evaluation
+     - With ``dlxtn_1`` closing on GCLK rising and PRE = GCLK, data that just meets the latch setup reaches Q about 500 ps after PRE rises at ss. Unit 1 evaluates old data, LT1 and then GT1 discharge, and both outputs end at 1.
+     - High
+     - A and B get non-sequential setup and hold arcs against PRE (hold as amended by case 2), the logic check moves data only while PRE is low, and OpenSTA times the routed block through these arcs (Prelix Architecture, sections 5.1 and
+       7).
+     - Not built yet, pending rows ``plan:arcs:prestop2_1_data`` and ``plan:block:timing``
+   * - O3. The charge-sharing vector depends on the drawn stack order
+     - With only !B0 off, a stick order that puts !B0 next to the dynamic node leaves the node at 0.998 VDD without a keeper, so a deleted keeper passes every keeper row.
+     - Medium
+     - The keeper bench reads the drawn order of the longest stack from the extracted netlist and builds its vector from it, and L3 then moved EQIN to the top of the stack (Prelix Architecture, sections 5.1 and 5.3).
+     - Not built yet, pending row ``plan:bench:keeper``
+   * - O4. A gate pitch of 0.46 um costs a site on fingered cells
+     - licon.11 for standard-cell gates is 0.05 um, and the kit's nand2_1 places contacted gates 0.42 um apart. A two-finger inverter needs 1.44 um (four sites) at 0.46 um and 1.36 um (three sites) at 0.42 um.
+     - Medium
+     - Gates are placed at the minimum contacted pitch of 0.42 um, and pins reach the site grid in li1 (Prelix Architecture, section 2).
+     - ``tests/test_template.py::test_pitches_from_rules`` and ``::test_two_finger_inverter_fits_three_sites``. ``signoff run`` (CI step 5): check lef, size of ``prelix__inv_1`` (1.38 by 2.04 um).
+   * - O5. The 2.5 ns evaluation budget does not close at ss
+     - Four units at 400 ps, then nor2 and nand2 for GT_OR_EQ and nor2 and inv for DONE, take 2528 ps at ss, and the block has no output latches to take up the excess.
+     - Low
+     - The 200 MHz target is dropped. The block targets 100 MHz at ss and is timed with OpenSTA on the routed layout (Prelix Architecture, section 7).
+     - Not built yet, pending row ``plan:block:timing``
+   * - L1. A keeper at L = 0.15 um blocks precharge and evaluation
+     - After an evaluation the weakest minimum-length keeper (0.42/0.15 hvt pfet of 30.6 uA at ss, 0.42/0.15 nfet of 199 uA) held the EQ node at 0.08 VDD through a 3.4 ns precharge at tt and ss. With one 0.42 um finger per stack device the
+       node stalled at 0.71 VDD against the keeper pfet at ss.
+     - High
+     - Keeper devices are long-channel (L up to 1.0 um) in a column of their own, and keeper length is a loop variable. The bench adds a precharge-after-discharge vector, and the contention row has its own time, twice the bound to 0.9 VDD
+       (Prelix Architecture, sections 2, 5.1 and 5.3).
+     - Length range by ``KEEPER_LENGTH_MAX`` in ``prelix/template.py`` and ``tests/test_rules.py::test_keeper_length_limit``. Keeper bench not built yet, pending row ``plan:bench:keeper``.
+   * - L2. nfet_01v8 below 0.42 um cannot be simulated and fails LVS
+     - Every nfet_01v8 bin at L = 0.15 um starts at W = 0.42 um, and ngspice stops with "could not find a valid modelname" at 0.36, 0.40 and 0.419 um. Magic extracts a narrower nfet as special_nfet_01v8, which netgen keeps as its own class.
+     - High
+     - nfets from 0.36 um up to 0.42 um are named special_nfet_01v8 in the schematic, nfet_01v8 starts at 0.42 um, and a narrower nfet_01v8 is refused before simulation (Prelix Architecture, section 2).
+     - ``tests/test_rules.py`` (``test_nfet_name_by_width``, ``test_nfet_01v8_below_bin_refused``), ``tests/test_netlist.py::test_narrow_nfet_01v8_refused`` and ``::test_generator_names_narrow_nfet_special``
+   * - L3. With EQIN at the foot the sharing vector shares nothing
+     - Data is set during precharge, so only EQIN rises in evaluation. With EQIN at the foot the node fell no lower than 0.999 VDD with the keeper and 0.998 VDD without it at ss. With EQIN at the top and the device nearest ground off it
+       fell to 0.927 VDD (ss) and 0.915 VDD (tt) with the keeper and to 0.448 VDD without.
+     - High
+     - EQIN is the top device of every stack. The vector sets data during precharge with the lowest data device off, the bench runs at tt and ss, and a deleted keeper fails the 0.75 VDD floor (Prelix Architecture, sections 5.1 and 5.3).
+     - Ordering by ``tests/test_euler.py::test_fixed_device_next_to_node`` (``order_single`` keeps EQIN next to the dynamic node). Bench not built yet, pending rows ``plan:bench:keeper`` and ``plan:fault:keeper_deleted``.
+   * - L4. One gate-contact row cannot contact neighbouring gates at 0.42 or 0.36 um
+     - A poly contact head is 0.27 um wide, so heads at 0.46 um pitch are 0.19 um apart, under poly.2 (0.21 um), and licon.14 to both diffusion bands leaves room for one row. Every series stack with different inputs fails.
+     - High
+     - Head centres are at least 0.48 um apart and 0.42 um from a neighbouring plain poly line. The stick step places the heads and jogs poly in the gap, and the fingers of one device share one head (Prelix Architecture, section 2).
+     - ``tests/test_heads.py`` (``test_four_groups_at_042_conflict``, ``test_fingers_share_one_head``, ``test_extra_space_fixes_conflict``) and ``tests/test_template.py::test_pitches_from_rules``
+   * - L5. Data pins of the units are unconstrained
+     - Data meeting the setup of dlxtn_1 (360.9 ps at ss) moves Q about 504 ps after PRE rises, and sign-off times only storage and clock-gate pins, so OpenSTA never sees the path. The equal-case chain at its bounds plus nor3 and nand2
+       takes 2334 ps.
+     - Medium
+     - The units' Liberty gives A and B non-sequential setup against PRE rising (hold as amended by case 2). The block's SDC makes inputs arrive a D to Q delay plus that setup before GCLK rises, and the block is timed at 100 MHz at ss
+       without output latches (Prelix Architecture, sections 5.1, 7 and 9).
+     - Not built yet, pending rows ``plan:arcs:prestop2_1_data`` and ``plan:block:timing``
+   * - B1. The pre-stop unit cannot meet both its delay bound and a 0.8 VDD floor
+     - Pre-layout benches of the five-high GT stack gave 256 ps (tt) and 440 ps (ss) with 0.42 um devices and no keeper, and 208 and 338 ps with 0.84 um devices and a 0.42/1.0 um keeper. The sharing vector at ss then left the node at 0.74
+       VDD (0.42 um) and 0.47 VDD (0.84 um). These figures predate L3.
+     - High
+     - The floor is 0.75 VDD with a restore to 0.95 VDD within 10 ns, and the loop takes the keeper bench as a constraint beside the delay. Where no sizing meets both, the node below EQIN gets a precharge pfet, now with a PRE foot (case 1)
+       (Prelix Architecture, sections 4, 5.1 and 5.3).
+     - Not built yet, pending rows ``plan:bench:keeper`` and ``prelix:spec:prestop2_1_keeper_floor``
+   * - B2. CI does not close in 60 minutes on 2 cores
+     - Loading the models costs 9.4 s per ngspice session. 5 by 5 constraint tables at two corners are 5,600 to 8,800 transients (23 to 36 minutes), delay tables about 3,500 (5 to 12 minutes), and two loop runs on inv_1 at least 6 minutes,
+       before extraction, routing and sign-off.
+     - High
+     - One ngspice session for each cell and corner holds every point and bisection step, constraint tables are 3 by 3 as in the kit, CI runs the loop on inv_1 from the committed widths with a count of 8, and the measured step times are
+       kept (Prelix Architecture, sections 4 and 8).
+     - Partly by ``prelix/step.py``, which records the time of every make step in ``build/steps.txt``. Characterisation not built yet, pending rows ``plan:views:liberty`` and ``plan:loop``.
+   * - B3. Twenty iterations cannot size a comparator unit
+     - A unit has about 50 widths, 14 after tying, and a linear delay model needs 15 candidates to fit.
+     - Medium
+     - The budget is counted in candidates from the free variables (2n + 2, plus one finger sweep of 2n), widths are tied by symmetry, and the loop records whether it converged or stopped on the count (Prelix Architecture, section 4).
+     - Not built yet, pending row ``plan:loop``
+   * - B4. The 200 MHz argument does not close
+     - Four units at 400 ps, the stop-judge at 313 ps and a latch setup of 423 ps leave 164 ps of the phase. One clock gate on about 60 fF of GCLK loses 126 ps of high phase, and the slow PRE edge adds 107 ps to each unit.
+     - Medium
+     - As O5, the block targets 100 MHz at ss and is timed on the routed block with real GCLK and EQIN loads (Prelix Architecture, section 7).
+     - Not built yet, pending row ``plan:block:timing``
+   * - B5. inv_1 needs two pfet fingers, which do not fit three sites at 0.46 um
+     - The drive of the kit's inv_1 implies W_p of about 1.0 um, two fingers of 0.55 um. At a 0.46 um gate pitch they need 1.40 um (four sites, 3.75 um2, the kit's own area), and inv_2 needs six sites.
+     - Medium
+     - As O4, the 0.42 um contacted pitch fits inv_1 in three sites (2.82 um2) and inv_2 in five (4.69 um2) (Prelix Architecture, section 2).
+     - ``tests/test_template.py::test_two_finger_inverter_fits_three_sites`` and ``::test_pitches_from_rules``. ``signoff run`` (CI step 5): check lef, size of ``prelix__inv_1`` (1.38 by 2.04 um).
+
+3. Cases Filed After the First Review
+=====================================
+
+Four cases filed after the first review, from a second reading of the plan
+and specification without simulation, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 42 18
+
+   * - Case
+     - Failing case
+     - Status
+     - Rule now in force
+     - Pending row
+   * - 1
+     - The precharge pfet below EQIN (B1) shorts VPWR to VGND in every precharge. With PRE low and A=10, B=00 current flows through the new pfet, A1 and !B1 to VGND, and one of the GT, LT and EQ networks conducts for any input (Prelix
+       Architecture, section 5.1).
+     - Not built yet
+     - Where the pfet below EQIN is used, a PRE foot nfet sits between the data networks and VGND. A bench with PRE low applies all 16 data vectors with EQIN low and high, and the settled supply current (last ns of each step, or an .op per
+       vector) must stay below 100 times that with the networks cut, per vector and corner. PRE rise of unit 1 is characterised from the state the pfet leaves, and the idle energy run uses data that turns on a full path.
+     - ``plan:case:precharge_static_current``
+   * - 2
+     - The plan holds data stable until PRE falls, but the Liberty view checks hold against PRE rising (Prelix Architecture, section 5.1). With a 5 ns evaluation phase and A=01, B=01, A1 rising at 3 ns discharges GT while EQOUT is high.
+     - Not built yet
+     - Setup is against PRE rising and hold against PRE falling (``non_seq_hold_falling``), clamped at zero or more and characterised with EQIN falling at its bound after PRE. The test moves data at PRE fall plus the hold, which must pass,
+       and earlier, which must fail. The block's SDC adds a -min input delay against GCLK falling.
+     - ``plan:case:hold_against_pre_falling``
+   * - 3
+     - DONE can be high while the outputs it marks are not. DONE made from the final outputs falls a gate after LT when GCLK falls, and DONE made in parallel can rise before a heavily loaded LT (Prelix Architecture, section 7).
+     - Not built yet
+     - DONE is made from the final GT_OR_EQ and LT, gated by GCLK, with GT_OR_EQ = GT1 + GT2 + GT3 + GT4 + EQOUT4 (for example a nand2 of a nor3 and a nor2). A simulation of the routed block over 9 vectors (first unequal bit at each
+       position, plus equal) at tt and ss must show DONE rising after and falling before the valid output. The datasheet states a minimum GCLK low time, because DONE falling no longer shows that the outputs have returned to zero.
+     - ``plan:case:done_marks_valid``
+   * - 4
+     - GT has two five-high stacks, through A1 B1 and !A1 !B1. A=11, B=11 connects five internal nodes against four for A=01, B=01, and a 0.75 VDD floor becomes about 0.71 VDD, so a bench of one longest stack can miss the worst (Prelix
+       Architecture, section 5.3).
+     - Not built yet
+     - Before each data vector the stack is discharged by a GT-true vector chosen for it (A=11, B=10 before A=11, B=11), and every connected node must be below 0.1 VDD when EQIN rises. The bench applies every vector that should leave the
+       node high and reports the worst floor, output and restore. The sharing vector is defined over the lowest data device and must leave the node high. On a node with the pfet below EQIN the deleted keeper must still fail, by a method
+       still open (fault 2).
+     - ``plan:case:keeper_every_vector``
+
+4. Review of the Amendments
+===========================
+
+The cases were answered by amendments A to D, and a fresh reviewer then
+worked concrete cases through the amended Prelix Architecture, sections 3, 5,
+7 and 9. The amendments are the following:
+
+* A: a PRE foot nfet with the precharge pfet below EQIN, and a bench with PRE low.
+* B: setup against PRE rising and hold against PRE falling, tested with late data.
+* C: DONE from the final GT_OR_EQ and LT gated by GCLK, ordered on the routed block.
+* D: a keeper bench that discharges the stack, then applies every vector that holds.
+
+The figures are pre-layout ngspice runs of one data network (0.84 um nfets,
+0.84 um hvt precharge pfet, 0.42/1.0 um keeper, 0.84/1.68 um output inverter,
+0.42 um pfet below EQIN, 10 fF, 50 ps slew). The five-high footless network
+measured 194 ps at tt and 304 ps at ss against the plan's 208 and 338 ps, so
+delays were scaled by 1.07 (tt) and 1.11 (ss). The nine faults are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 8 39
+
+   * - No.
+     - Amendment
+     - Failing case
+     - Severity
+     - Resolution
+   * - 1
+     - A
+     - Unit 1 has EQIN tied to PRE, and data turns the full GT path on during precharge, so the pfet charges the node below EQIN to VDD and the lower nodes to about 1.33 V (tt), which the stack must discharge when PRE rises. PRE rise takes
+       194, 214 and 297 ps at tt (no foot, foot, foot and pfet), about 318 ps scaled against 250 ps, and 304, 340 and 499 ps at ss, about 555 ps scaled against 400 ps. At 3x width (2.52 um) it is 234 and 383 ps.
+     - High
+     - PRE rise of unit 1 is characterised from the state the pfet leaves. The choice between 3x stack width and dropping the pfet (floor met by node capacitance or keeper sizing) is open, pending row ``plan:case:precharge_static_current``.
+   * - 2
+     - A with D
+     - Every node that can reach the dynamic node was tied to the pfet's node during precharge, so sharing is only subthreshold. With the keeper the floor is 1.00 VDD and the output 0.001 VDD, without it 1.07 VDD and 0.000 VDD, at tt and
+       ss, so a deleted keeper passes every keeper row.
+     - High
+     - Open, pending row ``plan:case:keeper_every_vector``. Candidates are a keeper-presence vector (a current pulse to about 0.6 VDD in evaluation, back at 0.95 VDD within 10 ns) and a bench copy with the pfet gate on VPWR.
+   * - 3
+     - A
+     - The footed network leaks 21 pA against 5 pA with the networks cut at tt and 45 against 11 pA at ss (about 4x), and without the foot the crowbar draws 54 uA (tt) and 30 uA (ss). A bound of 5x or less fails good designs, and reading
+       the switching current of the input inverters fails every design.
+     - Medium
+     - The bound is 100 times the reference, per vector and corner, on the settled current (case 1).
+   * - 4
+     - A
+     - One network in every unit has its data path true even with EQIN low, so the pfet charges and the foot discharges its internal nodes each cycle, about 12 fJ per stopped unit and 47 fJ per compare (one fired output costs about 46 fJ,
+       and the chain fires about 1.33 per compare). A rough ratio of 0.33 becomes about 0.59 against the 0.65 stretch target.
+     - Low to medium
+     - The idle single-unit energy run uses data that turns on a full path (case 1). Bench pending row ``plan:bench:energy_per_compare``.
+   * - 5
+     - A with Prelix Architecture, section 5.3
+     - "Every device on except the one nearest VGND" now selects the foot. With the order EQIN, A0, !B0, A1, B1 (B1 lowest) the rule gives A=11, B=10, GT is true and the node discharges.
+     - Low
+     - The vector is defined over the lowest data device and must leave the node high (case 4).
+   * - 6
+     - D
+     - With one discharge, A=11, B=11 (connecting X1, n1, m1, n4 and n5) comes last in binary order, after keeper restores in earlier vectors recharged n4 and others through EQIN, and no single evaluation discharges both xnor midpoints m1
+       and m2.
+     - Medium
+     - A discharge by a GT-true vector precedes each vector, and every connected node must be below 0.1 VDD when EQIN rises (case 4).
+   * - 7
+     - B
+     - With A=10, B=00 GT fires, and B changing to 11 50 ps before PRE falls opens LT while GT and DONE are high. Data that changes late in evaluation probes only a negative hold. In footless units 2 to 4 EQIN falls up to 250 ps (tt) or 400
+       ps (ss) after PRE, and a data change in that window can push EQOUT high down the chain.
+     - Medium
+     - Hold is characterised with EQIN falling at its bound after PRE, clamped at zero or more, and tested at PRE fall plus the hold and earlier. The SDC gets a -min input delay against GCLK falling (case 2).
+   * - 8
+     - C
+     - STA pairs the earliest DONE (decided in unit 1) with the latest GT_OR_EQ (the EQOUT4 ripple), so it cannot check the DONE ordering.
+     - Medium
+     - A simulation of the routed block over 9 vectors at tt and ss, and a stated minimum GCLK low time, which matters for sel2_1 (case 3).
+   * - 9
+     - C
+     - GT_OR_EQ is not defined. With A = B only EQOUT4 rises, so without EQOUT4 DONE never rises, and as the inverse of LT it makes DONE equal GCLK.
+     - Low
+     - GT_OR_EQ = GT1 + GT2 + GT3 + GT4 + EQOUT4 (case 3).
+
+The following cases held, with delays scaled as above:
+
+* A: the truth table over 16 vectors with EQIN low and high.
+* A in units 2 to 4: the EQIN arc grows by 8% (tt) and 9% (ss) to 225 and 369 ps, within bound.
+* A bench: the 16 vectors turn on every network, and the crowbar is about 1e6 times leakage.
+* B in Liberty: ``non_seq_hold_falling`` is a standard timing type with a non-clock related pin.
+* B in OpenSTA: the check runs only when a clock reaches PRE, and is skipped silently on a bare cell.
+* C in precharge: GT_OR_EQ, LT and DONE are low, with no glitch at GCLK rise.
+* C at GCLK fall: DONE falls after an inv and a nor2, before the outputs, at both corners.
+* C with equal operands: the worst path at ss is about 2.7 ns (2.9 ns with fault 1), within 5 ns.
+* D coverage: the ten GT-high vectors cover every drawn order.
+* D without the pfet below EQIN: a deleted keeper gives 0.35 VDD floor and 0.99 VDD output, caught.
+
