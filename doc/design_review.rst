@@ -40,8 +40,7 @@ the cover of each, are listed in the following table.
    * - O2. Input latches race the start of evaluation
      - With ``dlxtn_1`` closing on GCLK rising and PRE = GCLK, data that just meets the latch setup reaches Q about 500 ps after PRE rises at ss. Unit 1 evaluates old data, LT1 and then GT1 discharge, and both outputs end at 1.
      - High
-     - A and B get non-sequential setup and hold arcs against PRE (hold as amended by case 2), the logic check moves data only while PRE is low, and OpenSTA times the routed block through these arcs (Prelix Architecture, sections 5.1 and
-       7).
+     - A and B get non-sequential setup and hold arcs against PRE (hold amended by case 2), the logic check moves data only while PRE is low, and OpenSTA times the routed block through these arcs (Prelix Architecture, sections 5.1 and 7).
      - Not built yet, pending rows ``plan:arcs:prestop2_1_data`` and ``plan:block:timing``
    * - O3. The charge-sharing vector depends on the drawn stack order
      - With only !B0 off, a stick order that puts !B0 next to the dynamic node leaves the node at 0.998 VDD without a keeper, so a deleted keeper passes every keeper row.
@@ -52,9 +51,10 @@ the cover of each, are listed in the following table.
      - licon.11 for standard-cell gates is 0.05 um, and the kit's nand2_1 places contacted gates 0.42 um apart. A two-finger inverter needs 1.44 um (four sites) at 0.46 um and 1.36 um (three sites) at 0.42 um.
      - Medium
      - Gates are placed at the minimum contacted pitch of 0.42 um, and pins reach the site grid in li1 (Prelix Architecture, section 2).
-     - ``tests/test_template.py::test_pitches_from_rules`` and ``::test_two_finger_inverter_fits_three_sites``. ``signoff run`` (CI step 5): check lef, size of ``prelix__inv_1`` (1.38 by 2.04 um).
+     - ``tests/test_template.py::test_pitches_from_rules``, ``::test_two_finger_inverter_fits_three_sites``, ``tests/test_draw.py::test_pins_reach_grid_and_two_tracks``. ``signoff run`` (CI step 5): check lef, size of ``prelix__inv_1``
+       (1.38 by 2.04 um).
    * - O5. The 2.5 ns evaluation budget does not close at ss
-     - Four units at 400 ps, then nor2 and nand2 for GT_OR_EQ and nor2 and inv for DONE, take 2528 ps at ss, and the block has no output latches to take up the excess.
+     - Four units at 400 ps, then nor2 and nand2 for GT_OR_EQ and nor2 and inv for DONE, take 2528 ps at ss, more than the 2.5 ns phase at 200 MHz, and the block has no output latches.
      - Low
      - The 200 MHz target is dropped. The block targets 100 MHz at ss and is timed with OpenSTA on the routed layout (Prelix Architecture, section 7).
      - Not built yet, pending row ``plan:block:timing``
@@ -68,7 +68,7 @@ the cover of each, are listed in the following table.
    * - L2. nfet_01v8 below 0.42 um cannot be simulated and fails LVS
      - Every nfet_01v8 bin at L = 0.15 um starts at W = 0.42 um, and ngspice stops with "could not find a valid modelname" at 0.36, 0.40 and 0.419 um. Magic extracts a narrower nfet as special_nfet_01v8, which netgen keeps as its own class.
      - High
-     - nfets from 0.36 um up to 0.42 um are named special_nfet_01v8 in the schematic, nfet_01v8 starts at 0.42 um, and a narrower nfet_01v8 is refused before simulation (Prelix Architecture, section 2).
+     - nfets from 0.36 to 0.415 um are named special_nfet_01v8 in the schematic, nfet_01v8 starts at 0.42 um, and a narrower nfet_01v8 is refused before simulation (Prelix Architecture, section 2).
      - ``tests/test_rules.py`` (``test_nfet_name_by_width``, ``test_nfet_01v8_below_bin_refused``), ``tests/test_netlist.py::test_narrow_nfet_01v8_refused`` and ``::test_generator_names_narrow_nfet_special``
    * - L3. With EQIN at the foot the sharing vector shares nothing
      - Data is set during precharge, so only EQIN rises in evaluation. With EQIN at the foot the node fell no lower than 0.999 VDD with the keeper and 0.998 VDD without it at ss. With EQIN at the top and the device nearest ground off it
@@ -99,16 +99,16 @@ the cover of each, are listed in the following table.
      - Loading the models costs 9.4 s per ngspice session. 5 by 5 constraint tables at two corners are 5,600 to 8,800 transients (23 to 36 minutes), delay tables about 3,500 (5 to 12 minutes), and two loop runs on inv_1 at least 6 minutes,
        before extraction, routing and sign-off.
      - High
-     - One ngspice session for each cell and corner holds every point and bisection step, constraint tables are 3 by 3 as in the kit, CI runs the loop on inv_1 from the committed widths with a count of 8, and the measured step times are
-       kept (Prelix Architecture, sections 4 and 8).
-     - Partly by ``prelix/step.py``, which records the time of every make step in ``build/steps.txt``. Characterisation not built yet, pending rows ``plan:views:liberty`` and ``plan:loop``.
+     - One ngspice session for each cell and corner holds every point and bisection step, constraint tables are 3 by 3 as in the kit, CI runs the loop on inv_1 from the committed widths with a count of 8, and the README keeps the measured
+       step times (Prelix Architecture, sections 4 and 8).
+     - Partly by the CI step times in ``README.md``, section 5, which ``prelix/step.py`` records in ``build/steps.txt``. Characterisation not built yet, pending rows ``plan:views:liberty`` and ``plan:loop``.
    * - B3. Twenty iterations cannot size a comparator unit
      - A unit has about 50 widths, 14 after tying, and a linear delay model needs 15 candidates to fit.
      - Medium
      - The budget is counted in candidates from the free variables (2n + 2, plus one finger sweep of 2n), widths are tied by symmetry, and the loop records whether it converged or stopped on the count (Prelix Architecture, section 4).
      - Not built yet, pending row ``plan:loop``
    * - B4. The 200 MHz argument does not close
-     - Four units at 400 ps, the stop-judge at 313 ps and a latch setup of 423 ps leave 164 ps of the phase. One clock gate on about 60 fF of GCLK loses 126 ps of high phase, and the slow PRE edge adds 107 ps to each unit.
+     - Four units at 400 ps, the stop-judge at 313 ps and a latch setup of 423 ps leave 164 ps of the 2.5 ns phase. One clock gate on about 60 fF of GCLK loses 126 ps of high phase, and the slow PRE edge adds 107 ps to each unit.
      - Medium
      - As O5, the block targets 100 MHz at ss and is timed on the routed block with real GCLK and EQIN loads (Prelix Architecture, section 7).
      - Not built yet, pending row ``plan:block:timing``
@@ -134,11 +134,11 @@ and specification without simulation, are listed in the following table.
      - Rule now in force
      - Pending row
    * - 1
-     - The precharge pfet below EQIN (B1) shorts VPWR to VGND in every precharge. With PRE low and A=10, B=00 current flows through the new pfet, A1 and !B1 to VGND, and one of the GT, LT and EQ networks conducts for any input (Prelix
-       Architecture, section 5.1).
+     - The precharge pfet below EQIN, the remedy of finding B1, shorts VPWR to VGND in every precharge. With PRE low and A=10, B=00 current flows through the new pfet, A1 and !B1 to VGND, and one of the GT, LT and EQ networks conducts for
+       any input (Prelix Architecture, section 5.1).
      - Not built yet
      - Where the pfet below EQIN is used, a PRE foot nfet sits between the data networks and VGND. A bench with PRE low applies all 16 data vectors with EQIN low and high, and the settled supply current (last ns of each step, or an .op per
-       vector) must stay below 100 times that with the networks cut, per vector and corner. PRE rise of unit 1 is characterised from the state the pfet leaves, and the idle energy run uses data that turns on a full path.
+       vector) must stay below 100 times that with the networks cut, per vector and corner. The PRE-rise arc of unit 1 is characterised from the state the pfet leaves, and the idle energy run uses data that turns on a full path.
      - ``plan:case:precharge_static_current``
    * - 2
      - The plan holds data stable until PRE falls, but the Liberty view checks hold against PRE rising (Prelix Architecture, section 5.1). With a 5 ns evaluation phase and A=01, B=01, A1 rising at 3 ns discharges GT while EQOUT is high.
@@ -153,7 +153,7 @@ and specification without simulation, are listed in the following table.
        position, plus equal) at tt and ss must show DONE rising after and falling before the valid output. The datasheet states a minimum GCLK low time, because DONE falling no longer shows that the outputs have returned to zero.
      - ``plan:case:done_marks_valid``
    * - 4
-     - GT has two five-high stacks, through A1 B1 and !A1 !B1. A=11, B=11 connects five internal nodes against four for A=01, B=01, and a 0.75 VDD floor becomes about 0.71 VDD, so a bench of one longest stack can miss the worst (Prelix
+     - GT has two five-high stacks, through A1 B1 and !A1 !B1. A=11, B=11 connects five internal nodes against four for A=01, B=01, and a 0.75 VDD floor becomes about 0.71 VDD, so a bench of one stack can miss the worst (Prelix
        Architecture, section 5.3).
      - Not built yet
      - Before each data vector the stack is discharged by a GT-true vector chosen for it (A=11, B=10 before A=11, B=11), and every connected node must be below 0.1 VDD when EQIN rises. The bench applies every vector that should leave the
@@ -168,10 +168,10 @@ The cases were answered by amendments A to D, and a fresh reviewer then
 worked concrete cases through the amended Prelix Architecture, sections 3, 5,
 7 and 9. The amendments are the following:
 
-* A: a PRE foot nfet with the precharge pfet below EQIN, and a bench with PRE low.
-* B: setup against PRE rising and hold against PRE falling, tested with late data.
-* C: DONE from the final GT_OR_EQ and LT gated by GCLK, ordered on the routed block.
-* D: a keeper bench that discharges the stack, then applies every vector that holds.
+* A adds a PRE foot nfet wherever the precharge pfet below EQIN is used, and a bench with PRE low.
+* B keeps setup against PRE rising and moves hold to PRE falling, tested with late data.
+* C makes DONE from the final GT_OR_EQ and LT gated by GCLK, ordered on the routed block.
+* D has the keeper bench discharge the stack, then apply every vector that leaves the node high.
 
 The figures are pre-layout ngspice runs of one data network (0.84 um nfets,
 0.84 um hvt precharge pfet, 0.42/1.0 um keeper, 0.84/1.68 um output inverter,
@@ -192,9 +192,10 @@ the following table.
    * - 1
      - A
      - Unit 1 has EQIN tied to PRE, and data turns the full GT path on during precharge, so the pfet charges the node below EQIN to VDD and the lower nodes to about 1.33 V (tt), which the stack must discharge when PRE rises. PRE rise takes
-       194, 214 and 297 ps at tt (no foot, foot, foot and pfet), about 318 ps scaled against 250 ps, and 304, 340 and 499 ps at ss, about 555 ps scaled against 400 ps. At 3x width (2.52 um) it is 234 and 383 ps.
+       194, 214 and 297 ps at tt (no foot, foot, foot and pfet), about 318 ps scaled against 250 ps, and 304, 340 and 499 ps at ss, about 555 ps scaled against 400 ps. At 3x width (2.52 um) it is 234 and 383 ps scaled.
      - High
-     - PRE rise of unit 1 is characterised from the state the pfet leaves. The choice between 3x stack width and dropping the pfet (floor met by node capacitance or keeper sizing) is open, pending row ``plan:case:precharge_static_current``.
+     - The PRE-rise arc of unit 1 is characterised from the state the pfet leaves. The choice of 3x stack width or dropping the pfet (floor met by node capacitance or keeper sizing) is open, pending row
+       ``plan:case:precharge_static_current``.
    * - 2
      - A with D
      - Every node that can reach the dynamic node was tied to the pfet's node during precharge, so sharing is only subthreshold. With the keeper the floor is 1.00 VDD and the output 0.001 VDD, without it 1.07 VDD and 0.000 VDD, at tt and
@@ -220,8 +221,8 @@ the following table.
      - The vector is defined over the lowest data device and must leave the node high (case 4).
    * - 6
      - D
-     - With one discharge, A=11, B=11 (connecting X1, n1, m1, n4 and n5) comes last in binary order, after keeper restores in earlier vectors recharged n4 and others through EQIN, and no single evaluation discharges both xnor midpoints m1
-       and m2.
+     - With one discharge, A=11, B=11 (linking X1, n1, m1, n4 and n5) comes last in binary order, after keeper restores in earlier vectors recharged n4 and others through EQIN, and no single evaluation discharges both xnor midpoints m1 and
+       m2.
      - Medium
      - A discharge by a GT-true vector precedes each vector, and every connected node must be below 0.1 VDD when EQIN rises (case 4).
    * - 7
@@ -229,28 +230,98 @@ the following table.
      - With A=10, B=00 GT fires, and B changing to 11 50 ps before PRE falls opens LT while GT and DONE are high. Data that changes late in evaluation probes only a negative hold. In footless units 2 to 4 EQIN falls up to 250 ps (tt) or 400
        ps (ss) after PRE, and a data change in that window can push EQOUT high down the chain.
      - Medium
-     - Hold is characterised with EQIN falling at its bound after PRE, clamped at zero or more, and tested at PRE fall plus the hold and earlier. The SDC gets a -min input delay against GCLK falling (case 2).
+     - Hold is characterised with EQIN falling at its bound after PRE, clamped at zero or more, and tested at PRE fall plus the hold (must pass) and earlier (must fail). The SDC gets a -min input delay against GCLK falling (case 2).
    * - 8
      - C
      - STA pairs the earliest DONE (decided in unit 1) with the latest GT_OR_EQ (the EQOUT4 ripple), so it cannot check the DONE ordering.
      - Medium
-     - A simulation of the routed block over 9 vectors at tt and ss, and a stated minimum GCLK low time, which matters for sel2_1 (case 3).
+     - The order is checked by a simulation of the routed block over 9 vectors at tt and ss, and a minimum GCLK low time is stated, which matters for sel2_1 (case 3).
    * - 9
      - C
      - GT_OR_EQ is not defined. With A = B only EQOUT4 rises, so without EQOUT4 DONE never rises, and as the inverse of LT it makes DONE equal GCLK.
      - Low
-     - GT_OR_EQ = GT1 + GT2 + GT3 + GT4 + EQOUT4 (case 3).
+     - GT_OR_EQ is defined as GT1 + GT2 + GT3 + GT4 + EQOUT4 (case 3).
 
 The following cases held, with delays scaled as above:
 
-* A: the truth table over 16 vectors with EQIN low and high.
-* A in units 2 to 4: the EQIN arc grows by 8% (tt) and 9% (ss) to 225 and 369 ps, within bound.
-* A bench: the 16 vectors turn on every network, and the crowbar is about 1e6 times leakage.
-* B in Liberty: ``non_seq_hold_falling`` is a standard timing type with a non-clock related pin.
-* B in OpenSTA: the check runs only when a clock reaches PRE, and is skipped silently on a bare cell.
-* C in precharge: GT_OR_EQ, LT and DONE are low, with no glitch at GCLK rise.
-* C at GCLK fall: DONE falls after an inv and a nor2, before the outputs, at both corners.
-* C with equal operands: the worst path at ss is about 2.7 ns (2.9 ns with fault 1), within 5 ns.
-* D coverage: the ten GT-high vectors cover every drawn order.
-* D without the pfet below EQIN: a deleted keeper gives 0.35 VDD floor and 0.99 VDD output, caught.
+* The truth table under A holds over all 16 vectors with EQIN low and high.
+* Under A the EQIN arc of units 2 to 4 grows by 8% (tt) and 9% (ss) to 225 and 369 ps, within bound.
+* The 16 vectors of the bench of A turn on every network, and the crowbar is about 1e6 times leakage.
+* ``non_seq_hold_falling`` (B) is a standard Liberty timing type with a non-clock related pin.
+* OpenSTA maps it to a non-sequential hold check, which runs only when a clock reaches PRE and is
+  skipped silently on a bare cell.
+* Under C, GT_OR_EQ, LT and DONE stay low in precharge, with no glitch at GCLK rise.
+* Under C, DONE falls after an inv and a nor2 when GCLK falls, before the outputs, at both corners.
+* With equal operands the worst path under C at ss is about 2.7 ns (2.9 ns with fault 1), within 5 ns.
+* The ten GT-high vectors of D cover every drawn order.
+* Without the pfet below EQIN, a deleted keeper under D gives a 0.35 VDD floor and a 0.99 VDD
+  output, and is caught.
 
+5. Review of the Tap and Implant Change
+=======================================
+
+While the first cells were drawn, two changes were made to the row template
+of Prelix Architecture, section 2. Every cell's implants now reach 0.19 um
+past both rails, as the kit's cells do, so rows share one implant band at each
+rail (E1). The tap cell is two sites wide instead of one (E2), because a
+one-site p+ tap holds at most 0.19 by 0.31 um (0.0589 um2) while its psdm
+stays 0.38 um (psdm.1) from every neighbouring psdm, below the 0.07011 um2 of
+psd.10b. A fresh reviewer worked concrete placements through the changed
+template: the tap beside an inverter, a filler and another tap in both
+orientations, taps in the rows above and below at offsets of zero to three
+sites, a tap at a row end, and OpenROAD's tap placement. The faults found are
+listed in the following table, each with its resolution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 44 8 38
+
+   * - No.
+     - Change
+     - Failing case
+     - Severity
+     - Resolution
+   * - 1
+     - E2
+     - The p+ tap (y 0.315 to 0.625) and the n+ tap top (1.725) sat 0.125 um from the opposite implant, under the 0.13 um of nsd.7 and psd.7. Neither deck checks this rule.
+     - Medium
+     - The p+ tap is now y 0.32 to 0.615 and the n+ tap 1.255 to 1.72, and ``tests/test_draw.py::test_tap_areas_and_implant_spacing`` checks both gaps.
+   * - 2
+     - E1
+     - The P diffusion of every cell (y 1.255) sat 0.125 um from nsdm ending at 1.13, under nsd.7.
+     - Medium
+     - The implant edge is now y 1.125, with the margin rows ``nsdm to P diffusion`` and ``psdm to N diffusion`` in ``tests/test_template.py``. The gate licon is then exactly 0.11 um from psdm (licon.9), and the tap's psdm island ends at 0.745.
+   * - 3
+     - E1
+     - hvtp from y 1.13 enclosed every pfet by 0.125 um, under the 0.18 um of hvtp.3, which neither deck checks.
+     - High
+     - hvtp now starts at the nwell edge, y 1.02 (0.235 um around every pfet), with margin rows in ``tests/test_template.py``.
+   * - 4
+     - E2
+     - Magic measures LU.2 and LU.3 (15 um) from the tap contact. With ``tapcell -distance 15`` the first tap of a row lands at x = 14.72, its contact at 15.18, and diffusion at 0.135 is 15.045 um away, which Magic flagged.
+     - Medium
+     - The block's platform must place taps with ``tapcell -distance 14`` (worst case 14.125 um), as stated in the template datasheet, section 4. Not built yet, pending row ``prelix:routed``.
+   * - 5
+     - E2
+     - A tap costs 1.877 um2 against the kit's 1.251 um2 (1.50 times), so taps take 3.4 % of a 43.7 by 42.84 um core of about 300 cells against 1.7 % for the kit's.
+     - Low
+     - Accepted. The ratio goes into the comparison with the kit, pending row ``plan:compare``, and the plan change stays listed as ``plan:tap_one_site``.
+   * - 6
+     - E2
+     - The plan still calls the tap one site wide and measures the 15 um from any cell rather than from a tap contact.
+     - Low
+     - The template datasheet, sections 2 and 4, states the two-site tap and the 14 um placement.
+
+The following cases held:
+
+* With the E1 implants one site allows at most a 0.0589 um2 p+ tap, so E2's premise holds.
+* Beside an inverter in either orientation the taps are 0.27 um from the neighbours' diffusion (difftap.3).
+* Beside a filler or another tap the psdm islands are 0.46 um apart, or merge.
+* Taps in the row above or below are 0.38 um apart at offsets of zero to two sites and 0.597 um at three.
+* hvtp keeps widths of 0.46 um or more with taps above or below at every offset.
+* A tap alone at a row end keeps nsdm and psdm strips 0.38 um wide with areas of 0.35 um2.
+* nsdm and psdm abut but never overlap.
+* The tap meets psd.5b and nsd.5b (0.125), difftap.10 (0.235), difftap.11 (0.395), licon.7, licon.5a and li.5.
+* With ``tapcell -distance 14`` the worst latch-up distance is 14.125 um, and a two-site tap that would
+  overhang a row end is skipped with the reach still 13.665 um.
+* Cell LEF views declare SYMMETRY X Y. With SYMMETRY Y alone the flow placed no taps in mirrored rows.

@@ -24,24 +24,55 @@ The coordinates below are measured from the cell's lower left corner, in um.
 Each is set by the rule in the last column. The rule numbers are those of the
 sky130A Magic and KLayout decks.
 
-=============================  ==========================  =============================================
-Item                           Value                       Rule that sets it
-=============================  ==========================  =============================================
-VGND, VPWR met1 rails          0.48 wide on y = 0, 2.04    kit rail width, so the kit's PDN rules apply
-li1 rails                      0.17 wide on y = 0, 2.04    li.1; mcon every 0.46 from x = 0.23
-N diffusion band               y = 0.235 to 0.655          poly end cap 0.13 (poly.8) plus 0.105, half of poly.2
-P diffusion band               y = 1.255 to 1.805          the same margin at the top edge
-Gate-contact row               licon centre y = 0.93       0.19 to N diffusion (licon.14), 0.24 to P diffusion (licon.9 with psdm.5a, 0.235)
-npc band                       y = 0.745 to 1.115          encloses the gate licon by 0.1; 0.15 from N diffusion licons (licon.4, 0.09)
-nwell                          y = 1.02 to 2.23, 0.19 past each side   0.365 from N diffusion (difftap.9, 0.34); 0.235 around P diffusion (difftap.8, 0.18)
-Implant edge                   nsdm below 1.13, psdm above  psdm.5a, 0.125 around P diffusion; 0.115 from the gate licon (licon.9, 0.11)
-Implant overhang               0.19 past each rail          half of nsdm.2 and psdm.2, so rows share one implant band at each rail
-hvtp                           y = 1.13 to 2.23            covers every pfet, which is pfet_01v8_hvt
-areaid.sc (81/4)               whole outline               standard-cell rules and device names in Magic
-Horizontal tracks              met1, pitch 0.34, offset 0.17   tracks 0 and 5 lie under the rails, 0.20 clear (m1.2, 0.14)
-Vertical tracks                met2, pitch 0.46, offset 0.23   site grid
-Pins                           li1 over x = 0.23 + 0.46 k and tracks 2 and 3   router reaches every pin from met1
-=============================  ==========================  =============================================
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Item
+     - Value
+     - Rule that sets it
+   * - VGND, VPWR met1 rails
+     - 0.48 wide, centred on y = 0 and 2.04
+     - kit rail width, so the kit's power-grid rules apply
+   * - li1 rails
+     - 0.17 wide, centred on y = 0 and 2.04
+     - li.1; an mcon every 0.46 from x = 0.23
+   * - N diffusion band
+     - y = 0.235 to 0.655
+     - poly end cap 0.13 (poly.8) plus 0.105, half of poly.2
+   * - P diffusion band
+     - y = 1.255 to 1.805
+     - the same margin at the top edge
+   * - Gate-contact row
+     - licon centre y = 0.93
+     - 0.19 to N diffusion (licon.14), 0.24 to P diffusion (licon.9 with psdm.5a, 0.235)
+   * - npc band
+     - y = 0.745 to 1.115
+     - encloses the gate licon by 0.1, 0.15 from N diffusion licons (licon.4, 0.09)
+   * - nwell
+     - y = 1.02 to 2.23, 0.19 past each side
+     - 0.365 from N diffusion (difftap.9, 0.34), 0.235 around P diffusion (difftap.8, 0.18)
+   * - Implant edge
+     - nsdm below y = 1.125, psdm above
+     - 0.13 from P diffusion (nsd.7), 0.47 from N diffusion (psd.7), 0.11 from the gate licon (licon.9)
+   * - Implant overhang
+     - 0.19 past each rail
+     - half of nsdm.2 and psdm.2, so rows share one implant band at each rail
+   * - hvtp
+     - y = 1.02 to 2.23
+     - encloses every pfet, all pfet_01v8_hvt, by 0.235 (hvtp.3, 0.18)
+   * - areaid.sc (81/4)
+     - whole outline
+     - standard-cell rules and device names in Magic
+   * - Horizontal tracks
+     - met1, pitch 0.34, offset 0.17
+     - tracks 0 and 5 lie under the rails, tracks 1 and 4 are 0.20 clear of them (m1.2, 0.14)
+   * - Vertical tracks
+     - met2, pitch 0.46, offset 0.23
+     - site grid
+   * - Pins
+     - li1 over x = 0.23 + 0.46 k and tracks 2 and 3
+     - the router reaches every pin from met1
 
 3. Devices and Columns
 ======================
@@ -88,11 +119,11 @@ lists, in um over the whole cell width.
 Layer       y                   Reason
 ==========  ==================  =====================================================
 nsdm        -0.19 to 0.19       shared band at the VGND rail
-psdm        0.19 to 0.75        0.38 below the row's psdm edge (psdm.1)
-nsdm        0.75 to 1.85        joins the row's nsdm at the sides
+psdm        0.19 to 0.745       0.38 below the row's psdm edge (psdm.1)
+nsdm        0.745 to 1.85       joins the row's nsdm at the sides
 psdm        1.85 to 2.23        shared band at the VPWR rail
-p+ tap      0.315 to 0.625      psdm encloses it by 0.125
-n+ tap      1.255 to 1.725      nsdm encloses it by 0.125, nwell by 0.235
+p+ tap      0.32 to 0.615       0.13 from nsdm on both sides (nsd.7)
+n+ tap      1.255 to 1.72       0.13 from psdm (psd.7), nwell around it by 0.235
 ==========  ==================  =====================================================
 
 Between these limits a p+ tap of the least area, 0.07011 um2 (psd.10b), does
@@ -100,3 +131,10 @@ not fit in one site, because its width is held to 0.19 um by difftap.3 to the
 neighbours' diffusion. The tap cell is therefore two sites (0.92 um) wide.
 The filler ``prelix__fill_1`` is one site wide and holds only the rails,
 wells, implants and hvtp.
+
+Magic measures the latch-up distances (LU.2 and LU.3, 15 um) from the tap
+contact, which sits in the middle of the two-site cell. The flow must
+therefore place taps at most 14 um apart (``tapcell -distance 14``); a tap
+placed 15 um from the row start leaves diffusion 15.045 um from the contact.
+Cell LEF views declare SYMMETRY X Y, without which the flow's tap placement
+skips the mirrored rows.

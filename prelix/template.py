@@ -76,9 +76,9 @@ P_FINGER_MAX  = P_BAND_TOP - P_BAND_BOTTOM     # 0.55
 NWELL_BOTTOM       = 1.02
 NWELL_TOP          = 2.23
 NWELL_SIDE_OVERLAP = 0.19      # past each side, so a lone cell encloses its pdiff
-IMPLANT_EDGE       = 1.13      # nsdm below, psdm above
+IMPLANT_EDGE       = 1.125     # nsdm below, psdm above; 0.13 from P diffusion (nsd.7)
 IMPLANT_OVERHANG   = 0.19      # past each rail, half of nsdm.2, so rows share one band
-HVTP_BOTTOM        = 1.13
+HVTP_BOTTOM        = 1.02      # nwell edge, 0.235 around every pfet (hvtp.3, 0.18)
 HVTP_TOP           = 2.23
 
 # ------------------------------------------------------------------------------
@@ -140,6 +140,8 @@ NWELL_NDIFF         = 0.34     # difftap.9
 NWELL_NTAP          = 0.18     # difftap.10
 NWELL_PTAP          = 0.13     # difftap.11
 IMPLANT_DIFF        = 0.125    # nsd.5a, psd.5a
+IMPLANT_OPPOSITE    = 0.13     # nsd.7, psd.7: implant to diffusion of the other type
+HVTP_PFET           = 0.18     # hvtp.3
 TAP_LICON_END       = 0.12     # licon.7
 TAP_MIN_AREA        = 0.07011  # nsd.10b, psd.10b
 
@@ -211,6 +213,14 @@ MARGINS = [
      lambda c: c["P_BAND_BOTTOM"] - c["IMPLANT_EDGE"], "IMPLANT_EDGE", +1),
     ("nsdm around N diffusion", "nsdm.5a", IMPLANT_DIFF,
      lambda c: c["IMPLANT_EDGE"] - c["N_BAND_TOP"], "IMPLANT_EDGE", -1),
+    ("nsdm to P diffusion", "nsd.7", IMPLANT_OPPOSITE,
+     lambda c: c["P_BAND_BOTTOM"] - c["IMPLANT_EDGE"], "IMPLANT_EDGE", +1),
+    ("psdm to N diffusion", "psd.7", IMPLANT_OPPOSITE,
+     lambda c: c["IMPLANT_EDGE"] - c["N_BAND_TOP"], "IMPLANT_EDGE", -1),
+    ("hvtp around pfet, bottom", "hvtp.3", HVTP_PFET,
+     lambda c: c["P_BAND_BOTTOM"] - c["HVTP_BOTTOM"], "HVTP_BOTTOM", +1),
+    ("hvtp around pfet, top", "hvtp.3", HVTP_PFET,
+     lambda c: c["HVTP_TOP"] - c["P_BAND_TOP"], "HVTP_TOP", -1),
     ("contact head to N diffusion", "poly.4", POLY_TO_DIFF,
      lambda c: c["GATE_ROW_Y"] - c["HEAD_HEIGHT"] / 2 - c["N_BAND_TOP"], "GATE_ROW_Y", -1),
     ("contact head to P diffusion", "poly.4", POLY_TO_DIFF,

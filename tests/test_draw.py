@@ -87,10 +87,18 @@ def test_tap_areas_and_implant_spacing():
     assert layout.width == pytest.approx(2 * t.SITE_WIDTH)
     for rect in layout.rects(t.TAP):
         assert rect.width * rect.height >= t.TAP_MIN_AREA
-    ptap = min(layout.rects(t.TAP), key=lambda r: r.y0)
-    island = next(r for r in layout.rects(t.PSDM) if r.y0 > 0 and r.y1 < t.IMPLANT_EDGE)
-    assert ptap.y0 - island.y0 >= t.IMPLANT_DIFF - 1e-9
-    assert island.y1 - ptap.y1 >= t.IMPLANT_DIFF - 1e-9
+    ptap, ntap = sorted(layout.rects(t.TAP), key=lambda r: r.y0)
+
+    # 0.13 um to the opposite implant on every side (nsd.7, psd.7)
+    nsdm = layout.rects(t.NSDM)
+    psdm = layout.rects(t.PSDM)
+    island = next(r for r in psdm if r.overlaps(ptap))
+    assert ptap.y0 - island.y0 >= t.IMPLANT_OPPOSITE - 1e-9
+    assert island.y1 - ptap.y1 >= t.IMPLANT_OPPOSITE - 1e-9
+    assert min(abs(r.y0 - ntap.y1) for r in psdm if r.y0 > ntap.y1) >= t.IMPLANT_OPPOSITE - 1e-9
+    assert any(r.contains_point(ntap.x0, ntap.y0) and r.contains_point(ntap.x1, ntap.y1) for r in nsdm)
+
+    # 0.38 um to the row's psdm (psdm.1)
     assert t.IMPLANT_EDGE - island.y1 >= 0.38 - 1e-9
 
 

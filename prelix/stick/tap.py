@@ -19,10 +19,10 @@ from prelix.stick.shapes import CellLayout, Rect
 STRIP            = t.IMPLANT_OVERHANG
 PTAP_IMPLANT_TOP = t.snap(t.IMPLANT_EDGE - 0.38)         # psdm.1 to the row's psdm
 NTAP_IMPLANT_TOP = t.snap(t.CELL_HEIGHT - STRIP)
-PTAP_BOTTOM      = t.snap(STRIP + t.IMPLANT_DIFF)
-PTAP_TOP         = t.snap(PTAP_IMPLANT_TOP - t.IMPLANT_DIFF)
+PTAP_BOTTOM      = t.snap(STRIP + t.IMPLANT_OPPOSITE)
+PTAP_TOP         = t.snap(PTAP_IMPLANT_TOP - t.IMPLANT_OPPOSITE)
 NTAP_BOTTOM      = t.P_BAND_BOTTOM
-NTAP_TOP         = t.snap(NTAP_IMPLANT_TOP - t.IMPLANT_DIFF)
+NTAP_TOP         = t.snap(NTAP_IMPLANT_TOP - t.IMPLANT_OPPOSITE)
 
 
 def _tie(layout, bottom, top, rail_y):
