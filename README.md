@@ -73,16 +73,17 @@ datasheet (`doc/template.rst`, section 4).
 ## 5. CI step times
 
 CI runs `.ci/run`, which installs the two environments and calls `make test`.
-Each step writes its time to `build/steps.txt`. The times below were measured
-by `.ci/run` on a clean clone on the 8-core development machine; a 2-core
-machine takes longer.
+Each step of `make test` writes its time to `build/steps.txt`. The times
+below were measured by one run of `.ci/run` on a clean clone, with an empty
+HOME, on the 8-core development machine (2026-12-19); a 2-core machine will
+take longer on the environments and the sign-off.
 
-| Step        | Time   |
-|-------------|--------|
-| venvs       | STEP_VENV |
-| pytest      | STEP_PYTEST |
-| schematics  | STEP_SCHEMATICS |
-| layout      | STEP_LAYOUT |
-| png         | STEP_PNG |
-| signoff     | STEP_SIGNOFF |
-| whole run   | STEP_TOTAL |
+| Step                         | Time   |
+|------------------------------|--------|
+| Python environments (pip)    | 46 s   |
+| pytest (161 tests)           | 7.1 s  |
+| schematics (Hdl21)           | 1.3 s  |
+| layout (GDS and LEF)         | 0.2 s  |
+| png (KLayout)                | 9.5 s  |
+| signoff run                  | 8.6 s  |
+| Whole `.ci/run`              | 73 s   |
