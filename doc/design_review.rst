@@ -290,7 +290,7 @@ listed in the following table, each with its resolution.
      - E1
      - The P diffusion of every cell (y 1.255) sat 0.125 um from nsdm ending at 1.13, under nsd.7.
      - Medium
-     - The implant edge is now y 1.125, with the margin rows ``nsdm to P diffusion`` and ``psdm to N diffusion`` in ``tests/test_template.py``. The gate licon is then exactly 0.11 um from psdm (licon.9), and the tap's psdm island ends at 0.745.
+     - The implant edge is now y 1.125, with the margin rows ``implant edge to P diffusion`` and ``implant edge to N diffusion`` (the tighter of psdm.5a or nsdm.5a and nsd.7 or psd.7) in ``tests/test_template.py``. The gate licon is then exactly 0.11 um from psdm (licon.9), and the tap's psdm island ends at 0.745.
    * - 3
      - E1
      - hvtp from y 1.13 enclosed every pfet by 0.125 um, under the 0.18 um of hvtp.3, which neither deck checks.
