@@ -80,10 +80,10 @@ take longer on the environments and the sign-off.
 
 | Step                         | Time   |
 |------------------------------|--------|
-| Python environments (pip)    | 46 s   |
-| pytest (161 tests)           | 7.1 s  |
-| schematics (Hdl21)           | 1.3 s  |
+| Python environments (pip)    | 45 s   |
+| pytest (157 tests)           | 7.3 s  |
+| schematics (Hdl21)           | 1.5 s  |
 | layout (GDS and LEF)         | 0.2 s  |
-| png (KLayout)                | 9.5 s  |
+| png (KLayout)                | 9.0 s  |
 | signoff run                  | 8.6 s  |
-| Whole `.ci/run`              | 73 s   |
+| Whole `.ci/run`              | 72 s   |
