@@ -8,12 +8,14 @@ VENV_HDL21  := .venv-hdl21
 PYTHON      := $(VENV)/bin/python
 HDL21       := $(VENV_HDL21)/bin/python
 CONFIG      := signoff/prelix.toml
-CELLS       := prelix__inv_1 prelix__tap_1 prelix__fill_1
+CELLS       := prelix__inv_1 prelix__nand2_1 prelix__nor2_1 prelix__nor3_1 prelix__buf_2 \
+               prelix__tap_1 prelix__fill_1
+CASES       := domino_node
 STEP        := $(PYTHON) -m prelix.step
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv schematics cells png views test pytest signoff pending clean
+.PHONY: all venv schematics cells cases png views test pytest signoff pending clean
 
 all: cells signoff pending
 
@@ -45,6 +47,12 @@ cells: schematics
 	$(STEP) layout -- $(PYTHON) -m prelix.stick.build --site --schematics build/cells --out build $(CELLS)
 	$(STEP) png -- $(PYTHON) -m prelix.stick.picture --out build/png $(CELLS)
 
+# stick-step test cases, drawn from their own schematics
+cases: cells
+	$(STEP) cases -- $(PYTHON) -m prelix.stick.build --schematic tests/cases/domino_node.spice \
+	    --out build/cases $(CASES)
+	$(STEP) signoff-cases -- signoff run signoff/cases.toml --only drc,lvs
+
 # copy rebuilt views over the committed ones
 views: cells
 	cp build/cells/*.spice cells/
@@ -64,7 +72,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: pytest cells signoff pending
+test: pytest cells cases signoff pending
 
 clean:
 	rm -rf build

@@ -13,9 +13,10 @@ Before any design work began, the plan was worked through case by case for
 failures in ordinary operation, in limits and mode changes, and in budgets.
 Each finding is tracked here with the test or sign-off check that covers it.
 Only the row template, the site LEF, the netlist generators, the stick step
-and the cells ``prelix__inv_1``, ``prelix__tap_1`` and ``prelix__fill_1`` are
-built, so a finding whose part does not exist yet names its row in
-``signoff/pending``.
+and the cells ``prelix__inv_1``, ``prelix__nand2_1``, ``prelix__nor2_1``,
+``prelix__nor3_1``, ``prelix__buf_2``, ``prelix__tap_1`` and
+``prelix__fill_1`` are built, so a finding whose part does not exist yet
+names its row in ``signoff/pending``.
 
 2. First Review
 ===============
@@ -305,7 +306,7 @@ listed in the following table, each with its resolution.
      - E2
      - A tap costs 1.877 um2 against the kit's 1.251 um2 (1.50 times), so taps take 3.4 % of a 43.7 by 42.84 um core of about 300 cells against 1.7 % for the kit's.
      - Low
-     - Accepted. The ratio goes into the comparison with the kit, pending row ``plan:compare``, and the plan change stays listed as ``plan:tap_one_site``.
+     - Accepted. The ratio goes into the comparison with the kit, pending row ``plan:compare``. The plan's section 2 now has the two-site tap.
    * - 6
      - E2
      - The plan still calls the tap one site wide and measures the 15 um from any cell rather than from a tap contact.
@@ -325,3 +326,102 @@ The following cases held:
 * With ``tapcell -distance 14`` the worst latch-up distance is 14.125 um, and a two-site tap that would
   overhang a row end is skipped with the reach still 13.665 um.
 * Cell LEF views declare SYMMETRY X Y. With SYMMETRY Y alone the flow placed no taps in mirrored rows.
+
+6. Review of the Stick Step and the Amended Units
+=================================================
+
+The plan's stick step (Prelix Architecture, section 2.1) and the answers to
+the four cases were reviewed by one fresh reviewer after the first cells were
+drawn. Its six findings, with the fix in the plan and the cover of each, are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 7 25 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. The router's legality by construction does not hold
+     - The gate-contact row lies 0.08 um from track 2 and two mcons on neighbouring tracks at one x are 0.17 um apart, under ct.2, so nets on neighbouring vertices short or break spacing while the router reports success.
+     - High
+     - Every vertex carries a conflict set, use is charged over the set, and a route is accepted only with no overused vertex (section 2.1).
+     - ``tests/test_route.py`` (a vertex just past and just inside the conflict distance on li1, met1 and mcon, two nets on one set never both accepted), ``tests/test_write.py`` (the own spacing check of the drawn wiring), and ``signoff run`` checks drc and abutment on every drawn cell in CI.
+   * - R2. The pin-access rule leaves no room for the block router's via
+     - In nor3_1 an access via on pin A beside an mcon of Y lands its met1 pad 0.11 um from Y's pad, and a met1 pin of one pad has 0.067 um2 against m1.6.
+     - Medium
+     - Pins cover two tracks on a grid line, and other nets keep mcon and met1 off those tracks and the next ones within 0.46 um (section 2.1).
+     - ``tests/test_route.py::test_mcon_just_inside_pin_keepout_conflicts`` and ``::test_mcon_just_outside_pin_keepout_is_free``, ``tests/test_draw.py::test_pins_reach_grid_and_two_tracks``. Pins are li1 only, so no met1 pin is drawn. The routed block is not built yet, pending row ``prelix:routed``.
+   * - R3. A comparator unit cannot be routed as one cell
+     - Seven nets cross the middle network of a unit against four met1 tracks and two free li1 rows.
+     - Medium
+     - Each dynamic node is a cell of its own with dual-rail data pins (sections 2.1, 3 and 5).
+     - Not built yet, pending row ``plan:cell:prelix__prestop2_1``. The stick step draws one domino node of the same shape (``make cases``, drc and lvs in CI).
+   * - R4. The unit draws current from VPWR to VGND while PRE is low
+     - At ss with EQIN high and PRE low the node sat at 0.51 V with 63 uA flowing.
+     - Medium
+     - The leakage bench runs with EQIN low, and the precharge arcs and energy runs use EQIN as the chain drives it (section 5.1).
+     - Not built yet, pending rows ``plan:case:precharge_static_current`` and ``plan:bench:energy_per_compare``
+   * - R5. One discharge cannot ground both branches of the EQOUT xnor
+     - Every vector that makes EQOUT true has A1 = B1 and leaves one branch floating.
+     - Low
+     - EQOUT gets two discharges before each vector (section 5.3).
+     - Not built yet, pending row ``plan:case:keeper_every_vector``
+   * - R6. The router was scheduled a release late
+     - buf_2 of release 1 has two channel-connected groups joined by an internal net.
+     - Low
+     - The stick step belongs to release 1 (section 10).
+     - Built. ``prelix__buf_2`` is drawn by the router and passes lvs and drc in ``signoff run`` in CI.
+
+7. Review of the Stick Step as Built
+====================================
+
+The stick step departs from the plan's section 2.1 in a few ways, which are
+described in the template datasheet, section 5. The router chooses the heads
+from candidates, a column never carries two gate nets, the whole cell is
+ordered at once, poly joins only neighbouring lines of one gate net, and pins
+are li1 only. One fresh reviewer got the issue's requirements and the changed
+plan and worked concrete cells through them on the code as it stood. Its
+findings and their resolution are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 7 45
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Resolution
+   * - S1. nor3_1 cannot be drawn in four sites
+     - At 1.84 um the output must cross the gate-contact row in li1 at least 0.34 um from every head. The only place left is x = 0.60 to 0.61 um, between the heads of A and B. That takes grid line 0.69 from every pin, and the straps and the output contacts leave one pin each on lines 0.23, 1.15 and 1.61, three places for four pins. None of the 14 placements at 1.84 um routed, even with the pin keepout set to zero.
+     - High
+     - Open. nor3_1 is drawn in five sites (2.30 um) and stays listed as ``plan:nor3_1_four_sites``. Four sites need a template or pin-rule change, which is the plan's to make.
+   * - S2. The attempt count does not reach the domino case
+     - The first 40 placements of the domino node fail (24 at 5.06 um, then 16 split orderings at 5.52 um). It routed first at attempt 50, with the whole ordering and one extra site.
+     - Medium
+     - The placer now takes 64 attempts, and at one width the best ordering with a spare site goes before a worse ordering with none. ``make cases`` draws the node in CI and prints the attempt it took.
+   * - S3. The pin keepout blocks every track around a pin on tracks 2 and 3
+     - In buf_2 at 2.30 um the pin of A at x = 0.69 keeps tracks 1 to 4 free of other nets' met1 for 0.23 < x < 1.15, where the net ``an`` must cross. With a keepout on the access track and its neighbours for mcon, and on the access track alone for met1, the cell routed in 4 passes with a via1 pad 0.14 um from ``an`` (m1.2).
+     - Medium
+     - Open. The cells keep the plan's rule (finding R2), so buf_2 is drawn in six sites (2.76 um). A narrower keepout is an amendment of R2 for the plan's owner.
+   * - S4. No router line stands 0.34 um from a head
+     - In nor3_1 at 1.84 um the crossing at x = 0.60 falls between lines at 0.54 and 0.68, each too close to a head.
+     - Low
+     - Lines now stand 0.34 um each side of every head candidate (``prelix/stick/route.py``).
+   * - S5. The head jog of 0.30 um is really 0.21 um
+     - Candidates between 0.21 and 0.42 um from their own line were dropped to avoid a poly.2 notch, so the window ends were never used.
+     - Low
+     - A head less than poly.2 from its nearest line is now joined to it at the full head height, so every candidate in the window is legal. ``signoff run`` checks drc on every drawn cell in CI.
+
+The following cases held:
+
+* No column can carry two gate nets, because the 0.45 um between the bands is under the 0.51 um that two bars need.
+* An N-only poly end at y = 1.095 is 0.16 um from P diffusion (poly.4), and a contact in the middle of a 0.57 um diffusion span is 0.20 um from both gates (licon.11).
+* The contact rows keep li.3 to the head li1, track 3 and the li1 rail, and licon.5c in a 0.36 um nfet and a 0.42 um pfet.
+* The pin keepout, measured between centres, leaves 0.155 um of met1 to the block router's via1 pad, also from an abutting cell.
+* Via pads on tracks 1 and 4 stand 0.155 um from the met1 rails.
+* The conflict sets hold by hand on li1, met1 and mcon, wires included.
+* No bridge fill leaves an li1 or met1 neck under li.1 or m1.1 in the six drawn cells.
+* No drawn cell has a gate net on columns that are not neighbours, so poly routing would gain nothing in them.

@@ -70,9 +70,15 @@ sky130A Magic and KLayout decks.
    * - Vertical tracks
      - met2, pitch 0.46, offset 0.23
      - site grid
+   * - Signal contacts
+     - licon centre y = 0.43 (N) and 1.61 (P)
+     - li1 ends on track 1 and 4 and stays 0.17 from the head li1 and track 3 (li.3)
+   * - Supply contacts
+     - licon centre y = 0.38 (N) and 1.66 (P)
+     - 0.06 inside the diffusion (licon.5c), strapped to the rail in li1
    * - Pins
-     - li1 over x = 0.23 + 0.46 k and tracks 2 and 3
-     - the router reaches every pin from met1
+     - li1 over x = 0.23 + 0.46 k and two neighbouring tracks of 1 to 4
+     - the block router reaches every pin from met1 (section 5)
 
 3. Devices and Columns
 ======================
@@ -103,9 +109,22 @@ a signal contact sits next to the gate-contact row.
 
 One poly contact head (0.27 by 0.33 um) fits in the gate-contact row in
 height. Head centres stay 0.48 um apart, and a head stays 0.42 um from any
-poly line that it does not contact, both from poly.2. The fingers of one
-device share one head through a 0.15 um poly bar in the row. The two-finger
-inverter is 1.38 um wide, three sites.
+poly line that it does not contact, both from poly.2. Neighbouring columns of
+one gate net share one head through a 0.15 um poly bar in the row. A head
+either overlaps its own line or stands at least 0.21 um clear of it, because
+a smaller gap is a poly.2 notch, and it jogs at most 0.30 um past the outer
+line of its group.
+
+The space between the bands is too low for two heads one above the other.
+From poly.4 the poly of the gate-contact zone lies between y = 0.73 and 1.18
+(0.45 um), and two bars with poly.2 between them need 0.51 um. A column
+therefore never carries an N gate and a P gate of different nets. A band
+without a device at a column keeps its diffusion running under it as one
+node, and that column's poly stops in the gate-contact row (y = 0.105 to
+1.095 for an N device alone, 0.765 to 1.935 for a P device alone). A
+long-channel device (a keeper, up to L = 1.0 um) is a column of its own
+length, and its neighbours keep the contacted or shared spacing from its
+edges.
 
 4. Tap and Filler Cells
 =======================
@@ -138,3 +157,81 @@ therefore place taps at most 14 um apart (``tapcell -distance 14``); a tap
 placed 15 um from the row start leaves diffusion 15.045 um from the contact.
 Cell LEF views declare SYMMETRY X Y, without which the flow's tap placement
 skips the mirrored rows.
+
+5. Stick Step
+=============
+
+A cell is drawn from its schematic in the stages of the following table.
+Each stage is a module of ``prelix/stick/`` and passes plain data to the
+next.
+
+==========  ==========================================================================
+Stage       Work
+==========  ==========================================================================
+read        Fingers with width, length, model and the net on each terminal
+group       Channel-connected groups, joined through nets other than the supplies
+order       Columns along common Euler paths, fewest strips first, then most strip
+            ends on a supply, for the whole cell, its mirror and the groups one by one
+place       Column centres at the contacted (0.42 um) or shared (0.36 um) pitch,
+            diffusion contacts, head groups and their windows, the cell width in sites
+route       The grid graph below, joined by negotiated congestion
+write       Diffusion, poly, heads, contacts, wiring and pins as a cell layout, then
+            GDS and LEF
+==========  ==========================================================================
+
+The router's graph has a vertical line at every diffusion contact, 0.14 um
+each side of it, every poly line, every site grid line, every candidate head
+and 0.17 um inside each side. Its rows are tracks 1 to 4 and the gate-contact
+row. A vertex is an li1 square, a met1 square, an mcon with its met1 pad
+(0.29 by 0.23 um), a candidate head, or a candidate pin. Every vertex carries
+the set of vertices whose shapes on a shared layer come closer than the
+layer's spacing in both x and y (li1 0.17, met1 0.14, mcon 0.19, poly
+0.21 um). Two nets may not hold vertices of one set. Two heads or two mcons
+of one net may not either, and two li1 or met1 shapes of one net may not meet
+at a corner closer than the spacing. A vertex or wire too close to a rail,
+strap or contact of another net is removed for that net. Shapes of one net
+that face each other across less than the spacing are bridged when drawn.
+
+Each gate group is a terminal that any one of its candidate heads meets, so
+the router chooses the heads. Nets are routed one at a time and ripped up
+for 40 passes, with a history cost on every vertex that was overused and a
+present cost that grows by 1.6 each pass. Wiring costs 1.0 a um in li1, 2.5 a
+um in met1 and 0.6 a via, so met1 is used where li1 does not close. A route is
+accepted only with no overused vertex. The drawn wiring is then checked once
+more against the spacing rules and m1.6, and a failure rejects the attempt.
+
+The placer tries, narrowest first, every ordering with 0, 1 or 2 extra sites
+and each use of the slack: most signal contacts on grid lines, centred, left,
+right, all slack in front of one head group, or shared among the gaps between
+head groups. It stops after 64 attempts with the nets and places still shared
+in the last one. The build prints the attempt, the ordering, the slack mode
+and the router passes of every cell.
+
+Every input and output pin is an li1 shape over one site grid line and two
+neighbouring tracks of 1 to 4. No other net has an mcon or met1 on those
+tracks or the tracks next to them within 0.46 um of that grid line, so the
+block router's access via and its pad (0.29 by 0.23 um) have room. Every li1
+and met1 shape of a pin's net is a shape of the pin in the LEF, and all other
+li1 and met1 is OBS. Pins are li1 only.
+
+The cells drawn by the stick step are listed in the following table, with the
+widths written by ``make cells`` in CI and the kit twin's width.
+
+=================  ==========  ============  =============================================
+Cell               Width, um   Kit twin, um  Layout
+=================  ==========  ============  =============================================
+prelix__inv_1      1.38        1.38          two fingers, one head
+prelix__nand2_1    1.38        1.38          one strip, output in li1
+prelix__nor2_1     1.38        1.38          one strip, output in li1
+prelix__nor3_1     2.30        1.84          one strip, one site of slack between B and C
+prelix__buf_2      2.76        1.84          two strips, three output fingers
+=================  ==========  ============  =============================================
+
+nor3_1 does not route in four sites. Its middle head is pinned to its line
+by the 0.42 um head-to-poly rule, so the output's one crossing of the
+gate-contact row has room only between heads that a pin keepout or a strap
+then blocks. The five-site layout puts the spare site between B and C.
+
+The nand2_1, nor2_1 and nor3_1 devices are one finger each at the widest
+that the bands hold (0.42 um nfet, 0.55 um pfet), against 0.65 and 1.0 um in
+the kit's cells, because one finger a device is what fits the kit's width.

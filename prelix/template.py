@@ -135,6 +135,8 @@ MCON_SPACE          = 0.19     # ct.2
 MET1_MCON_ENCLOSURE = 0.03     # m1.4
 MET1_MCON_END       = 0.06     # m1.5, in one direction
 MET1_WIDTH          = 0.14     # m1.1
+MET1_SPACE          = 0.14     # m1.2
+MET1_MIN_AREA       = 0.083    # m1.6
 NWELL_PDIFF         = 0.18     # difftap.8
 NWELL_NDIFF         = 0.34     # difftap.9
 NWELL_NTAP          = 0.18     # difftap.10
@@ -144,6 +146,7 @@ IMPLANT_OPPOSITE    = 0.13     # nsd.7, psd.7: implant to diffusion of the other
 HVTP_PFET           = 0.18     # hvtp.3
 TAP_LICON_END       = 0.12     # licon.7
 TAP_MIN_AREA        = 0.07011  # nsd.10b, psd.10b
+IMPLANT_SPACE       = 0.38     # nsdm.1, psdm.1
 
 # ------------------------------------------------------------------------------
 # Stick placement
@@ -157,6 +160,25 @@ HEAD_PITCH_MIN    = HEAD_WIDTH + POLY_SPACE                          # 0.48
 HEAD_TO_POLY_MIN  = HEAD_WIDTH / 2 + POLY_SPACE + POLY_WIDTH / 2     # 0.42
 DIFF_END          = LICON_TO_GATE + LICON_SIZE + DIFF_LICON_END      # 0.26
 CELL_EDGE_DIFF    = DIFF_SPACE / 2                                   # 0.135
+JOG_MAX           = 0.30       # longest head jog past a group's outer line
+
+# signal contacts sit so that their li1 ends on track 1 or 4 and clears the heads
+N_SIGNAL_LICON_Y  = 0.43
+P_SIGNAL_LICON_Y  = 1.61
+N_SUPPLY_LICON_Y  = N_BAND_BOTTOM + DIFF_LICON_SIDE + LICON_SIZE / 2   # 0.38
+P_SUPPLY_LICON_Y  = P_BAND_TOP - DIFF_LICON_SIDE - LICON_SIZE / 2      # 1.66
+
+# ------------------------------------------------------------------------------
+# Router grid and pins
+# ------------------------------------------------------------------------------
+
+HEAD_LI1_BOTTOM   = GATE_ROW_Y - LICON_SIZE / 2 - LI1_LICON_END        # 0.765
+HEAD_LI1_TOP      = GATE_ROW_Y + LICON_SIZE / 2 + LI1_LICON_END        # 1.095
+MET1_PAD_LONG     = LICON_SIZE + 2 * MET1_MCON_END                     # 0.29, along the track
+MET1_PAD_SHORT    = LICON_SIZE + 2 * MET1_MCON_ENCLOSURE               # 0.23, across it
+PIN_KEEPOUT       = 0.46       # other nets' mcon and met1 from a pin's grid line
+LINE_BESIDE       = 0.14       # router lines each side of a contact, to step round a head
+PIN_TRACK_PAIRS   = ((1, 2), (2, 3), (3, 4))
 
 
 def snap(value, grid=DBU):
@@ -243,6 +265,24 @@ MARGINS = [
      lambda c: c["LICON_TO_GATE"] + c["LICON_SIZE"] + c["DIFF_LICON_END"], "DIFF_LICON_END", -1),
     ("diffusion to cell side", "difftap.3 / 2", DIFF_SPACE / 2,
      lambda c: c["CELL_EDGE_DIFF"], "CELL_EDGE_DIFF", -1),
+    ("N signal contact li1 to head li1", "li.3", LI1_SPACE,
+     lambda c: c["GATE_ROW_Y"] - c["LICON_SIZE"] / 2 - c["LI1_LICON_END"]
+     - c["N_SIGNAL_LICON_Y"] - c["LICON_SIZE"] / 2 - c["LI1_LICON_END"], "N_SIGNAL_LICON_Y", +1),
+    ("N signal contact li1 over track 1", "router terminal", 0.0,
+     lambda c: c["N_SIGNAL_LICON_Y"] + c["LICON_SIZE"] / 2 + c["LI1_LICON_END"]
+     - c["TRACK_OFFSET_Y"] - c["TRACK_PITCH_Y"] - c["LI1_WIDTH"] / 2, "N_SIGNAL_LICON_Y", -1),
+    ("N signal licon in the narrowest finger", "licon.5c", DIFF_LICON_SIDE,
+     lambda c: c["N_BAND_BOTTOM"] + c["SPECIAL_NFET_MIN"] - c["N_SIGNAL_LICON_Y"]
+     - c["LICON_SIZE"] / 2, "N_SIGNAL_LICON_Y", +1),
+    ("P signal contact li1 to track 3 li1", "li.3", LI1_SPACE,
+     lambda c: c["P_SIGNAL_LICON_Y"] - c["LICON_SIZE"] / 2 - c["LI1_LICON_END"]
+     - c["TRACK_OFFSET_Y"] - 3 * c["TRACK_PITCH_Y"] - c["LI1_WIDTH"] / 2, "P_SIGNAL_LICON_Y", -1),
+    ("P signal contact li1 to li1 rail", "li.3", LI1_SPACE,
+     lambda c: c["CELL_HEIGHT"] - c["LI1_RAIL_WIDTH"] / 2 - c["P_SIGNAL_LICON_Y"]
+     - c["LICON_SIZE"] / 2 - c["LI1_LICON_END"], "P_SIGNAL_LICON_Y", +1),
+    ("P signal licon in the narrowest finger", "licon.5c", DIFF_LICON_SIDE,
+     lambda c: c["P_SIGNAL_LICON_Y"] - c["LICON_SIZE"] / 2 - c["P_BAND_TOP"]
+     + c["PFET_MIN_WIDTH"], "P_SIGNAL_LICON_Y", -1),
     ("cell height in met1 pitches", "six tracks", 6 * TRACK_PITCH_Y,
      lambda c: c["CELL_HEIGHT"], "CELL_HEIGHT", -1),
 ]

@@ -11,8 +11,8 @@ import gdstk
 import pytest
 
 from prelix import template as t
-from prelix.stick import build, draw, frame, tap
-from prelix.stick.shapes import write_gds
+from prelix.stick import build, frame, read, tap
+from prelix.stick.shapes import Rect, write_gds
 from prelix.views import lef
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -21,7 +21,7 @@ ROOT = pathlib.Path(__file__).parent.parent
 
 @pytest.fixture(scope="module")
 def inverter():
-    return build.layout_for("prelix__inv_1", "inverter", CASES / "inv_two_fingers.spice")
+    return build.layout_for("prelix__inv_1", "inverter", CASES / "inv_two_fingers.spice")[0]
 
 
 def _covers_access_point(rect, x, track):
@@ -46,14 +46,17 @@ def test_fingers_share_one_head(inverter):
 @pytest.mark.parametrize("pin", ["A", "Y"])
 def test_pins_reach_grid_and_two_tracks(inverter, pin):
     rects = inverter.pins[pin].rects
-    assert any(_covers_access_point(rect, t.grid_x(k), 2) and _covers_access_point(rect, t.grid_x(k), 3)
-               for rect in rects for k in range(3))
+    assert any(_covers_access_point(rect, t.grid_x(k), low) and _covers_access_point(rect, t.grid_x(k), high)
+               for rect in rects for k in range(3) for low, high in t.PIN_TRACK_PAIRS)
 
 
-def test_head_clear_of_output_strip(inverter):
+def test_head_clear_of_output_li1(inverter):
     head = next(r for r in inverter.rects(t.LICON) if abs(r.centre[1] - t.GATE_ROW_Y) < 1e-6)
-    strip = inverter.pins["Y"].rects[0]
-    assert head.x1 + t.LI1_SPACE <= strip.x0 + 1e-9 or strip.x1 + t.LI1_SPACE <= head.x0 + 1e-9
+    head_li1 = Rect(head.x0, t.HEAD_LI1_BOTTOM, head.x1, t.HEAD_LI1_TOP)
+    for strip in inverter.pins["Y"].rects:
+        apart_x = max(head_li1.x0 - strip.x1, strip.x0 - head_li1.x1)
+        apart_y = max(head_li1.y0 - strip.y1, strip.y0 - head_li1.y1)
+        assert max(apart_x, apart_y) >= t.LI1_SPACE - 1e-9
 
 
 def test_shapes_on_grid(inverter):
@@ -63,9 +66,47 @@ def test_shapes_on_grid(inverter):
                 assert abs(value / t.DBU - round(value / t.DBU)) < 1e-6
 
 
-def test_unrouted_net_fails_clearly():
-    with pytest.raises(draw.DrawError, match="net Y needs routing"):
-        build.layout_for("nand2", "inverter", CASES / "nand2_unrouted.spice")
+def test_nand2_routes_in_kit_width():
+    layout, report = build.layout_for("nand2", "nand", CASES / "nand2_unrouted.spice")
+    assert layout.width == pytest.approx(1.38)
+    assert "router passes" in report
+
+
+def test_net_that_cannot_close_fails_with_its_name():
+    schematic = read.read(CASES / "nor3.spice", "nor3")
+    with pytest.raises(build.BuildError, match=r"nets [A-C, ]*Y[ ,A-C]* still share"):
+        build.draw_schematic(schematic, attempts=1, passes=2)
+
+
+def test_long_channel_device_drawn_at_its_length():
+    layout, _ = build.layout_for("inv_long", "inverter", CASES / "inv_long.spice")
+    gates = [rect for rect in layout.rects(t.POLY) if rect.height > 1.5]
+    assert [rect.width for rect in gates] == [pytest.approx(1.0)]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("inv_no_length.spice", "no l= parameter"),
+    ("inv_garbled_length.spice", "is not a number"),
+])
+def test_garbled_or_missing_length_fails(case, message):
+    with pytest.raises(read.NetlistError, match=message):
+        build.layout_for("prelix__inv_1", "inverter", CASES / case)
+
+
+def test_counts_printed_for_every_cell(tmp_path):
+    (tmp_path / "sizes.toml").write_text('[prelix__inv_1]\nfamily = "inverter"\n'
+                                         '[prelix__fill_1]\nfamily = "fill"\n')
+    (tmp_path / "prelix__inv_1.spice").write_text((CASES / "inv_two_fingers.spice").read_text())
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run(
+        [sys.executable, "-m", "prelix.stick.build", "--sizes", str(tmp_path / "sizes.toml"),
+         "--schematics", str(tmp_path), "--out", str(tmp_path)],
+        capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert any("prelix__inv_1" in line and "placement 1 " in line and "router passes" in line
+               for line in lines)
+    assert any("prelix__fill_1" in line for line in lines)
 
 
 def test_missing_schematic_fails_in_build(tmp_path):
@@ -99,7 +140,7 @@ def test_tap_areas_and_implant_spacing():
     assert any(r.contains_point(ntap.x0, ntap.y0) and r.contains_point(ntap.x1, ntap.y1) for r in nsdm)
 
     # 0.38 um to the row's psdm (psdm.1)
-    assert t.IMPLANT_EDGE - island.y1 >= 0.38 - 1e-9
+    assert t.IMPLANT_EDGE - island.y1 >= t.IMPLANT_SPACE - 1e-9
 
 
 def test_fill_is_one_site():
@@ -136,3 +177,29 @@ def test_gds_layers_and_labels(inverter, tmp_path):
     assert {t.MET1, t.LI1, t.POLY, t.DIFF, t.LICON, t.NWELL, t.AREAID_SC} <= layers
     labels = {(label.text, label.layer, label.texttype) for label in cell.labels}
     assert ("A", *t.LI1_LABEL) in labels and ("VPWR", *t.MET1_LABEL) in labels
+
+
+@pytest.mark.parametrize("case, cell", [("nand2_unrouted.spice", "nand2"),
+                                        ("buf_two_stages.spice", "buf"),
+                                        ("inv_two_fingers.spice", "prelix__inv_1")])
+def test_poly_shapes_touch_or_keep_poly_2(case, cell):
+    layout, _ = build.layout_for(cell, "any", CASES / case)
+    rects = layout.rects(t.POLY)
+
+    def filled(a, b):
+        # the gap between facing shapes is covered by a third shape
+        if a.x1 < b.x0 or b.x1 < a.x0:
+            gap = Rect(min(a.x1, b.x1), max(a.y0, b.y0), max(a.x0, b.x0), min(a.y1, b.y1))
+        else:
+            gap = Rect(max(a.x0, b.x0), min(a.y1, b.y1), min(a.x1, b.x1), max(a.y0, b.y0))
+        return any(r.x0 <= gap.x0 + 1e-9 and gap.x1 <= r.x1 + 1e-9
+                   and r.y0 <= gap.y0 + 1e-9 and gap.y1 <= r.y1 + 1e-9 for r in rects)
+
+    for index, a in enumerate(rects):
+        for b in rects[index + 1:]:
+            apart_x = max(a.x0 - b.x1, b.x0 - a.x1)
+            apart_y = max(a.y0 - b.y1, b.y0 - a.y1)
+            apart = max(apart_x, apart_y)
+            if apart <= 1e-9 or apart >= t.POLY_SPACE - 1e-9:
+                continue
+            assert min(apart_x, apart_y) < -1e-9 and filled(a, b), (a, b)

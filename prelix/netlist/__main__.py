@@ -47,9 +47,10 @@ def main(argv=None):
             sys.exit(f"prelix.netlist: {cell} has no entry in {options.sizes}")
         try:
             module = build(cell, sizes[cell])
-        except (rules.DeviceError, TypeError) as error:
+            text = write.spice_text(module, banner(cell))
+        except (rules.DeviceError, write.WriteError, TypeError) as error:
             sys.exit(f"prelix.netlist: {cell}: {error}")
-        (out / f"{cell}.spice").write_text(write.spice_text(module, banner(cell)))
+        (out / f"{cell}.spice").write_text(text)
         print(f"prelix.netlist: wrote {out / (cell + '.spice')}")
 
 

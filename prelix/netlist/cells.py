@@ -63,6 +63,85 @@ def inverter(name, wn, wp, fingers):
     return module
 
 
+def _check_inputs(name, inputs):
+    if not isinstance(inputs, list):
+        raise rules.DeviceError(f"{name}: inputs must be a list of pin names, not {inputs!r}")
+    if not inputs:
+        raise rules.DeviceError(f"{name}: the gate has no inputs")
+
+    # Pins must be upper case, so they never clash with the internal nets
+    # (n1, p1, an) or with one another once lower-cased into device names.
+    taken = set(ROW_PORTS) | {"Y"}
+    for pin in inputs:
+        if not (isinstance(pin, str) and pin.isidentifier() and pin.isupper()) or pin in taken:
+            raise rules.DeviceError(f"{name}: input {pin!r} is not a free upper-case pin name")
+        taken.add(pin)
+
+
+def _stack(module, prefix, count):
+    """Internal nets of a series stack, named PREFIX1 upwards."""
+    return [module.add(h.Signal(name=f"{prefix}{index}")) for index in range(1, count)]
+
+
+def nand(name, inputs, wn, wp):
+    """Y = !(A & B ...), the first input nearest Y in the N stack."""
+    _check_inputs(name, inputs)
+    module = _module(name, (*inputs, "Y"))
+    nmodel, pmodel = rules.nfet_model(wn), rules.pfet_model(wp)
+
+    # N stack, Y down to VGND
+    nets = [module.Y, *_stack(module, "n", len(inputs)), module.VGND]
+    for index, pin in enumerate(inputs):
+        _add_fingers(module, f"mn{pin.lower()}", nmodel, 1, wn, t.GATE_LENGTH,
+                     nets[index], module.get(pin), nets[index + 1], module.VNB)
+
+    # P network, parallel
+    for pin in inputs:
+        _add_fingers(module, f"mp{pin.lower()}", pmodel, 1, wp, t.GATE_LENGTH,
+                     module.Y, module.get(pin), module.VPWR, module.VPB)
+    return module
+
+
+def nor(name, inputs, wn, wp):
+    """Y = !(A | B ...), the first input nearest VPWR in the P stack."""
+    _check_inputs(name, inputs)
+    module = _module(name, (*inputs, "Y"))
+    nmodel, pmodel = rules.nfet_model(wn), rules.pfet_model(wp)
+
+    # N network, parallel
+    for pin in inputs:
+        _add_fingers(module, f"mn{pin.lower()}", nmodel, 1, wn, t.GATE_LENGTH,
+                     module.Y, module.get(pin), module.VGND, module.VNB)
+
+    # P stack, VPWR down to Y, drains toward Y
+    nets = [module.VPWR, *_stack(module, "p", len(inputs)), module.Y]
+    for index, pin in enumerate(inputs):
+        _add_fingers(module, f"mp{pin.lower()}", pmodel, 1, wp, t.GATE_LENGTH,
+                     nets[index + 1], module.get(pin), nets[index], module.VPB)
+    return module
+
+
+def buffer(name, wn1, wp1, wn2, wp2, fingers2):
+    """X = A through two inverters, the second of FINGERS2 fingers."""
+    if fingers2 < 1:
+        raise rules.DeviceError(f"{name}: second-stage finger count {fingers2} must be at least 1")
+    module = _module(name, ("A", "X"))
+    middle = module.add(h.Signal(name="an"))
+
+    # first stage
+    _add_fingers(module, "mn1", rules.nfet_model(wn1), 1, wn1, t.GATE_LENGTH,
+                 middle, module.A, module.VGND, module.VNB)
+    _add_fingers(module, "mp1", rules.pfet_model(wp1), 1, wp1, t.GATE_LENGTH,
+                 middle, module.A, module.VPWR, module.VPB)
+
+    # second stage
+    _add_fingers(module, "mn2", rules.nfet_model(wn2), fingers2, wn2, t.GATE_LENGTH,
+                 module.X, middle, module.VGND, module.VNB)
+    _add_fingers(module, "mp2", rules.pfet_model(wp2), fingers2, wp2, t.GATE_LENGTH,
+                 module.X, middle, module.VPWR, module.VPB)
+    return module
+
+
 def tap(name):
     """Well ties only: the n+ tap and p+ tap are wires to the rails."""
     module = h.Module(name=name)
@@ -78,6 +157,9 @@ def fill(name):
 
 GENERATORS = {
     "inverter": inverter,
+    "nand": nand,
+    "nor": nor,
+    "buffer": buffer,
     "tap": tap,
     "fill": fill,
 }

@@ -1,17 +1,17 @@
 # ------------------------------------------------------------------------------
-# heads.py     Poly contact heads in the gate-contact row
+# heads.py     Poly contact head windows and widening
 # ------------------------------------------------------------------------------
-"""Placement of the poly heads in the single gate-contact row.
+"""Windows of the poly heads in the single gate-contact row.
 
-A group is the set of poly lines of one device. Its lines are joined by a
-horizontal bar in the row and carry one head, which may sit anywhere along
-the bar or on a short jog past either outer line. Because the bar of one
-group cannot cross another group's line, the groups follow each other from
-left to right and so do their heads.
+A group is a run of neighbouring poly lines of one gate net. Its lines are
+joined by a horizontal bar in the row and carry one head, which may sit
+anywhere along the bar or on a short jog past either outer line. Because the
+bar of one group cannot cross another group's line, the groups follow each
+other from left to right and so do their heads. The router picks each head
+from its window.
 """
 
 import math
-from fractions import Fraction
 
 from prelix import template as t
 
@@ -19,14 +19,12 @@ from prelix import template as t
 # Rules
 # ------------------------------------------------------------------------------
 
-JOG_MAX = 0.30                 # longest jog past an outer line, not in template.py
-
 # integer units of 0.1 nm, so the rule checks are exact
 _SCALE = 10000
 _GRID  = round(t.DBU * _SCALE)
 _PITCH = round(t.HEAD_PITCH_MIN * _SCALE)
 _CLEAR = round(t.HEAD_TO_POLY_MIN * _SCALE)
-_JOG   = round(JOG_MAX * _SCALE)
+_JOG   = round(t.JOG_MAX * _SCALE)
 
 
 class HeadPlacementError(ValueError):
@@ -47,7 +45,6 @@ class _Group:
         self.name = name
         self.lo = xs[0]
         self.hi = xs[-1]
-        self.mean = Fraction(sum(xs), len(xs))
 
 
 def _parse(lines):
@@ -82,15 +79,6 @@ def _parse(lines):
         else:
             runs.append((group, [x]))
     return points, [_Group(group, xs) for group, xs in runs]
-
-
-def _ranks(groups):
-    names = [group.name for group in groups]
-    try:
-        ordered = sorted(names)
-    except TypeError:
-        ordered = sorted(names, key=repr)
-    return {name: index for index, name in enumerate(ordered)}
 
 
 def _ceil_grid(value):
@@ -142,111 +130,32 @@ def _check_fit(groups):
         heads.append(need)
 
 # ------------------------------------------------------------------------------
-# Placement
+# Windows
 # ------------------------------------------------------------------------------
 
 
-def _forbidden(blocked, bounds):
-    """Test for head centres that the li1 or the cell edges rule out."""
-    reach = round((t.LICON_SIZE / 2 + t.LI1_SPACE) * _SCALE)
-    spans = []
-    for item in blocked or ():
-        try:
-            x0, x1 = (round(value * _SCALE) for value in item)
-        except (TypeError, ValueError):
-            raise ValueError(f"blocked span {item!r} is not an (x0, x1) pair") from None
-        if x1 < x0:
-            raise ValueError(f"blocked span {item!r} is reversed")
-        spans.append((x0 - reach, x1 + reach))
-    if bounds is None:
-        low, high = None, None
-    else:
-        low, high = (round(value * _SCALE) for value in bounds)
+def windows(lines, bounds=None):
+    """Legal head centres of every group as {group: (least, greatest)} in um.
 
-    def test(head):
-        if low is not None and not low <= head <= high:
-            return True
-        return any(start < head < end for start, end in spans)
-    return test
-
-
-def place_heads(lines, blocked=(), bounds=None):
-    """Place one head for every group of poly lines.
-
-    LINES holds (x_centre, group) pairs in any order. BLOCKED lists the
-    x spans of li1 that crosses the gate-contact row (signal straps), which a
-    head's li1 must clear by LI1_SPACE. BOUNDS is the (least, greatest) head
-    centre that keeps the head inside the cell. The result maps every
-    group to its head centre, snapped to the 0.005 um grid. A head keeps
-    HEAD_PITCH_MIN to every other head and HEAD_TO_POLY_MIN to the lines of
-    other groups, and lies no further than JOG_MAX past its group's outer
-    lines. HeadPlacementError is raised when no such placement exists.
-
-    The placement with the least total distance of the heads from their
-    group means is taken, then the least sum of squared distances. Remaining
-    ties keep the head of the group that sorts first by name nearest its
-    mean, and then favour heads near the middle of all lines. Neither rule
-    depends on direction, so a mirrored row gets mirrored heads.
+    A window keeps HEAD_TO_POLY_MIN to the lines of the neighbouring groups
+    and JOG_MAX past the group's own outer lines, and lies within BOUNDS
+    (least and greatest centre) when they are given. The windows say
+    nothing of the pitch between heads, which the router keeps.
     """
-    points, groups = _parse(lines)
+    _, groups = _parse(lines)
     _check_fit(groups)
-    forbidden = _forbidden(blocked, bounds)
-
-    ranks = _ranks(groups)
-    count = len(groups)
-    middle = Fraction(points[0][0] + points[-1][0], 2)
-
-    def cost(group, head):
-        offset = head - group.mean
-        vector = [0] * (2 + 3 * count)
-        vector[0] = abs(offset)
-        vector[1] = offset * offset
-        rank = ranks[group.name]
-        vector[2 + rank] = abs(offset)
-        vector[2 + count + rank] = abs(head - middle)
-        vector[2 + 2 * count + rank] = head
-        return vector
-
-    def add(first, second):
-        return tuple(a + b for a, b in zip(first, second))
-
-    # best total per head position, group by group
-    layers = []
-    previous = None
+    if bounds is not None:
+        least, greatest = (round(value * _SCALE) for value in bounds)
+    result = {}
     for index, group in enumerate(groups):
         low, high, _, _ = _window(groups, index)
-        layer = []
-        pointer = 0
-        running = None
-        for head in range(low, high + 1, _GRID):
-            if forbidden(head):
-                continue
-            own = cost(group, head)
-            if previous is None:
-                layer.append((tuple(own), head, None))
-                continue
-            while pointer < len(previous) and previous[pointer][1] <= head - _PITCH:
-                if running is None or previous[pointer][0] < previous[running][0]:
-                    running = pointer
-                pointer += 1
-            if running is not None:
-                layer.append((add(previous[running][0], own), head, running))
-        if not layer:
-            raise HeadPlacementError(
-                group.name, group.name, None,
-                f"no room for the head of {group.name!r} clear of the li1 straps "
-                f"and the cell edges")
-        layers.append(layer)
-        previous = layer
-
-    # walk back from the best last head
-    choice = min(range(len(previous)), key=lambda k: previous[k][0])
-    heads = {}
-    for index in range(count - 1, -1, -1):
-        _, head, back = layers[index][choice]
-        heads[groups[index].name] = _um(head)
-        choice = back
-    return {group.name: heads[group.name] for group in groups}
+        if bounds is not None:
+            low, high = max(low, _ceil_grid(least)), min(high, _floor_grid(greatest))
+        if low > high:
+            raise HeadPlacementError(group.name, group.name, None,
+                                     f"no room for the head of {group.name!r} inside the cell")
+        result[group.name] = (_um(low), _um(high))
+    return result
 
 # ------------------------------------------------------------------------------
 # Widening

@@ -50,8 +50,12 @@ class Pin:
     name: str
     direction: str          # INPUT, OUTPUT, INOUT
     use: str                # SIGNAL, POWER, GROUND
-    layer: tuple            # drawing layer of the pin shapes
-    rects: list = field(default_factory=list)
+    layer: tuple            # drawing layer of the label
+    shapes: dict = field(default_factory=dict)     # drawing layer -> rects
+
+    @property
+    def rects(self):
+        return list(self.shapes.get(self.layer, []))
 
 
 @dataclass
@@ -74,7 +78,7 @@ class CellLayout:
     def add_pin(self, name, direction, use, layer, rect):
         rect = self.add(layer, rect)
         pin = self.pins.setdefault(name, Pin(name, direction, use, layer))
-        pin.rects.append(rect)
+        pin.shapes.setdefault(layer, []).append(rect)
         return rect
 
     def rects(self, layer):
@@ -104,10 +108,12 @@ def write_gds(layout, path):
                                      layer=layer, datatype=datatype))
 
     for pin in layout.pins.values():
-        pin_layer, label_layer = PIN_LAYERS[pin.layer]
-        for rect in pin.rects:
-            cell.add(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1),
-                                     layer=pin_layer[0], datatype=pin_layer[1]))
+        for layer, rects in pin.shapes.items():
+            pin_layer = PIN_LAYERS[layer][0]
+            for rect in rects:
+                cell.add(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1),
+                                         layer=pin_layer[0], datatype=pin_layer[1]))
+        label_layer = PIN_LAYERS[pin.layer][1]
         x, y = pin.rects[0].centre
         cell.add(gdstk.Label(pin.name, (t.snap(x), t.snap(y)),
                              layer=label_layer[0], texttype=label_layer[1]))

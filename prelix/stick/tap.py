@@ -17,7 +17,7 @@ from prelix.stick import frame
 from prelix.stick.shapes import CellLayout, Rect
 
 STRIP            = t.IMPLANT_OVERHANG
-PTAP_IMPLANT_TOP = t.snap(t.IMPLANT_EDGE - 0.38)         # psdm.1 to the row's psdm
+PTAP_IMPLANT_TOP = t.snap(t.IMPLANT_EDGE - t.IMPLANT_SPACE)  # psdm.1 to the row's psdm
 NTAP_IMPLANT_TOP = t.snap(t.CELL_HEIGHT - STRIP)
 PTAP_BOTTOM      = t.snap(STRIP + t.IMPLANT_OPPOSITE)
 PTAP_TOP         = t.snap(PTAP_IMPLANT_TOP - t.IMPLANT_OPPOSITE)

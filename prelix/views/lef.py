@@ -78,8 +78,12 @@ def cell_text(layout):
             lines += [f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
             if pin.use in ("POWER", "GROUND"):
                 lines.append("    SHAPE ABUTMENT ;")
-            lines += ["    PORT", f"      LAYER {LAYER_NAMES[pin.layer]} ;"]
-            lines += [f"        {_rect(rect)}" for rect in sorted(pin.rects, key=lambda r: (r.y0, r.x0))]
+            lines.append("    PORT")
+            for layer in (t.LI1, t.MET1):
+                if pin.shapes.get(layer):
+                    lines.append(f"      LAYER {LAYER_NAMES[layer]} ;")
+                    lines += [f"        {_rect(rect)}"
+                              for rect in sorted(pin.shapes[layer], key=lambda r: (r.y0, r.x0))]
         else:
             layer, use, rect = wells[name]
             lines += ["    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT",
@@ -88,7 +92,7 @@ def cell_text(layout):
 
     obstruction = []
     for layer in (t.LI1, t.MET1):
-        pin_rects = [rect for pin in layout.pins.values() if pin.layer == layer for rect in pin.rects]
+        pin_rects = [rect for pin in layout.pins.values() for rect in pin.shapes.get(layer, [])]
         rects = [rect for rect in layout.rects(layer) if not _covered(rect, pin_rects)]
         if rects:
             obstruction.append(f"    LAYER {LAYER_NAMES[layer]} ;")

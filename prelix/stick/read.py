@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# netlist.py     Schematic reader for the stick step
+# read.py     Schematic reader for the stick step
 # ------------------------------------------------------------------------------
 
 import pathlib

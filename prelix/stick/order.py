@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# euler.py     Gate ordering along common Euler paths
+# order.py     Gate ordering along common Euler paths
 # ------------------------------------------------------------------------------
 """Gate ordering for the stick diagram.
 

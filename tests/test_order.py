@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------
-# test_euler.py     Gate ordering along common Euler paths
+# test_order.py     Gate ordering along common Euler paths
 # ------------------------------------------------------------------------------
 
 import pytest
 
-from prelix.stick.euler import Device, order_gates, order_single
+from prelix.stick.order import Device, order_gates, order_single
 
 # ------------------------------------------------------------------------------
 # Networks, as (name, gate, a, b)

@@ -1,0 +1,5 @@
+* Test input: an inverter whose pfet length is not a number
+.subckt prelix__inv_1 A VGND VNB VPB VPWR Y
+Xmn_f0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xmp_f0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.1S
+.ends

@@ -45,11 +45,11 @@ built yet, so it is empty only when the library is complete.
 |--------------------|--------------------------------------------------------------|
 | `prelix/template.py` | Row template, the only place holding layer numbers and template coordinates |
 | `prelix/netlist/`  | Hdl21 cell generators, writing `build/cells/NAME.spice`      |
-| `prelix/stick/`    | Euler ordering, contact heads, column placement, li1 routing, GDS writer |
+| `prelix/stick/`   | Stick step in stages: read, group, order, place, route, write; `build.py` drives them |
 | `prelix/views/`    | LEF writer                                                   |
 | `cells/`           | Committed schematics (generated) and `sizes.toml`, the chosen widths |
 | `lef/`, `verilog/` | Committed views                                              |
-| `signoff/`         | `prelix.toml`, the locked `prelix.limits.toml`, `pending`    |
+| `signoff/`         | `prelix.toml`, the locked `prelix.limits.toml`, `cases.toml` (test cases), `pending` |
 | `tests/`           | pytest suites, `tests/cases/` (own inputs)                   |
 | `doc/`             | Template datasheet, design review table                      |
 
@@ -59,16 +59,24 @@ them with the ones rebuilt in `build/` (the `rebuilt` check).
 ## 4. Cells
 
 The cells built so far are listed below with their sizes from the LEF written
-by `make cells`.
+by `make cells`. Every one passes drc, abutment, lvs, pex, lef, original and
+logic in `signoff run`.
 
-| Cell             | Function           | Size (um)     | Devices                                |
-|------------------|--------------------|---------------|----------------------------------------|
-| `prelix__inv_1`  | Y = !A             | 1.38 x 2.04   | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55 |
-| `prelix__tap_1`  | Well ties          | 0.92 x 2.04   | none                                   |
-| `prelix__fill_1` | Filler             | 0.46 x 2.04   | none                                   |
+| Cell              | Function             | Size (um)   | Devices                                        |
+|-------------------|----------------------|-------------|------------------------------------------------|
+| `prelix__inv_1`   | Y = !A               | 1.38 x 2.04 | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55     |
+| `prelix__nand2_1` | Y = !(A & B)         | 1.38 x 2.04 | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55     |
+| `prelix__nor2_1`  | Y = !(A \| B)        | 1.38 x 2.04 | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55     |
+| `prelix__nor3_1`  | Y = !(A \| B \| C)   | 2.30 x 2.04 | 3 x nfet_01v8 0.42, 3 x pfet_01v8_hvt 0.55     |
+| `prelix__buf_2`   | X = A                | 2.76 x 2.04 | 4 x nfet_01v8 0.42, 4 x pfet_01v8_hvt 0.55     |
+| `prelix__tap_1`   | Well ties            | 0.92 x 2.04 | none                                           |
+| `prelix__fill_1`  | Filler               | 0.46 x 2.04 | none                                           |
 
-The tap cell is two sites wide, not one, for the reason given in the template
-datasheet (`doc/template.rst`, section 4).
+The tap cell is two sites wide, not one, and nor3_1 five sites, not four,
+for the reasons given in the template datasheet (`doc/template.rst`,
+sections 4 and 5). `make cases` draws the stick step's test case of one
+domino node (`tests/cases/domino_node.spice`) and runs drc and lvs on it with
+`signoff/cases.toml`.
 
 ## 5. CI step times
 
