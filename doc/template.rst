@@ -193,9 +193,9 @@ strap or contact of another net is removed for that net. Shapes of one net
 that face each other across less than the spacing are bridged when drawn.
 
 Each gate group is a terminal that any one of its candidate heads meets, so
-the router chooses the heads. Nets are routed one at a time and ripped up
-for 40 passes, with a history cost on every vertex that was overused and a
-present cost that grows by 1.6 each pass. Wiring costs 1.0 a um in li1, 2.5 a
+the router chooses the heads. Nets are routed one at a time and ripped up for
+40 passes, with a history cost of 0.5 added to every vertex that was overused
+and a present cost that doubles each pass. Wiring costs 1.0 a um in li1, 2.5 a
 um in met1 and 0.6 a via, so met1 is used where li1 does not close. A route is
 accepted only with no overused vertex. The drawn wiring is then checked once
 more against the spacing rules and m1.6, and a failure rejects the attempt.
@@ -217,20 +217,23 @@ li1 and met1 is OBS. Pins are li1 only.
 The cells drawn by the stick step are listed in the following table, with the
 widths written by ``make cells`` in CI and the kit twin's width.
 
-=================  ==========  ============  =============================================
+=================  ==========  ============  ====================================================
 Cell               Width, um   Kit twin, um  Layout
-=================  ==========  ============  =============================================
+=================  ==========  ============  ====================================================
 prelix__inv_1      1.38        1.38          two fingers, one head
-prelix__nand2_1    1.38        1.38          one strip, output in li1
-prelix__nor2_1     1.38        1.38          one strip, output in li1
-prelix__nor3_1     2.30        1.84          one strip, one site of slack between B and C
-prelix__buf_2      2.76        1.84          two strips, three output fingers
-=================  ==========  ============  =============================================
+prelix__nand2_1    1.38        1.38          one strip, all signal wiring in li1
+prelix__nor2_1     1.38        1.38          one strip, all signal wiring in li1
+prelix__nor3_1     2.30        1.84          one strip, a spare site between B and C, Y in met1
+prelix__buf_2      2.76        1.84          one strip, a spare site, three output fingers
+=================  ==========  ============  ====================================================
 
-nor3_1 does not route in four sites. Its middle head is pinned to its line
-by the 0.42 um head-to-poly rule, so the output's one crossing of the
-gate-contact row has room only between heads that a pin keepout or a strap
-then blocks. The five-site layout puts the spare site between B and C.
+buf_2 does not route in five sites under the pin keepout, because the net from
+the first stage to the second must cross the keepout of pin A in met1 (Prelix
+Design Review, section 7, finding S3). nor3_1 does not route in four sites.
+Its middle head is pinned to its line by the 0.42 um head-to-poly rule, so the
+output's one crossing of the gate-contact row has room only between heads that
+a pin keepout or a strap then blocks. The five-site layout puts the spare site
+between B and C.
 
 The nand2_1, nor2_1 and nor3_1 devices are one finger each at the widest
 that the bands hold (0.42 um nfet, 0.55 um pfet), against 0.65 and 1.0 um in

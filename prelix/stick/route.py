@@ -43,9 +43,9 @@ HEAD_COST    = 0.5         # per um of jog from the group's lines
 PIN_COST     = 0.2
 VERTEX_COST  = 0.01
 PASSES       = 40
-HISTORY_STEP = 1.0
-PRESENT_BASE = 0.5
-PRESENT_RATE = 1.6
+HISTORY_STEP = 0.5
+PRESENT_BASE = 1.0
+PRESENT_RATE = 2.0
 
 
 class RouteError(ValueError):
@@ -491,13 +491,17 @@ def build(placement):
                               "li1": [square(x, y, li1_size)]}, base=VIA_COST / 2, track=track))
 
     # wires
-    edge_of = {}
-    half_li1, half_met1 = li1_size // 2, met1_size // 2
-    for y in rows:
+    half_li1 = li1_size // 2
+
+    def run(layer, y, cost, half):
         for left, right in zip(xs, xs[1:]):
-            a, b = graph.index[("li1", left, y)], graph.index[("li1", right, y)]
-            graph.add_edge(a, b, LI1_COST * (right - left) / NM, "li1",
-                           (left - half_li1, y - half_li1, right + half_li1, y + half_li1))
+            a, b = graph.index[(layer, left, y)], graph.index[(layer, right, y)]
+            graph.add_edge(a, b, cost * (right - left) / NM, layer,
+                           (left - half, y - half, right + half, y + half))
+
+    edge_of = {}
+    for y in rows:
+        run("li1", y, LI1_COST, half_li1)
     for x in xs:
         for low, high in zip(rows, rows[1:]):
             a, b = graph.index[("li1", x, low)], graph.index[("li1", x, high)]
@@ -505,10 +509,7 @@ def build(placement):
                            (x - half_li1, low - half_li1, x + half_li1, high + half_li1))
             edge_of[(x, low, high)] = len(graph.edges) - 1
     for y in tracks:
-        for left, right in zip(xs, xs[1:]):
-            a, b = graph.index[("met1", left, y)], graph.index[("met1", right, y)]
-            graph.add_edge(a, b, MET1_COST * (right - left) / NM, "met1",
-                           (left - half_met1, y - half_met1, right + half_met1, y + half_met1))
+        run("met1", y, MET1_COST, met1_size // 2)
         for x in xs:
             via = graph.index[("via", x, y)]
             graph.add_edge(graph.index[("li1", x, y)], via, VIA_COST / 2)

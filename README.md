@@ -73,7 +73,7 @@ logic in `signoff run`.
 | `prelix__fill_1`  | Filler               | 0.46 x 2.04 | none                                           |
 
 The tap cell is two sites wide, not one, and nor3_1 five sites, not four,
-for the reasons given in the template datasheet (`doc/template.rst`,
+for the reasons given in the template datasheet (Prelix Row Template,
 sections 4 and 5). `make cases` draws the stick step's test case of one
 domino node (`tests/cases/domino_node.spice`) and runs drc and lvs on it with
 `signoff/cases.toml`.
@@ -83,15 +83,18 @@ domino node (`tests/cases/domino_node.spice`) and runs drc and lvs on it with
 CI runs `.ci/run`, which installs the two environments and calls `make test`.
 Each step of `make test` writes its time to `build/steps.txt`. The times
 below were measured by one run of `.ci/run` on a clean clone, with an empty
-HOME, on the 8-core development machine (2026-12-19); a 2-core machine will
-take longer on the environments and the sign-off.
+HOME, on the 8-core development machine (2026-12-20); a 2-core machine will
+take longer on the environments and the sign-off. The layout and cases steps
+are the stick step, whose router runs on one core.
 
 | Step                         | Time   |
 |------------------------------|--------|
-| Python environments (pip)    | 45 s   |
-| pytest (157 tests)           | 7.3 s  |
-| schematics (Hdl21)           | 1.5 s  |
-| layout (GDS and LEF)         | 0.2 s  |
-| png (KLayout)                | 9.0 s  |
-| signoff run                  | 8.6 s  |
-| Whole `.ci/run`              | 72 s   |
+| Python environments (pip)    | 55 s   |
+| pytest (223 tests)           | 27.8 s |
+| schematics (Hdl21)           | 2.2 s  |
+| layout (GDS and LEF)         | 53.5 s |
+| png (KLayout)                | 25.9 s |
+| cases (domino node drawn)    | 104 s  |
+| signoff run on the case      | 8.3 s  |
+| signoff run                  | 12.3 s |
+| Whole `.ci/run`              | 289 s  |
