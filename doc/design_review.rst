@@ -330,10 +330,11 @@ The following cases held:
 6. Review of the Stick Step and the Amended Units
 =================================================
 
-The plan's stick step (Prelix Architecture, section 2.1) and the answers to
-the four cases were reviewed by one fresh reviewer after the first cells were
-drawn. Its six findings, with the fix in the plan and the cover of each, are
-listed in the following table.
+After the first cells were drawn, one fresh reviewer worked concrete cases
+through the plan's stick step (Prelix Architecture, section 2.1) and the
+answers to the four cases, as the Design Review of the Prelix Architecture
+records in its section 4. Its six findings, with the fix in the plan and the
+cover of each, are listed in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -89,12 +89,12 @@ are the stick step, whose router runs on one core.
 
 | Step                         | Time   |
 |------------------------------|--------|
-| Python environments (pip)    | 55 s   |
-| pytest (223 tests)           | 27.8 s |
-| schematics (Hdl21)           | 2.2 s  |
-| layout (GDS and LEF)         | 53.5 s |
-| png (KLayout)                | 25.9 s |
-| cases (domino node drawn)    | 104 s  |
-| signoff run on the case      | 8.3 s  |
-| signoff run                  | 12.3 s |
-| Whole `.ci/run`              | 289 s  |
+| Python environments (pip)    | 62 s   |
+| pytest (223 tests)           | 28.6 s |
+| schematics (Hdl21)           | 1.7 s  |
+| layout (GDS and LEF)         | 48.7 s |
+| png (KLayout)                | 24.9 s |
+| cases (domino node drawn)    | 91.7 s |
+| signoff run on the case      | 6.9 s  |
+| signoff run                  | 13.2 s |
+| Whole `.ci/run`              | 278 s  |
