@@ -87,3 +87,15 @@ def test_extra_slack_goes_between_groups():
     tight_gaps = [b.x - a.x for a, b in zip(list(tight.columns()), list(tight.columns())[1:])]
     assert gaps[0] == pytest.approx(tight_gaps[0])
     assert gaps[1] > tight_gaps[1] + t.SITE_WIDTH / 2
+
+
+def test_ordering_that_cannot_be_placed_is_skipped(buffer):
+    good = [item for item in place.orderings(buffer) if item[0] == "whole"]
+    broken = [("broken", [[]])]
+    first = place.attempts(buffer, (0,), broken + good)[0]
+    assert first[0] == "whole"
+
+
+def test_no_placeable_ordering_fails(buffer):
+    with pytest.raises(place.PlaceError, match="no ordering can be placed"):
+        place.attempts(buffer, (0,), [("broken", [[]])])

@@ -8,7 +8,7 @@ import sys
 import tomllib
 
 from prelix import template as t
-from prelix.stick import frame, place, read, route, tap, write
+from prelix.stick import frame, heads, place, read, route, tap, write
 from prelix.stick.shapes import write_gds
 from prelix.views import lef
 
@@ -28,12 +28,13 @@ def draw_schematic(schematic, attempts=ATTEMPTS, passes=route.PASSES):
     for number, (label, extra, shift, strips) in enumerate(place.attempts(schematic, EXTRA_SITES), 1):
         if number > attempts:
             break
-        placement = place.place(schematic, strips, label, extra, shift)
         try:
+            placement = place.place(schematic, strips, label, extra, shift)
             routing = route.route(placement, passes)
             layout = write.draw(placement, routing)
-        except (route.RouteError, write.DrawError) as error:
-            tried.append(f"{label}, {placement.width:.2f} um, {shift}: {error}")
+        except (place.PlaceError, heads.HeadPlacementError, route.RouteError,
+                write.DrawError) as error:
+            tried.append(f"{label}, {extra} extra sites, {shift}: {error}")
             continue
         report = (f"{schematic.name}: {placement.width:.2f} um ({t.sites_for(placement.width)} sites), "
                   f"placement {number} ({label}, {shift} shift), {routing.passes} router passes")

@@ -375,6 +375,8 @@ def _shift_for(mode, slack, strips):
 def place(schematic, strips_order, label="whole", extra_sites=0, shift="grid"):
     """Place one ordering; return a Placement."""
     fingers = {finger.name: finger for finger in schematic.fingers}
+    if not strips_order or not all(strips_order):
+        raise PlaceError(f"{label}: an ordering needs at least one column in every strip")
     strips = [Strip(_columns(strip, fingers)) for strip in strips_order]
     for strip in strips:
         strip.nodes = {band: _band_nodes(strip.columns, band) for band in BANDS}
@@ -433,14 +435,20 @@ def attempts(schematic, extra_sites=(0, 1), candidates=None):
     CANDIDATES are (label, strips) orderings, by default those of orderings().
     Ties in width keep the order of the candidates.
     """
-    result = []
+    result, refused = [], []
     for rank, (label, strips) in enumerate(candidates or orderings(schematic)):
-        base = place(schematic, strips, label)
+        try:
+            base = place(schematic, strips, label)
+        except (PlaceError, heads.HeadPlacementError) as error:
+            refused.append(f"{label}: {error}")
+            continue
         modes = list(SHIFTS) + [f"gap{k}" for k in range(len(base.groups) - 1)] + ["spread"]
         for extra in extra_sites:
             for order_of_mode, shift in enumerate(modes):
                 result.append((base.width + extra * t.SITE_WIDTH, extra, rank, order_of_mode,
                                shift, label, strips))
     # at one width the best ordering with a spare site goes before a worse ordering
+    if not result:
+        raise PlaceError(f"no ordering can be placed: {'; '.join(refused)}")
     result.sort(key=lambda item: (round(item[0], 6), item[2], item[1], item[3]))
     return [(label, extra, shift, strips) for _, extra, _, _, shift, label, strips in result]
