@@ -89,12 +89,12 @@ are the stick step, whose router runs on one core.
 
 | Step                         | Time   |
 |------------------------------|--------|
-| Python environments (pip)    | 62 s   |
-| pytest (223 tests)           | 28.6 s |
-| schematics (Hdl21)           | 1.7 s  |
-| layout (GDS and LEF)         | 48.7 s |
-| png (KLayout)                | 24.9 s |
-| cases (domino node drawn)    | 91.7 s |
-| signoff run on the case      | 6.9 s  |
-| signoff run                  | 13.2 s |
-| Whole `.ci/run`              | 278 s  |
+| Python environments (pip)    | 59 s   |
+| pytest (225 tests)           | 25.1 s |
+| schematics (Hdl21)           | 1.9 s  |
+| layout (GDS and LEF)         | 34.1 s |
+| png (KLayout)                | 22.5 s |
+| cases (domino node drawn)    | 80.8 s |
+| signoff run on the case      | 9.6 s  |
+| signoff run                  | 11.8 s |
+| Whole `.ci/run`              | 245 s  |
