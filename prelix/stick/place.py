@@ -207,7 +207,7 @@ def _check_fixed(strips):
             if column.gate not in FIXED_GATES or column.n is None:
                 continue
             sides = [node for node in strip.nodes["n"] if index in (node.left, node.right)]
-            if not any(node.contact and node.net not in (SUPPLY["n"],) for node in sides):
+            if not any(node.contact and node.net != SUPPLY["n"] for node in sides):
                 raise PlaceError(f"{column.n.name} on {column.gate} is not next to a contacted node")
 
 # ------------------------------------------------------------------------------
@@ -400,7 +400,8 @@ def place(schematic, strips_order, label="whole", extra_sites=0, shift="grid"):
     if shift.startswith("gap") and spread and slack > 0:
         key = spread[int(shift[3:]) % len(spread)]
         extra[key] = t.snap(extra.get(key, 0.0) + slack)
-        drawn, slack = _positions(strips, extra), 0.0
+        _positions(strips, extra)
+        slack = 0.0
     elif shift == "spread" and spread and slack > 0:
         share = t.snap(int(slack / len(spread) / t.DBU) * t.DBU)
         for key in spread:

@@ -97,7 +97,6 @@ class Vertex:
     base: float = VERTEX_COST
     claims: list = field(default_factory=list)
     claim_edges: list = field(default_factory=list)
-    group: object = None             # head group name
     leaf: bool = False               # entered only as a target
     keepout: object = None           # pin: (x, first track, last track)
     track: object = None
@@ -121,7 +120,8 @@ class Graph:
         self.vertices = []
         self.edges = []
         self.adjacent = []
-        self.fixed = []              # (layer, rect, net)
+        self.rails = []              # (layer, rect, net), drawn by the frame
+        self.fixed = []              # rails and contact li1, (layer, rect, net)
         self.index = {}
 
     def add_vertex(self, key, vertex):
@@ -222,7 +222,6 @@ class NetRoute:
 class Routing:
     nets: dict                       # net -> NetRoute
     heads: dict                      # group -> x (nm)
-    pins: dict                       # net -> pin vertex
     passes: int
     graph: Graph
 
@@ -424,19 +423,16 @@ def _grid_lines(width):
     return lines
 
 
-def _fixed(placement, width):
+def _rails(width):
     half_li1 = nm(t.LI1_RAIL_WIDTH) // 2
     half_met1 = nm(t.MET1_RAIL_WIDTH) // 2
     height = nm(t.CELL_HEIGHT)
-    shapes = [
+    return [
         ("li1", (0, -half_li1, width, half_li1), "VGND"),
         ("li1", (0, height - half_li1, width, height + half_li1), "VPWR"),
         ("met1", (0, -half_met1, width, half_met1), "VGND"),
         ("met1", (0, height - half_met1, width, height + half_met1), "VPWR"),
     ]
-    for node in placement.nodes(contact_only=True):
-        shapes.append(("li1", contact_shapes(node)[1], node.net))
-    return shapes
 
 
 def _head_candidates(placement, head_group, contacts, grid):
@@ -458,7 +454,10 @@ def build(placement):
     """Grid graph and terminals of PLACEMENT: (graph, terminals, heads, pins)."""
     width = nm(placement.width)
     graph = Graph(width)
-    graph.fixed = _fixed(placement, width)
+    graph.rails = _rails(width)
+    contacts_li1 = [("li1", contact_shapes(node)[1], node.net)
+                    for node in placement.nodes(contact_only=True)]
+    graph.fixed = graph.rails + contacts_li1
     rows, tracks = _rows()
     grid = _grid_lines(width)
 
@@ -531,7 +530,7 @@ def build(placement):
             vertex = graph.add_vertex(("head", head_group.name, x), Vertex(
                 "head", x, gate_y, shapes, owner=head_group.net,
                 base=VERTEX_COST + HEAD_COST * abs(x - mean) / NM, claims=claims,
-                group=head_group.name, leaf=True))
+                leaf=True))
             for claim in claims:
                 graph.add_edge(vertex, claim, 0.0)
             options.append(vertex)
@@ -546,7 +545,6 @@ def build(placement):
         terminals.setdefault(node.net, []).append([vertex])
 
     # pins
-    pin_vertices = {}
     for net in sorted(placement.ports):
         options = []
         for x in grid:
@@ -563,23 +561,19 @@ def build(placement):
                 for claim in claims:
                     graph.add_edge(vertex, claim, 0.0)
                 options.append(vertex)
-                pin_vertices[vertex] = net
         terminals.setdefault(net, []).append(options)
 
     graph.finish()
-    return graph, terminals, head_vertices, pin_vertices
+    return graph, terminals, head_vertices
 
 
 def route(placement, passes=PASSES):
     """Route every net of PLACEMENT; return a Routing or raise RouteError."""
-    graph, terminals, head_vertices, pin_vertices = build(placement)
+    graph, terminals, head_vertices = build(placement)
     routes, used = Router(graph, terminals, passes).run()
     heads = {}
-    pins = {}
-    for net, net_route in routes.items():
+    for net_route in routes.values():
         for vertex in net_route.vertices:
             if vertex in head_vertices:
                 heads[head_vertices[vertex].name] = graph.vertices[vertex].x
-            if vertex in pin_vertices:
-                pins[net] = graph.vertices[vertex]
-    return Routing(routes, heads, pins, used, graph)
+    return Routing(routes, heads, used, graph)

@@ -271,7 +271,7 @@ def draw(placement, routing):
 
     # rails come from the frame
     pins = placement.inputs | placement.outputs
-    rails = {(layer, rect) for layer, rect, _ in routing.graph.fixed[:4]}
+    rails = {(layer, rect) for layer, rect, _ in routing.graph.rails}
     for (layer, net), rects in sorted(shapes.items()):
         if layer in BRIDGED:
             rects = merge_rects(rects)
