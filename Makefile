@@ -8,7 +8,7 @@ VENV_HDL21  := .venv-hdl21
 PYTHON      := $(VENV)/bin/python
 HDL21       := $(VENV_HDL21)/bin/python
 CONFIG      := signoff/prelix.toml
-CELLS       := prelix__inv_1 prelix__nand2_1 prelix__nor2_1 prelix__nor3_1 prelix__buf_2 \
+CELLS       := prelix__inv_1 prelix__inv_2 prelix__nand2_1 prelix__nor2_1 prelix__nor3_1 prelix__buf_2 prelix__conb_1 \
                prelix__tap_1 prelix__fill_1
 CASES       := domino_node
 STEP        := $(PYTHON) -m prelix.step

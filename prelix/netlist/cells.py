@@ -142,6 +142,16 @@ def buffer(name, wn1, wp1, wn2, wp2, fingers2):
     return module
 
 
+def tie(name, wn, wp):
+    """HI and LO tie outputs, each device gated by the other output."""
+    module = _module(name, ("HI", "LO"))
+    _add_fingers(module, "mn", rules.nfet_model(wn), 1, wn, t.GATE_LENGTH,
+                 module.LO, module.HI, module.VGND, module.VNB)
+    _add_fingers(module, "mp", rules.pfet_model(wp), 1, wp, t.GATE_LENGTH,
+                 module.HI, module.LO, module.VPWR, module.VPB)
+    return module
+
+
 def tap(name):
     """Well ties only: the n+ tap and p+ tap are wires to the rails."""
     module = h.Module(name=name)
@@ -160,6 +170,7 @@ GENERATORS = {
     "nand": nand,
     "nor": nor,
     "buffer": buffer,
+    "tie": tie,
     "tap": tap,
     "fill": fill,
 }
