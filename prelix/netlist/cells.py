@@ -51,12 +51,13 @@ def _add_fingers(module, device, model, fingers, width, length, d, g, s, b):
         module.add(instance, name=f"{device}_f{index}")
 
 
-def inverter(name, wn, wp, fingers):
-    """Y = !A with FINGERS fingers of WN and WP um in each band."""
-    if fingers < 1:
-        raise rules.DeviceError(f"{name}: finger count {fingers} must be at least 1")
+def inverter(name, wn, wp, fingers, fingers_n=None):
+    """Y = !A with FINGERS fingers of WN and WP um, or FINGERS_N in the N band."""
+    fingers_n = fingers if fingers_n is None else fingers_n
+    if fingers < 1 or fingers_n < 1:
+        raise rules.DeviceError(f"{name}: finger counts {fingers_n} and {fingers} must be at least 1")
     module = _module(name, ("A", "Y"))
-    _add_fingers(module, "mn", rules.nfet_model(wn), fingers, wn, t.GATE_LENGTH,
+    _add_fingers(module, "mn", rules.nfet_model(wn), fingers_n, wn, t.GATE_LENGTH,
                  module.Y, module.A, module.VGND, module.VNB)
     _add_fingers(module, "mp", rules.pfet_model(wp), fingers, wp, t.GATE_LENGTH,
                  module.Y, module.A, module.VPWR, module.VPB)
@@ -121,17 +122,17 @@ def nor(name, inputs, wn, wp):
     return module
 
 
-def buffer(name, wn1, wp1, wn2, wp2, fingers2):
-    """X = A through two inverters, the second of FINGERS2 fingers."""
-    if fingers2 < 1:
-        raise rules.DeviceError(f"{name}: second-stage finger count {fingers2} must be at least 1")
+def buffer(name, wn1, wp1, wn2, wp2, fingers2, fingers1=1):
+    """X = A through two inverters of FINGERS1 and FINGERS2 fingers."""
+    if fingers1 < 1 or fingers2 < 1:
+        raise rules.DeviceError(f"{name}: stage finger counts {fingers1} and {fingers2} must be at least 1")
     module = _module(name, ("A", "X"))
     middle = module.add(h.Signal(name="an"))
 
     # first stage
-    _add_fingers(module, "mn1", rules.nfet_model(wn1), 1, wn1, t.GATE_LENGTH,
+    _add_fingers(module, "mn1", rules.nfet_model(wn1), fingers1, wn1, t.GATE_LENGTH,
                  middle, module.A, module.VGND, module.VNB)
-    _add_fingers(module, "mp1", rules.pfet_model(wp1), 1, wp1, t.GATE_LENGTH,
+    _add_fingers(module, "mp1", rules.pfet_model(wp1), fingers1, wp1, t.GATE_LENGTH,
                  middle, module.A, module.VPWR, module.VPB)
 
     # second stage
