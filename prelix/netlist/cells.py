@@ -54,8 +54,9 @@ def _add_fingers(module, device, model, fingers, width, length, d, g, s, b):
 def inverter(name, wn, wp, fingers, fingers_n=None):
     """Y = !A with FINGERS fingers of WN and WP um, or FINGERS_N in the N band."""
     fingers_n = fingers if fingers_n is None else fingers_n
-    if fingers < 1 or fingers_n < 1:
-        raise rules.DeviceError(f"{name}: finger counts {fingers_n} and {fingers} must be at least 1")
+    for band, count in (("pfet", fingers), ("nfet", fingers_n)):
+        if count < 1:
+            raise rules.DeviceError(f"{name}: {band} finger count {count} must be at least 1")
     module = _module(name, ("A", "Y"))
     _add_fingers(module, "mn", rules.nfet_model(wn), fingers_n, wn, t.GATE_LENGTH,
                  module.Y, module.A, module.VGND, module.VNB)
@@ -124,8 +125,9 @@ def nor(name, inputs, wn, wp):
 
 def buffer(name, wn1, wp1, wn2, wp2, fingers2, fingers1=1):
     """X = A through two inverters of FINGERS1 and FINGERS2 fingers."""
-    if fingers1 < 1 or fingers2 < 1:
-        raise rules.DeviceError(f"{name}: stage finger counts {fingers1} and {fingers2} must be at least 1")
+    for stage, count in (("first", fingers1), ("second", fingers2)):
+        if count < 1:
+            raise rules.DeviceError(f"{name}: {stage}-stage finger count {count} must be at least 1")
     module = _module(name, ("A", "X"))
     middle = module.add(h.Signal(name="an"))
 
