@@ -99,3 +99,12 @@ def test_ordering_that_cannot_be_placed_is_skipped(buffer):
 def test_no_placeable_ordering_fails(buffer):
     with pytest.raises(place.PlaceError, match="no ordering can be placed"):
         place.attempts(buffer, (0,), [("broken", [[]])])
+
+
+def test_supply_node_between_two_devices_is_contacted():
+    # VGND here is only the shared source of two nfets, like a series node
+    schematic = read.read(CASES / "tie_shared_supply.spice", "tie_shared_supply")
+    for label, strips in place.orderings(schematic):
+        placement = place.place(schematic, strips, label)
+        supplies = [node for node in placement.nodes() if node.net in ("VGND", "VPWR")]
+        assert supplies and all(node.contact for node in supplies)

@@ -145,13 +145,26 @@ def buffer(name, wn1, wp1, wn2, wp2, fingers2, fingers1=1):
     return module
 
 
-def tie(name, wn, wp):
-    """HI and LO tie outputs, each device gated by the other output."""
+def tie(name, wn, wp, fingers_hi):
+    """HI and LO tie outputs, each driven by a device whose gate a diode holds."""
+    if fingers_hi < 1:
+        raise rules.DeviceError(f"{name}: HI finger count {fingers_hi} must be at least 1")
     module = _module(name, ("HI", "LO"))
-    _add_fingers(module, "mn", rules.nfet_model(wn), 1, wn, t.GATE_LENGTH,
-                 module.LO, module.HI, module.VGND, module.VNB)
-    _add_fingers(module, "mp", rules.pfet_model(wp), 1, wp, t.GATE_LENGTH,
-                 module.HI, module.LO, module.VPWR, module.VPB)
+    pgate = module.add(h.Signal(name="pgate"))
+    ngate = module.add(h.Signal(name="ngate"))
+    nmodel, pmodel = rules.nfet_model(wn), rules.pfet_model(wp)
+
+    # HI: a diode-connected nfet holds the pull-up's gate at VGND
+    _add_fingers(module, "mnd", nmodel, 1, wn, t.GATE_LENGTH,
+                 pgate, pgate, module.VGND, module.VNB)
+    _add_fingers(module, "mphi", pmodel, fingers_hi, wp, t.GATE_LENGTH,
+                 module.HI, pgate, module.VPWR, module.VPB)
+
+    # LO: a diode-connected pfet holds the pull-down's gate at VPWR
+    _add_fingers(module, "mpd", pmodel, 1, wp, t.GATE_LENGTH,
+                 ngate, ngate, module.VPWR, module.VPB)
+    _add_fingers(module, "mnlo", nmodel, 1, wn, t.GATE_LENGTH,
+                 module.LO, ngate, module.VGND, module.VNB)
     return module
 
 

@@ -197,7 +197,8 @@ def _choose_contacts(strips, ports, gates):
                 # a node shared by exactly two series devices and nothing else stays bare
                 internal = (node.left is not None and node.right is not None
                             and counts[node.net] == 2
-                            and node.net not in ports and node.net not in gates)
+                            and node.net not in ports and node.net not in gates
+                            and node.net not in grouping.SUPPLIES)
                 node.contact = not internal
 
 
