@@ -10,14 +10,18 @@ HDL21       := $(VENV_HDL21)/bin/python
 CONFIG      := signoff/prelix.toml
 CELLS       := prelix__inv_1 prelix__inv_2 prelix__nand2_1 prelix__nor2_1 prelix__nor3_1 prelix__buf_2 prelix__conb_1 \
                prelix__tap_1 prelix__fill_1
+CHAR_CELLS  := prelix__inv_1 prelix__inv_2 prelix__nand2_1 prelix__nor2_1 prelix__nor3_1 \
+               prelix__buf_2 prelix__conb_1
 CASES       := domino_node
+JOBS        ?= $(shell nproc)
 STEP        := $(PYTHON) -m prelix.step
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv schematics cells cases png views test pytest signoff pending clean
+.PHONY: all venv schematics cells cases lib png views test pytest signoff compare compare-check \
+        pending clean
 
-all: cells signoff pending
+all: lib signoff pending
 
 # ------------------------------------------------------------------------------
 # Environments
@@ -53,10 +57,30 @@ cases: cells
 	    --out build/cases $(CASES)
 	$(STEP) signoff-cases -- signoff run signoff/cases.toml --only drc,lvs
 
+# ------------------------------------------------------------------------------
+# Characterisation and timing views
+# ------------------------------------------------------------------------------
+
+# records from the netlists of signoff extract, then Liberty and Verilog
+lib: cells
+	$(STEP) extract -- signoff extract $(CONFIG) $(CHAR_CELLS)
+	$(STEP) char-tt -- $(PYTHON) -m prelix.char --corner tt --netlists build/extracted \
+	    --out build/char --jobs $(JOBS) $(CHAR_CELLS)
+	$(STEP) char-ss -- $(PYTHON) -m prelix.char --corner ss --netlists build/extracted \
+	    --out build/char --jobs $(JOBS) $(CHAR_CELLS)
+	$(STEP) char-check -- $(PYTHON) -m prelix.char.crosscheck
+	$(STEP) liberty -- $(PYTHON) -m prelix.views.liberty --char build/char --lef build/lef \
+	    --out build/lib
+	$(STEP) verilog -- $(PYTHON) -m prelix.views.verilog --lib build/lib/prelix__tt_025C_1v80.lib \
+	    --out build/verilog
+
 # copy rebuilt views over the committed ones
-views: cells
+views: lib
 	cp build/cells/*.spice cells/
 	cp build/lef/*.lef lef/
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -68,11 +92,19 @@ pytest: venv
 signoff:
 	$(STEP) signoff -- signoff run $(CONFIG)
 
+# area, delay and energy against the kit twins
+compare:
+	$(STEP) compare -- $(PYTHON) -m prelix.compare --out doc/compare.rst
+
+# second simulations behind the compare figures; reads the sign-off report
+compare-check:
+	$(STEP) compare-check -- $(PYTHON) -m prelix.compare --check
+
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: pytest cells cases signoff pending
+test: pytest cells cases lib signoff compare compare-check pending
 
 clean:
 	rm -rf build

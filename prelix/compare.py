@@ -28,6 +28,7 @@ KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 
 CELLS = ("inv_1", "inv_2", "buf_2", "nand2_1", "nor2_1", "nor3_1")
+TIE_CELLS = ("conb_1",)
 CORNERS = ("tt", "ss")
 PARALLEL = 3
 COMMAND = "python -m prelix.compare"
@@ -238,7 +239,23 @@ def rows(area, delay, energy, cells=CELLS, corners=CORNERS):
     return table
 
 
-DIGITS = {"um2": 3, "ps": 1, "fJ": 2}
+def tie_rows(area, tie, cells=TIE_CELLS, corners=CORNERS):
+    """Area and output levels of the tie cells, from the tie bench."""
+    table = []
+    for cell in cells:
+        entries = [("area", "um2", *area[cell])]
+        for corner in corners:
+            source = f"tie at {corner}"
+            for level, name in (("HI", "high"), ("LO", "low")):
+                entries.append((f"{level} under 10 uA, {corner}", "VDD",
+                                figure(tie[corner], f"{cell}_{name}_frac", source),
+                                figure(tie[corner], f"{cell}_kit_{name}_frac", source)))
+        for what, unit, ours, kit in entries:
+            table.append((cell, what, unit, ours, kit, ratio(ours, kit, f"{cell} {what}")))
+    return table
+
+
+DIGITS = {"um2": 3, "ps": 1, "fJ": 2, "VDD": 4}
 
 
 def _cells(row):
@@ -263,7 +280,7 @@ def corner_words(corners):
                         f"{corner['temp']:g} C)" for corner in corners)
 
 
-def rst(table, corners, date, out):
+def rst(table, corners, date, out, found=()):
     rule = ".. " + "-" * 76
     lines = [
         rule,
@@ -284,7 +301,9 @@ def rst(table, corners, date, out):
         "internal energy drawn from VPWR and VPB for an output edge driven from",
         "input A, less leakage and, for a rising output, less the load's",
         "CV\\ :sup:`2`. A negative energy is charge that the input edge couples",
-        "back into the supply. Area is that of the LEF.",
+        "back into the supply. The tie cell's levels are those of HI loaded by",
+        "10 uA to ground and LO by 10 uA from the supply, as fractions of VDD.",
+        "Area is that of the LEF.",
         "",
         "The table below gives each figure for both cells and the ratio of the",
         "Prelix figure to the kit's.",
@@ -297,9 +316,56 @@ def rst(table, corners, date, out):
     for line in [HEADER] + [_cells(row) for row in table]:
         lines.append(f"   * - {line[0]}")
         lines += [f"     - {value}" for value in line[1:]]
-    run = (f"Made by ``{COMMAND} --out {out}`` on {date}, from the delay and energy "
+    if found:
+        lines += ["", "The cells whose delay ratio lies above the specification's bound are",
+                  "listed below.", "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Cell", "     - Corner", "     - Ratio", "     - Bound"]
+        for cell, corner, value, bound in found:
+            lines += [f"   * - {cell}", f"     - {corner}", f"     - {value:.3f}",
+                      f"     - {bound:g}"]
+    run = (f"Made by ``{COMMAND} --out {out}`` on {date}, from the delay and internal-energy "
            f"benches at {corner_words(corners)}.")
     lines += ["", *textwrap.wrap(run, 76, break_long_words=False, break_on_hyphens=False), ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Over-bound list
+# ------------------------------------------------------------------------------
+
+def delay_bounds(limits, cells=CELLS):
+    """The specification's bound on delay.CELL_ratio, by cell."""
+    bounds = {}
+    for row in limits.get("spec", []):
+        figure_name = row.get("figure", "")
+        for cell in cells:
+            if figure_name == f"delay.{cell}_ratio":
+                if "max" not in row:
+                    raise CompareError(f"specification row {row.get('name')} has no max")
+                bounds[cell] = row["max"]
+    missing = [cell for cell in cells if cell not in bounds]
+    if missing:
+        raise CompareError(f"no specification row bounds delay of {', '.join(missing)}")
+    return bounds
+
+
+def over_bound(delay, bounds, cells=CELLS, corners=CORNERS):
+    """(cell, corner, ratio, bound) for every ratio above its bound."""
+    found = []
+    for cell in cells:
+        for corner in corners:
+            value = figure(delay[corner], f"{cell}_ratio", f"delay at {corner}")
+            if value > bounds[cell]:
+                found.append((cell, corner, value, bounds[cell]))
+    return found
+
+
+def over_bound_text(found):
+    if not found:
+        return "Over the delay bound: none"
+    lines = ["Over the delay bound (specification rows delay.CELL_ratio):"]
+    lines += [f"  {cell:<8} {corner}  ratio {value:.3f}, at most {bound:g}"
+              for cell, corner, value, bound in found]
     return "\n".join(lines)
 
 
@@ -425,16 +491,19 @@ def corners(path=LIMITS):
 
 def compare(out=None, jobs=PARALLEL):
     runs = {(bench, corner): Run(CONFIG, bench, corner)
-            for bench in ("delay", "energy") for corner in CORNERS}
+            for bench in ("delay", "internal", "tie") for corner in CORNERS}
     results = execute(list(runs.values()), jobs)
     delay = {corner: results[runs["delay", corner]] for corner in CORNERS}
-    energy = {corner: results[runs["energy", corner]] for corner in CORNERS}
-    table = rows(areas(), delay, energy)
+    energy = {corner: results[runs["internal", corner]] for corner in CORNERS}
+    tie = {corner: results[runs["tie", corner]] for corner in CORNERS}
+    table = rows(areas(), delay, energy) + tie_rows(areas(TIE_CELLS), tie)
+    found = over_bound(delay, delay_bounds(_toml(LIMITS)))
     print(text_table(table))
+    print(over_bound_text(found))
     if out:
         out = pathlib.Path(out)
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(rst(table, corners(), datetime.date.today().isoformat(), out))
+        out.write_text(rst(table, corners(), datetime.date.today().isoformat(), out, found))
         print(f"wrote {out}")
 
 
@@ -461,7 +530,7 @@ def check(report=REPORT, jobs=PARALLEL):
     for corner in CORNERS:
         runs["delay", corner] = Run(CONFIG, "delay", corner)
         runs["delay_check", corner] = Run(CHECKS, "delay_check", corner)
-        runs["energy", corner] = Run(CONFIG, "energy", corner, f"cload={ENERGY_LOAD * 1e15:g}f")
+        runs["internal", corner] = Run(CONFIG, "internal", corner, f"cload={ENERGY_LOAD * 1e15:g}f")
     results = execute(list(runs.values()), jobs)
 
     pins = {cell: logic.cell(f"prelix__{cell}").inputs for cell in CELLS}
@@ -469,7 +538,7 @@ def check(report=REPORT, jobs=PARALLEL):
         delay = results[runs["delay", corner]]
         problems += check_reduction(delay, pins, corner)
         problems += check_delay(delay, results[runs["delay_check", corner]], corner)
-        problems += check_energy(results[runs["energy", corner]], vdd[corner], corner)
+        problems += check_energy(results[runs["internal", corner]], vdd[corner], corner)
 
     for problem in problems:
         print(f"MISMATCH {problem}")

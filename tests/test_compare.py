@@ -7,6 +7,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -350,3 +351,63 @@ def test_command_fails_without_signoff(tmp_path):
                             text=True, env=env, cwd=ROOT)
     assert result.returncode != 0
     assert "signoff is not installed" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Over-bound list
+# ------------------------------------------------------------------------------
+
+LIMITS = ROOT / "signoff" / "prelix.limits.toml"
+
+
+def _delay_with(ratios):
+    return {"tt": dict(ratios), "ss": dict(ratios)}
+
+
+def test_bounds_come_from_the_specification():
+    bounds = compare.delay_bounds(tomllib.loads(LIMITS.read_text()))
+    assert bounds == {cell: 1.0 for cell in compare.CELLS}
+
+
+def test_missing_bound_fails():
+    limits = tomllib.loads(LIMITS.read_text())
+    limits["spec"] = [row for row in limits["spec"] if row["figure"] != "delay.inv_2_ratio"]
+    with pytest.raises(compare.CompareError, match="inv_2"):
+        compare.delay_bounds(limits)
+
+
+def test_ratio_just_past_the_bound_is_listed():
+    ratios = {f"{cell}_ratio": 1.0 for cell in compare.CELLS}
+    ratios["buf_2_ratio"] = 1.0001
+    found = compare.over_bound(_delay_with(ratios), {cell: 1.0 for cell in compare.CELLS})
+    assert [(cell, corner) for cell, corner, _, _ in found] == [("buf_2", "tt"), ("buf_2", "ss")]
+
+
+@pytest.mark.parametrize("slow", ["inv_1", "nor3_1"])
+def test_over_bound_in_either_order(slow):
+    ratios = {f"{cell}_ratio": 0.9 for cell in compare.CELLS}
+    ratios[f"{slow}_ratio"] = 1.2
+    found = compare.over_bound(_delay_with(ratios), {cell: 1.0 for cell in compare.CELLS})
+    assert {cell for cell, _, _, _ in found} == {slow}
+
+
+def test_over_bound_missing_ratio_fails():
+    ratios = {f"{cell}_ratio": 0.9 for cell in compare.CELLS}
+    del ratios["nand2_1_ratio"]
+    with pytest.raises(compare.CompareError, match="nand2_1_ratio"):
+        compare.over_bound(_delay_with(ratios), {cell: 1.0 for cell in compare.CELLS})
+
+
+def test_tie_rows_give_levels_and_area():
+    tie = {"tt": {"conb_1_high_frac": 0.97, "conb_1_kit_high_frac": 0.99,
+                  "conb_1_low_frac": 0.01, "conb_1_kit_low_frac": 0.02}}
+    table = compare.tie_rows({"conb_1": (3.75, 3.75)}, tie, corners=("tt",))
+    assert [(row[1], row[3], row[4]) for row in table] == [
+        ("area", 3.75, 3.75), ("HI under 10 uA, tt", 0.97, 0.99), ("LO under 10 uA, tt", 0.01, 0.02)]
+
+
+def test_tie_rows_missing_level_fails():
+    tie = {"tt": {"conb_1_high_frac": 0.97, "conb_1_kit_high_frac": 0.99,
+                  "conb_1_low_frac": 0.01}}
+    with pytest.raises(compare.CompareError, match="conb_1_kit_low_frac"):
+        compare.tie_rows({"conb_1": (3.75, 3.75)}, tie, corners=("tt",))

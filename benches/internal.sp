@@ -1,6 +1,6 @@
-* Prelix energy bench: internal energy of each cell and its kit twin
+* Prelix internal-energy bench: each cell and its kit twin
 * ------------------------------------------------------------------------------
-* energy.sp     Internal energy per output edge against the kit twins
+* internal.sp     Internal energy per output edge against the kit twins
 * ------------------------------------------------------------------------------
 * One fixture per cell on input A, each with its own supply source feeding
 * VPWR and VPB. Side inputs sit at the non-controlling level. The input ramp
