@@ -406,7 +406,7 @@ findings and their resolution are listed in the following table.
    * - S3. The pin keepout blocks every track around a pin on tracks 2 and 3
      - In buf_2 at 2.30 um the pin of A at x = 0.69 keeps tracks 1 to 4 free of other nets' met1 for 0.23 < x < 1.15, where the net ``an`` must cross. With a keepout on the access track and its neighbours for mcon, and on the access track alone for met1, the cell routed in 4 passes with a via1 pad 0.14 um from ``an`` (m1.2).
      - Medium
-     - Open. The cells keep the plan's rule (finding R2), so buf_2 is drawn in six sites (2.76 um). A narrower keepout is an amendment of R2 for the plan's owner.
+     - Open. The cells keep the plan's rule (finding R2). buf_2 now has two fingers a stage, which its delay bound needs, and that netlist routes in five sites (2.30 um) under the rule. The three-finger netlist still needs six, and a narrower keepout is an amendment of R2 for the plan's owner.
    * - S4. No router line stands 0.34 um from a head
      - In nor3_1 at 1.84 um the crossing at x = 0.60 falls between lines at 0.54 and 0.68, each too close to a head.
      - Low

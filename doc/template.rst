@@ -221,15 +221,19 @@ widths written by ``make cells`` in CI and the kit twin's width.
 Cell               Width, um   Kit twin, um  Layout
 =================  ==========  ============  ====================================================
 prelix__inv_1      1.38        1.38          two fingers, one head
+prelix__inv_2      2.30        1.38          four pfet fingers over two nfet fingers
+prelix__conb_1     1.84        1.38          diode-connected gate holders, two HI fingers
 prelix__nand2_1    1.38        1.38          one strip, all signal wiring in li1
 prelix__nor2_1     1.38        1.38          one strip, all signal wiring in li1
 prelix__nor3_1     2.30        1.84          one strip, a spare site between B and C, Y in met1
-prelix__buf_2      2.76        1.84          one strip, a spare site, three output fingers
+prelix__buf_2      2.30        1.84          one strip, two fingers a stage
 =================  ==========  ============  ====================================================
 
-buf_2 does not route in five sites under the pin keepout, because the net from
-the first stage to the second must cross the keepout of pin A in met1 (Prelix
-Design Review, section 7, finding S3). nor3_1 does not route in four sites.
+buf_2 with one first-stage finger and three output fingers did not route in
+five sites under the pin keepout, because the net from the first stage to the
+second must cross the keepout of pin A in met1 (Prelix Design Review,
+section 7, finding S3). With two fingers a stage, which the delay bound
+needs, it routes in five. nor3_1 does not route in four sites.
 Its middle head is pinned to its line by the 0.42 um head-to-poly rule, so the
 output's one crossing of the gate-contact row has room only between heads that
 a pin keepout or a strap then blocks. The five-site layout puts the spare site

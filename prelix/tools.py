@@ -7,7 +7,7 @@ import pathlib
 import shutil
 import sys
 
-FLOW_TOOLS = ("magic", "netgen", "klayout", "ngspice", "signoff")
+FLOW_TOOLS = ("magic", "netgen", "klayout", "ngspice", "sta", "yosys", "iverilog", "signoff")
 KIT = "sky130A"
 
 

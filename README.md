@@ -18,8 +18,10 @@ Two commands do the whole set-up on a fresh machine, from the repository root:
 Both create two Python environments first: `.venv` (numpy, scipy, gdstk,
 pytest) for the flow and `.venv-hdl21` (Hdl21 with sky130-hdl21) for the
 netlist generators. Other targets are `make cells` (schematics, GDS, LEF and
-PNG pictures into `build/`), `make views` (copies rebuilt schematics and LEF
-over the committed ones) and `make signoff`.
+PNG pictures into `build/`), `make lib` (characterisation, Liberty and
+Verilog), `make views` (copies the rebuilt schematics, LEF, Liberty and
+Verilog over the committed ones), `make signoff` and `make compare` (area,
+delay and energy against the kit's cells).
 
 ## 2. Tools
 
@@ -31,7 +33,8 @@ The flow needs the following tools on PATH and the sky130A kit under
 | `signoff` | The project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty and specification checks |
 | Magic, Netgen | Called by `signoff` for extraction, DRC and LVS                 |
 | KLayout   | DRC deck (through `signoff`) and the cell pictures                  |
-| ngspice   | Simulation                                                          |
+| ngspice   | Characterisation and benches                                        |
+| OpenSTA (`sta`), Yosys, Icarus Verilog | Read the Liberty and Verilog views in the tests |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/prelix.toml`
 means the library is signed off. `SIGNOFF OPEN` means that everything that
@@ -44,57 +47,107 @@ built yet, so it is empty only when the library is complete.
 | Path               | Contents                                                     |
 |--------------------|--------------------------------------------------------------|
 | `prelix/template.py` | Row template, the only place holding layer numbers and template coordinates |
+| `prelix/logic.py`  | Pins and Boolean function of every cell                      |
 | `prelix/netlist/`  | Hdl21 cell generators, writing `build/cells/NAME.spice`      |
 | `prelix/stick/`   | Stick step in stages: read, group, order, place, route, write; `build.py` drives them |
-| `prelix/views/`    | LEF writer                                                   |
+| `prelix/char/`     | Characteriser: one ngspice session a cell and corner, on the `signoff extract` netlist |
+| `prelix/views/`    | LEF, Liberty and Verilog writers                             |
+| `prelix/compare.py` | Comparison with the kit's cells and its cross-checks        |
+| `benches/`         | Benches `delay`, `tie` and `internal` (internal energy)      |
 | `cells/`           | Committed schematics (generated) and `sizes.toml`, the chosen widths |
-| `lef/`, `verilog/` | Committed views                                              |
-| `signoff/`         | `prelix.toml`, the locked `prelix.limits.toml`, `cases.toml` (test cases), `pending` |
+| `lef/`, `lib/`, `verilog/` | Committed views (generated)                          |
+| `signoff/`         | `prelix.toml`, the locked `prelix.limits.toml`, `cases.toml` (test cases), `checks.toml` (second simulations), `pending` |
 | `tests/`           | pytest suites, `tests/cases/` (own inputs)                   |
-| `doc/`             | Template datasheet, design review table                      |
+| `doc/`             | Template datasheet, design review table, kit comparison      |
 
-The committed schematics and LEF files are generated; `signoff run` compares
-them with the ones rebuilt in `build/` (the `rebuilt` check).
+The committed schematics, LEF, Liberty and Verilog files are generated;
+`signoff run` compares them with the ones rebuilt in `build/` (the `rebuilt`
+check).
 
 ## 4. Cells
 
 The cells built so far are listed below with their sizes from the LEF written
-by `make cells`. Every one passes drc, abutment, lvs, pex, lef, original and
-logic in `signoff run`.
+by `make cells`. Every one passes drc, abutment, lvs, pex, lef, original,
+logic, liberty and arcs in `signoff run`.
 
 | Cell              | Function             | Size (um)   | Devices                                        |
 |-------------------|----------------------|-------------|------------------------------------------------|
 | `prelix__inv_1`   | Y = !A               | 1.38 x 2.04 | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55     |
+| `prelix__inv_2`   | Y = !A               | 2.30 x 2.04 | 2 x nfet_01v8 0.42, 4 x pfet_01v8_hvt 0.55     |
+| `prelix__buf_2`   | X = A                | 2.30 x 2.04 | 4 x nfet_01v8 0.42, 4 x pfet_01v8_hvt 0.55 (two a stage) |
+| `prelix__conb_1`  | HI = 1, LO = 0       | 1.84 x 2.04 | 2 x nfet_01v8 0.42, 3 x pfet_01v8_hvt 0.55     |
 | `prelix__nand2_1` | Y = !(A & B)         | 1.38 x 2.04 | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55     |
 | `prelix__nor2_1`  | Y = !(A \| B)        | 1.38 x 2.04 | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55     |
 | `prelix__nor3_1`  | Y = !(A \| B \| C)   | 2.30 x 2.04 | 3 x nfet_01v8 0.42, 3 x pfet_01v8_hvt 0.55     |
-| `prelix__buf_2`   | X = A                | 2.76 x 2.04 | 4 x nfet_01v8 0.42, 4 x pfet_01v8_hvt 0.55     |
 | `prelix__tap_1`   | Well ties            | 0.92 x 2.04 | none                                           |
 | `prelix__fill_1`  | Filler               | 0.46 x 2.04 | none                                           |
 
 The tap cell is two sites wide, not one, and nor3_1 five sites, not four,
 for the reasons given in the template datasheet (Prelix Row Template,
-sections 4 and 5). `make cases` draws the stick step's test case of one
-domino node (`tests/cases/domino_node.spice`) and runs drc and lvs on it with
+sections 4 and 5). In conb_1 a diode-connected nfet holds the gate of the
+two HI pfets at VGND and a diode-connected pfet holds the gate of the LO nfet
+at VPWR, so the cell has one operating point and no gate on a rail.
+`make cases` draws the stick step's test case of one domino node
+(`tests/cases/domino_node.spice`) and runs drc and lvs on it with
 `signoff/cases.toml`.
 
-## 5. CI step times
+## 5. Timing views and the kit comparison
+
+`make lib` characterises every cell with signal pins at tt (1.80 V, 25 C) and
+ss (1.60 V, 100 C) on the netlist that `signoff extract` writes, one ngspice
+session a cell and corner and one worker a core. The tables are 5 by 5 (input
+slews 0.01 to 1.5 ns from 20% to 80%, loads 0.5 to 50 fF) with delays at 50%,
+and the records give pin capacitance, internal energy a table point and
+leakage of every input state. `lib/prelix__tt_025C_1v80.lib` and
+`lib/prelix__ss_100C_1v60.lib` are written from the records, and each
+Verilog model takes its `specify` delays from the tt Liberty at 50 ps and
+10 fF. `python -m prelix.char.crosscheck` compares one table point of inv_1
+with a separate deck.
+
+The specification bounds each cell's worst delay by that of its kit twin,
+measured by the bench `delay` in the same run (ratio at most 1.00).
+`make compare` prints area, worst delay and internal energy against the kit's
+cells, with the list of cells over the bound, and writes
+`doc/compare.rst`. The ratios of the last run, `make compare` on
+2026-12-20, are given in the following table.
+
+| Cell    | Area ratio | Delay ratio tt | Delay ratio ss |
+|---------|------------|----------------|----------------|
+| inv_1   | 0.75       | 0.93           | 0.99           |
+| inv_2   | 1.25       | 0.94           | 0.98           |
+| buf_2   | 0.94       | 0.83           | 0.86           |
+| nand2_1 | 0.75       | 1.53           | 1.66           |
+| nor2_1  | 0.75       | 1.61           | 1.70           |
+| nor3_1  | 0.94       | 1.60           | 1.67           |
+
+nand2_1, nor2_1 and nor3_1 have one finger a device and stay over the bound
+until the sizing loop widens them, so their rows are in `signoff/pending`.
+conb_1 holds HI at 0.977 VDD (tt) and 0.964 VDD (ss) and LO at 0.013 and
+0.025 VDD under the tie bench's 10 uA loads.
+
+## 6. CI step times
 
 CI runs `.ci/run`, which installs the two environments and calls `make test`.
 Each step of `make test` writes its time to `build/steps.txt`. The times
 below were measured by one run of `.ci/run` on a clean clone, with an empty
-HOME, on the 8-core development machine (2026-12-20); a 2-core machine will
-take longer on the environments and the sign-off. The layout and cases steps
-are the stick step, whose router runs on one core.
+HOME, held to two cores of the development machine by `taskset -c 0,1`
+(2026-12-20). The layout and cases steps are the stick step, whose router
+runs on one core; the characterisation steps run one ngspice worker a core.
 
-| Step                         | Time   |
-|------------------------------|--------|
-| Python environments (pip)    | 59 s   |
-| pytest (225 tests)           | 25.1 s |
-| schematics (Hdl21)           | 1.9 s  |
-| layout (GDS and LEF)         | 34.1 s |
-| png (KLayout)                | 22.5 s |
-| cases (domino node drawn)    | 80.8 s |
-| signoff run on the case      | 9.6 s  |
-| signoff run                  | 11.8 s |
-| Whole `.ci/run`              | 245 s  |
+| Step                                   | Time   |
+|----------------------------------------|--------|
+| Python environments (pip)              | 69 s   |
+| pytest (532 tests)                     | 43.6 s |
+| schematics (Hdl21)                     | 2.2 s  |
+| layout (GDS and LEF)                   | 29.9 s |
+| png (KLayout)                          | 42.5 s |
+| cases (domino node drawn)              | 129.3 s |
+| signoff run on the case                | 11.8 s |
+| extract (`signoff extract`)            | 5.3 s  |
+| char-tt, char-ss (characterisation)    | 38.3 s, 40.1 s |
+| char-check (second deck)               | 4.1 s  |
+| liberty, verilog                       | 0.3 s  |
+| signoff run                            | 45.5 s |
+| compare (delay, internal, tie benches) | 45.5 s |
+| compare-check (second simulations)     | 46.5 s |
+| Whole `.ci/run`                        | 554 s  |
