@@ -10,8 +10,7 @@ HDL21       := $(VENV_HDL21)/bin/python
 CONFIG      := signoff/prelix.toml
 CELLS       := prelix__inv_1 prelix__inv_2 prelix__nand2_1 prelix__nor2_1 prelix__nor3_1 prelix__buf_2 prelix__conb_1 \
                prelix__tap_1 prelix__fill_1
-CHAR_CELLS  := prelix__inv_1 prelix__inv_2 prelix__nand2_1 prelix__nor2_1 prelix__nor3_1 \
-               prelix__buf_2 prelix__conb_1
+CHAR_CELLS  := $(filter-out prelix__tap_1 prelix__fill_1,$(CELLS))
 CASES       := domino_node
 JOBS        ?= $(shell nproc)
 STEP        := $(PYTHON) -m prelix.step
