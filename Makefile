@@ -8,6 +8,7 @@ VENV_HDL21  := .venv-hdl21
 PYTHON      := $(VENV)/bin/python
 HDL21       := $(VENV_HDL21)/bin/python
 CONFIG      := signoff/prelix.toml
+FLOW_HOME   ?= /opt/orfs/flow
 CELLS       := prelix__inv_1 prelix__inv_2 prelix__nand2_1 prelix__nor2_1 prelix__nor3_1 prelix__buf_2 prelix__conb_1 \
                prelix__tap_1 prelix__fill_1
 CHAR_CELLS  := $(filter-out prelix__tap_1 prelix__fill_1,$(CELLS))
@@ -17,7 +18,7 @@ STEP        := $(PYTHON) -m prelix.step
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv schematics cells cases lib png views test pytest signoff compare compare-check \
+.PHONY: all venv schematics cells cases lib block views test pytest signoff compare compare-check \
         pending clean
 
 all: lib signoff pending
@@ -73,6 +74,29 @@ lib: cells
 	$(STEP) verilog -- $(PYTHON) -m prelix.views.verilog --lib build/lib/prelix__tt_025C_1v80.lib \
 	    --out build/verilog
 
+# ------------------------------------------------------------------------------
+# Routed block
+# ------------------------------------------------------------------------------
+
+BLOCK_DIR   := $(CURDIR)/build/block
+BLOCK_FLOW  := $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+               DESIGN_CONFIG=$(CURDIR)/block/config.mk PRELIX_ROOT=$(CURDIR) \
+               PRELIX_CELLS="$(CELLS)" WORK_HOME=$(BLOCK_DIR) RESULTS_DIR=$(BLOCK_DIR) \
+               LOG_DIR=$(BLOCK_DIR)/logs REPORTS_DIR=$(BLOCK_DIR)/reports \
+               OBJECTS_DIR=$(BLOCK_DIR)/objects NUM_CORES=$(JOBS) OR_SEED=1
+
+# OpenROAD-flow-scripts on the platform in block/platform, from the views in build/
+block: venv
+	$(STEP) block-inputs -- $(PYTHON) -m prelix.block inputs --netlist block/prelix_block.v \
+	    --lef build/lef --lib build/lib/prelix__tt_025C_1v80.lib --gds build/gds \
+	    --cell prelix__tap_1 --cell prelix__fill_1
+	$(STEP) block-platform -- $(PYTHON) -m prelix.block platform --platform block/platform --lef build/lef
+	$(STEP) block-function -- $(PYTHON) -m prelix.block function --netlist block/prelix_block.v \
+	    --models build/verilog
+	rm -rf $(BLOCK_DIR)
+	$(STEP) block-flow -- $(BLOCK_FLOW) finish
+	$(STEP) block-png -- $(PYTHON) -m prelix.stick.picture --gds $(BLOCK_DIR) --out $(BLOCK_DIR) 6_final
+
 # copy rebuilt views over the committed ones
 views: lib
 	cp build/cells/*.spice cells/
@@ -103,7 +127,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: pytest cells cases lib signoff compare compare-check pending
+test: pytest cells cases lib block signoff compare compare-check pending
 
 clean:
 	rm -rf build

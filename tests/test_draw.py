@@ -179,6 +179,17 @@ def test_gds_layers_and_labels(inverter, tmp_path):
     assert ("A", *t.LI1_LABEL) in labels and ("VPWR", *t.MET1_LABEL) in labels
 
 
+def test_gds_unit_is_the_kits_and_shapes_stay_on_grid(inverter, tmp_path):
+    path = tmp_path / "inv.gds"
+    write_gds(inverter, path)
+    unit, precision = gdstk.gds_units(str(path))
+    assert (unit, precision) == (pytest.approx(1e-6), pytest.approx(1e-9))
+    cell = gdstk.read_gds(str(path)).top_level()[0]
+    for polygon in cell.polygons:
+        for x, y in polygon.points:
+            assert round(x / t.DBU, 6) == round(x / t.DBU) and round(y / t.DBU, 6) == round(y / t.DBU)
+
+
 @pytest.mark.parametrize("case, cell", [("nand2_unrouted.spice", "nand2"),
                                         ("buf_two_stages.spice", "buf"),
                                         ("inv_two_fingers.spice", "prelix__inv_1")])

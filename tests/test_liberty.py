@@ -355,6 +355,31 @@ def test_round_trip_of_energy(tmp_path):
     assert values == _record()["arcs"][1]["fall_energy_pj"]
 
 
+def test_template_slew_variables(tmp_path):
+    library = liberty.read_liberty(_write_library(tmp_path))
+    delay = library.find("lu_table_template")[0]
+    power = library.find("power_lut_template")[0]
+    assert delay.attribute("variable_1") == "input_net_transition"
+    assert power.attribute("variable_1") == "input_transition_time"
+
+
+def test_opensta_reports_power_of_the_library(tmp_path):
+    path = _write_library(tmp_path)
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (input a, input b, output y);\n"
+                       "  prelix__nand2_1 u (.A(a), .B(b), .Y(y));\nendmodule\n")
+    script = tmp_path / "power.tcl"
+    script.write_text(f"read_liberty {path}\nread_verilog {netlist}\nlink_design top\n"
+                      "create_clock -name clk -period 10\n"
+                      "set_input_delay 1 -clock clk [all_inputs]\nreport_power\n")
+    result = subprocess.run([tools.require("sta"), "-no_init", "-exit", str(script)],
+                            capture_output=True, text=True, cwd=tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "unsupported table axes" not in output
+    assert re.search(r"^Total\s+\S+", output, re.M), output
+
+
 @pytest.mark.parametrize("value, text", [
     (0.0955, "0.0955000000"),
     (1e-4, "0.0001000000"),

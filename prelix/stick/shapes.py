@@ -96,11 +96,16 @@ class CellLayout:
 PIN_LAYERS = {t.LI1: (t.LI1_PIN, t.LI1_LABEL), t.MET1: (t.MET1_PIN, t.MET1_LABEL)}
 
 
+GDS_UNIT = 0.001
+
+
 def write_gds(layout, path):
     """Write LAYOUT as the only top cell of a GDS file at PATH."""
     import gdstk
 
-    library = gdstk.Library(unit=1e-6, precision=t.DBU * 1e-6)
+    # Database unit of 1 nm, the kit's: KLayout takes the unit of the last file
+    # read when it streams a block, so a 5 nm unit here scaled the routing by 5.
+    library = gdstk.Library(unit=1e-6, precision=GDS_UNIT * 1e-6)
     cell = library.new_cell(layout.name)
     for (layer, datatype), rects in sorted(layout.shapes.items()):
         for rect in rects:

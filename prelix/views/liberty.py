@@ -400,9 +400,15 @@ def cell_lines(cell, area, record, templates):
     return lines + _lines(1, "}")
 
 
+# Power tables name the input slew input_transition_time; OpenSTA stops on
+# input_net_transition there ("unsupported table axes").
+SLEW_VARIABLE = {"lu_table_template": "input_net_transition",
+                 "power_lut_template": "input_transition_time"}
+
+
 def _template_lines(kind, name, slews, loads):
     return (_lines(1, f'{kind} ("{name}") {{')
-            + _lines(2, 'variable_1 : "input_net_transition";',
+            + _lines(2, f'variable_1 : "{SLEW_VARIABLE[kind]}";',
                      'variable_2 : "total_output_net_capacitance";',
                      f"index_1 ({_index(slews)});",
                      f"index_2 ({_index(loads)});")
