@@ -78,23 +78,25 @@ lib: cells
 # Routed block
 # ------------------------------------------------------------------------------
 
+VIEWS       ?= build
 BLOCK_DIR   := $(CURDIR)/build/block
 BLOCK_FLOW  := $(MAKE) --no-print-directory -C $(FLOW_HOME) \
                DESIGN_CONFIG=$(CURDIR)/block/config.mk PRELIX_ROOT=$(CURDIR) \
-               PRELIX_CELLS="$(CELLS)" WORK_HOME=$(BLOCK_DIR) RESULTS_DIR=$(BLOCK_DIR) \
+               PRELIX_BUILD=$(abspath $(VIEWS)) PRELIX_CELLS="$(CELLS)" WORK_HOME=$(BLOCK_DIR) RESULTS_DIR=$(BLOCK_DIR) \
                LOG_DIR=$(BLOCK_DIR)/logs REPORTS_DIR=$(BLOCK_DIR)/reports \
                OBJECTS_DIR=$(BLOCK_DIR)/objects NUM_CORES=$(JOBS) OR_SEED=1
 
 # OpenROAD-flow-scripts on the platform in block/platform, from the views in build/
 block: venv
 	$(STEP) block-inputs -- $(PYTHON) -m prelix.block inputs --netlist block/prelix_block.v \
-	    --lef build/lef --lib build/lib/prelix__tt_025C_1v80.lib --gds build/gds \
+	    --lef $(VIEWS)/lef --lib $(VIEWS)/lib/prelix__tt_025C_1v80.lib --gds $(VIEWS)/gds \
 	    --cell prelix__tap_1 --cell prelix__fill_1
-	$(STEP) block-platform -- $(PYTHON) -m prelix.block platform --platform block/platform --lef build/lef
+	$(STEP) block-platform -- $(PYTHON) -m prelix.block platform --platform block/platform --lef $(VIEWS)/lef
 	$(STEP) block-function -- $(PYTHON) -m prelix.block function --netlist block/prelix_block.v \
-	    --models build/verilog
+	    --models $(VIEWS)/verilog
 	rm -rf $(BLOCK_DIR)
 	$(STEP) block-flow -- $(BLOCK_FLOW) finish
+	$(STEP) block-pairs -- $(PYTHON) -m prelix.block pairs --def $(BLOCK_DIR)/6_final.def --lef $(VIEWS)/lef
 	$(STEP) block-png -- $(PYTHON) -m prelix.stick.picture --gds $(BLOCK_DIR) --out $(BLOCK_DIR) 6_final
 
 # copy rebuilt views over the committed ones

@@ -496,6 +496,96 @@ def function(netlist, models, work=None):
 
 
 # ------------------------------------------------------------------------------
+# Placement: cell pairs side by side
+# ------------------------------------------------------------------------------
+
+COMPONENT = re.compile(r"^-\s+(\S+)\s+(\S+)\b(.*)$")
+LOCATION  = re.compile(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
+
+
+def _text(path):
+    text = _read(path)
+    if text is None:
+        raise BlockError(f"cannot read {path}")
+    return text
+
+
+def lef_widths(lef):
+    """Width in um of every MACRO in the LEF files of folder LEF."""
+    widths = {}
+    for path in sorted(pathlib.Path(lef).glob("*.lef")):
+        body = strip_lef_comments(_text(path))
+        for name, macro in re.findall(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$",
+                                      body, re.M | re.S):
+            size = re.search(r"^\s*SIZE\s+(\S+)\s+BY", macro, re.M)
+            try:
+                widths[name] = _number(size.group(1)) if size else None
+            except ValueError:
+                widths[name] = None
+            if widths[name] is None:
+                raise BlockError(f"{path}: MACRO {name} has no readable SIZE")
+    if not widths:
+        raise BlockError(f"no MACRO in the LEF files of {lef}")
+    return widths
+
+
+def def_placements(text, source="DEF"):
+    """(cell, x, y) in DEF units of every placed component, and the units."""
+    units = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
+    start = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;", text, re.M)
+    end = re.search(r"^\s*END\s+COMPONENTS\b", text, re.M)
+    if not (units and start and end) or end.start() < start.end():
+        raise BlockError(f"{source}: no UNITS or COMPONENTS section")
+
+    # one component a statement, ended by ';'
+    statements = " ".join(text[start.end():end.start()].split()).split(";")
+    placements = []
+    for statement in (part.strip() for part in statements):
+        if not statement:
+            continue
+        component = COMPONENT.match(statement)
+        if not component:
+            raise BlockError(f"{source}: cannot read component {statement!r}")
+        location = LOCATION.search(component.group(3))
+        if not location:
+            raise BlockError(f"{source}: component {component.group(1)} is not placed")
+        placements.append((component.group(2), int(location.group(1)), int(location.group(2))))
+    if len(placements) != int(start.group(1)):
+        raise BlockError(f"{source}: {len(placements)} components, "
+                         f"COMPONENTS says {start.group(1)}")
+    return placements, int(units.group(1))
+
+
+def abutting_pairs(placements, widths, units):
+    """Unordered cell pairs that touch side by side in one row."""
+    rows = {}
+    for cell, x, y in placements:
+        if cell not in widths:
+            raise BlockError(f"no LEF width for placed cell {cell}")
+        rows.setdefault(y, []).append((x, cell))
+    pairs = set()
+    for items in rows.values():
+        items.sort()
+        for (x0, left), (x1, right) in zip(items, items[1:]):
+            if x0 + round(widths[left] * units) == x1:
+                pairs.add(tuple(sorted((left, right))))
+    return pairs
+
+
+def pair_report(def_path, lef):
+    """Lines naming the pairs of LEF cells that abut in DEF_PATH, and those that don't."""
+    widths = lef_widths(lef)
+    placements, units = def_placements(_text(def_path), str(def_path))
+    found = abutting_pairs(placements, widths, units)
+    cells = sorted(widths)
+    every = {(a, b) for index, a in enumerate(cells) for b in cells[index:]}
+    missing = sorted(every - found)
+    lines = [f"{len(every & found)} of {len(every)} cell pairs abut side by side in {def_path}"]
+    lines += [f"  not side by side: {a} {b}" for a, b in missing]
+    return lines, len(every & found), len(every)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -530,6 +620,11 @@ def run_function(arguments):
     print(f"{PREFIX}: 0 of {VECTORS} vectors mismatch in {arguments.netlist}")
 
 
+def run_pairs(arguments):
+    lines, _, _ = pair_report(arguments.def_path, arguments.lef)
+    print("\n".join(f"{PREFIX}: {line}" for line in lines))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND,
                                      description="Checks of the block's inputs and platform")
@@ -554,6 +649,11 @@ def main(argv=None):
     simulation.add_argument("--models", required=True, help="folder of the cell models")
     simulation.add_argument("--work", help="folder kept for the testbench and its log")
     simulation.set_defaults(run=run_function)
+
+    pairs = commands.add_parser("pairs", help="cell pairs side by side in a placed DEF")
+    pairs.add_argument("--def", dest="def_path", required=True, help="placed or routed DEF")
+    pairs.add_argument("--lef", required=True, help="folder of the cell LEFs")
+    pairs.set_defaults(run=run_pairs)
 
     arguments = parser.parse_args(argv)
     try:

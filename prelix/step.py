@@ -2,6 +2,7 @@
 # step.py     Run one flow step and record its time
 # ------------------------------------------------------------------------------
 
+import os
 import pathlib
 import subprocess
 import sys
@@ -9,7 +10,7 @@ import time
 
 from prelix.tools import ToolError, require
 
-RECORD = pathlib.Path("build/steps.txt")
+RECORD = pathlib.Path(os.environ.get("PRELIX_STEPS", "build/steps.txt"))
 
 
 def main(argv=None):

@@ -353,3 +353,154 @@ def test_unknown_output_mismatches():
     text = _printed(256).replace("vector 3 3 0 1 0 1 10", "vector 3 3 0 x 0 1 10")
     mismatches, faults = block.simulation_faults(text)
     assert mismatches == ["a=3 b=3: eq x (expected 1)"] and faults == []
+
+
+# ------------------------------------------------------------------------------
+# make block
+# ------------------------------------------------------------------------------
+
+BLOCK_CELLS = ("prelix__inv_1", "prelix__inv_2", "prelix__nand2_1", "prelix__nor2_1",
+               "prelix__nor3_1", "prelix__buf_2", "prelix__conb_1", "prelix__tap_1",
+               "prelix__fill_1")
+
+
+def _committed_views(folder):
+    """Committed LEF, Liberty and Verilog views, with empty GDS stand-ins."""
+    shutil.copytree(LEF, folder / "lef")
+    shutil.copytree(ROOT / "lib", folder / "lib")
+    shutil.copytree(MODELS, folder / "verilog")
+    (folder / "gds").mkdir()
+    for cell in BLOCK_CELLS:
+        (folder / "gds" / f"{cell}.gds").write_bytes(b"")
+    return folder
+
+
+def _make_block(views, steps):
+    if shutil.which("make") is None or not (ROOT / ".venv" / ".done").is_file():
+        pytest.fail("make block needs make and the .venv of `make venv`")
+    env = dict(os.environ, PRELIX_STEPS=str(steps))
+    env.pop("MAKEFLAGS", None)
+    return subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "block",
+                           f"VIEWS={views}"], capture_output=True, text=True, env=env,
+                          timeout=300)
+
+
+def test_make_block_stops_on_a_missing_lef(tmp_path):
+    views = _committed_views(tmp_path / "views")
+    (views / "lef" / "prelix__nor3_1.lef").unlink()
+    result = _make_block(views, tmp_path / "steps.txt")
+    assert result.returncode != 0
+    assert "block: no LEF" in result.stderr and "prelix__nor3_1" in result.stderr
+    assert "block-flow" not in (tmp_path / "steps.txt").read_text()
+
+
+def test_make_block_stops_on_a_missing_liberty_cell(tmp_path):
+    views = _committed_views(tmp_path / "views")
+    path = views / "lib" / "prelix__tt_025C_1v80.lib"
+    path.write_text(path.read_text().replace('cell ("prelix__inv_2")', 'cell ("prelix__other")'))
+    result = _make_block(views, tmp_path / "steps.txt")
+    assert result.returncode != 0
+    assert "block: no Liberty cell prelix__inv_2" in result.stderr
+    assert "block-flow" not in (tmp_path / "steps.txt").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Cell pairs side by side
+# ------------------------------------------------------------------------------
+
+WIDTHS = {"prelix__inv_1": 1.38, "prelix__nor3_1": 2.30, "prelix__fill_1": 0.46}
+
+
+def _def(*components, count=None):
+    lines = [f"- u{index} {cell} + PLACED ( {x} {y} ) {orient} ;"
+             for index, (cell, x, y, orient) in enumerate(components)]
+    count = len(components) if count is None else count
+    return ("VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\n"
+            f"COMPONENTS {count} ;\n" + "\n".join(lines) + "\nEND COMPONENTS\nEND DESIGN\n")
+
+
+def _pairs(text):
+    placements, units = block.def_placements(text)
+    return block.abutting_pairs(placements, WIDTHS, units)
+
+
+@pytest.mark.parametrize("first, second", [("prelix__inv_1", "prelix__nor3_1"),
+                                           ("prelix__nor3_1", "prelix__inv_1")])
+def test_touching_cells_make_one_pair_in_either_order(first, second):
+    left = 1380 if first == "prelix__inv_1" else 2300
+    pairs = _pairs(_def((first, 0, 0, "N"), (second, left, 0, "N")))
+    assert pairs == {("prelix__inv_1", "prelix__nor3_1")}
+
+
+def test_one_site_gap_makes_no_pair():
+    assert _pairs(_def(("prelix__inv_1", 0, 0, "N"), ("prelix__nor3_1", 1840, 0, "N"))) == set()
+
+
+def test_cells_in_two_rows_make_no_pair():
+    assert _pairs(_def(("prelix__inv_1", 0, 0, "N"), ("prelix__nor3_1", 1380, 2040, "FS"))) == set()
+
+
+def test_fixed_component_counts_and_statement_spans_lines():
+    text = _def(("prelix__inv_1", 0, 0, "N")).replace(
+        "- u0 prelix__inv_1 + PLACED ( 0 0 ) N ;",
+        "- t0 prelix__fill_1 + SOURCE DIST\n  + FIXED ( 1380 0 ) N ;\n"
+        "- u0 prelix__inv_1 + PLACED ( 0 0 ) N ;").replace("COMPONENTS 1", "COMPONENTS 2")
+    assert _pairs(text) == {("prelix__fill_1", "prelix__inv_1")}
+
+
+def test_unplaced_component_fails():
+    text = _def(("prelix__inv_1", 0, 0, "N")).replace("+ PLACED ( 0 0 ) N", "+ UNPLACED")
+    with pytest.raises(block.BlockError, match="not placed"):
+        _pairs(text)
+
+
+def test_component_count_that_disagrees_fails():
+    with pytest.raises(block.BlockError, match="COMPONENTS says 3"):
+        _pairs(_def(("prelix__inv_1", 0, 0, "N"), count=3))
+
+
+def test_def_without_components_fails():
+    with pytest.raises(block.BlockError, match="no UNITS or COMPONENTS"):
+        _pairs("VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nEND DESIGN\n")
+
+
+def test_cell_without_width_fails():
+    with pytest.raises(block.BlockError, match="no LEF width"):
+        _pairs(_def(("prelix__inv_2", 0, 0, "N")))
+
+
+def test_pair_command_counts_over_the_lef_cells(tmp_path):
+    path = tmp_path / "placed.def"
+    path.write_text(_def(("prelix__inv_1", 0, 0, "N"), ("prelix__inv_1", 1380, 0, "N"),
+                         ("prelix__nand2_1", 2760, 0, "N")))
+    result = _run("pairs", "--def", path, "--lef", LEF)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith(f"block: 2 of 45 cell pairs abut side by side in {path}")
+
+
+def test_pair_command_on_a_missing_def_fails(tmp_path):
+    result = _run("pairs", "--def", tmp_path / "none.def", "--lef", LEF)
+    assert result.returncode == 1 and "cannot read" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Tap guard of the platform
+# ------------------------------------------------------------------------------
+
+def test_core_narrower_than_the_tap_distance_stops_the_flow(tmp_path):
+    flow = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (flow / "Makefile").is_file() or shutil.which("openroad") is None:
+        pytest.fail("the tap guard needs OpenROAD-flow-scripts and openroad")
+    views = _committed_views(tmp_path / "views")
+    work = tmp_path / "flow"
+    env = dict(os.environ)
+    env.pop("MAKEFLAGS", None)
+    result = subprocess.run(
+        ["make", "--no-print-directory", "-C", str(flow),
+         f"DESIGN_CONFIG={ROOT / 'block' / 'config.mk'}", f"PRELIX_ROOT={ROOT}",
+         f"PRELIX_BUILD={views}", f"WORK_HOME={work}", f"RESULTS_DIR={work}",
+         f"LOG_DIR={work}/logs", f"REPORTS_DIR={work}/reports", f"OBJECTS_DIR={work}/objects",
+         "NUM_CORES=1", "CORE_UTILIZATION=65", "floorplan"],
+        capture_output=True, text=True, env=env, timeout=600)
+    assert result.returncode != 0
+    assert "no prelix__tap_1 placed" in result.stdout + result.stderr

@@ -7,3 +7,12 @@
 tapcell \
   -distance 14 \
   -tapcell_master "$::env(TAP_CELL_NAME)"
+
+# tapcell places none in a core narrower than the distance
+set taps 0
+foreach inst [[ord::get_db_block] getInsts] {
+  if {[[$inst getMaster] getName] eq $::env(TAP_CELL_NAME)} { incr taps }
+}
+if {$taps == 0} {
+  error "no $::env(TAP_CELL_NAME) placed: the core is narrower than the tap distance"
+}

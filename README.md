@@ -20,8 +20,9 @@ pytest) for the flow and `.venv-hdl21` (Hdl21 with sky130-hdl21) for the
 netlist generators. Other targets are `make cells` (schematics, GDS, LEF and
 PNG pictures into `build/`), `make lib` (characterisation, Liberty and
 Verilog), `make views` (copies the rebuilt schematics, LEF, Liberty and
-Verilog over the committed ones), `make signoff` and `make compare` (area,
-delay and energy against the kit's cells).
+Verilog over the committed ones), `make block` (the routed block of
+section 6), `make signoff` and `make compare` (area, delay and energy against
+the kit's cells).
 
 ## 2. Tools
 
@@ -35,6 +36,7 @@ The flow needs the following tools on PATH and the sky130A kit under
 | KLayout   | DRC deck (through `signoff`) and the cell pictures                  |
 | ngspice   | Characterisation and benches                                        |
 | OpenSTA (`sta`), Yosys, Icarus Verilog | Read the Liberty and Verilog views in the tests |
+| OpenROAD with OpenROAD-flow-scripts | Places and routes the block; the flow is found at `$FLOW_HOME` (default `/opt/orfs/flow`) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/prelix.toml`
 means the library is signed off. `SIGNOFF OPEN` means that everything that
@@ -53,6 +55,8 @@ built yet, so it is empty only when the library is complete.
 | `prelix/char/`     | Characteriser: one ngspice session a cell and corner, on the `signoff extract` netlist |
 | `prelix/views/`    | LEF, Liberty and Verilog writers                             |
 | `prelix/compare.py` | Comparison with the kit's cells and its cross-checks        |
+| `prelix/block.py`  | Block input, platform and function checks                    |
+| `block/`           | Block netlist, constraints and flow settings; `block/platform/` is the flow platform |
 | `benches/`         | Benches `delay`, `tie` and `internal` (internal energy)      |
 | `cells/`           | Committed schematics (generated) and `sizes.toml`, the chosen widths |
 | `lef/`, `lib/`, `verilog/` | Committed views (generated)                          |
@@ -125,7 +129,81 @@ until the sizing loop widens them, so their rows are in `signoff/pending`.
 conb_1 holds HI at 0.977 VDD (tt) and 0.964 VDD (ss) and LO at 0.013 and
 0.025 VDD under the tie bench's 10 uA loads.
 
-## 6. CI step times
+## 6. Routed block
+
+The block `prelix_block` is a 4-bit magnitude comparator written as a
+structural netlist of the row cells (`block/prelix_block.v`). Each bit pair
+is compared by two inverters and three nor2 gates, the greater-than term is
+merged from the most significant bit down with nor2, nor3 and nand2 gates,
+and the outputs are driven by buf_2 and inv_2. conb_1 drives a fixed
+identity code. The ports are given in the following table.
+
+| Port     | Direction | Function                 |
+|----------|-----------|--------------------------|
+| a[3:0]   | input     | First operand            |
+| b[3:0]   | input     | Second operand           |
+| gt       | output    | a > b (buf_2)            |
+| eq       | output    | a == b (buf_2)           |
+| lt       | output    | a < b (buf_2)            |
+| ge       | output    | a >= b (inv_2)           |
+| id[1:0]  | output    | 2'b10 (conb_1)           |
+
+`make block` checks that every cell of the netlist has its LEF, Liberty and
+GDS in `build/`, checks the platform against the row template, simulates the
+netlist with Icarus Verilog over all 256 operand pairs against the cell
+models, and then runs OpenROAD-flow-scripts from synthesis to GDS into
+`build/block/` on all cores. The netlist is used as written, because the flow
+marks every instance do-not-touch after joining its supplies and neither
+buffers the ports nor repairs the design. The flow's detailed router runs
+with seed 1. `build/block/6_final.png` is a KLayout picture of the streamed
+GDS. A missing view stops `make block` before the flow starts, with a line
+such as `block: no LEF build/lef/prelix__inv_2.lef for cell prelix__inv_2`.
+
+The platform folder `block/platform/` holds the settings listed in the
+following table. The kit's technology LEF
+(`sky130_fd_sc_hd__nom.tlef`) is read from `$PDK_ROOT`, and the cell LEF,
+Liberty and GDS are the ones just built in `build/`.
+
+| File              | Contents                                                       |
+|-------------------|----------------------------------------------------------------|
+| `config.mk`       | Site `prelix_core`, tap, fill and tie cells, routing met1 to met5 |
+| `make_tracks.tcl` | li1 to met2 on the site grid (met1 0.34 um pitch at 0.17 um, met2 0.46 um at 0.23 um), met3 to met5 at the kit's pitches |
+| `tapcell.tcl`     | `prelix__tap_1` at most 14 um apart                            |
+| `connect.tcl`, `pdn.tcl` | VPWR and VPB, VGND and VNB joined; met1 rails of 0.48 um, met4 straps of 1.6 um every 6.9 um |
+| `fastroute.tcl`, `setRC.tcl` | Global routing layers; wire RC from the technology LEF |
+| `prelix.lyt`      | KLayout technology and DEF layer map for streaming            |
+
+Taps go 14 um apart rather than 15 um, because Magic measures the latch-up
+distance (LU.2, LU.3) from the tap contact. tapcell places no tap at all in a
+core narrower than that distance, so `tapcell.tcl` stops the flow when no
+`prelix__tap_1` was placed. This is why the block keeps a core utilisation
+of 40%, which gives a core 37 sites wide. The met4 strap pitch of 6.9 um
+leaves room for straps in a core of that width. The figures of the routed block
+from `make block` on 2026-12-20 are given in the following table.
+
+| Figure                         | Value                                     |
+|--------------------------------|-------------------------------------------|
+| Logic instances                | 40 (12 inv_1, 1 inv_2, 4 nand2_1, 18 nor2_1, 1 nor3_1, 3 buf_2, 1 conb_1) |
+| Tap and fill instances         | 5 tap_1, 155 fill_1                       |
+| Core area                      | 17.02 x 16.32 um (37 sites by 8 rows), 277.8 um2 |
+| Die area                       | 25.53 x 25.53 um, 651.8 um2               |
+| Utilisation                    | 44.3% logic, 47.6% with taps              |
+| Detailed-route violations      | 0                                         |
+| Cell pairs side by side        | 17 of 45                                  |
+
+The core area is 37 x 0.46 um by 8 x 2.04 um, and the logic area of 122.9
+um2 is the sum of the LEF areas above (34 cells of 2.815 um2, 5 of 4.692 um2
+and one of 3.754 um2), both as the flow reports them. The pair count is that of
+`python -m prelix.block pairs`, which `make block` runs on the routed DEF.
+A separate script written for this comparison over the same DEF found the
+same 17 pairs. The placer leaves 28 pairs of row cells apart, among them
+conb_1 with every cell but fill_1, so those junctions are only tested by the sign-off's
+`abutment` check, which joins every pair of row cells in every flip. In `signoff run` the
+`routed` check finds every row cell in the block as now drawn, and Magic,
+KLayout and Netgen find the block's GDS clean in DRC and LVS. The block's
+timing is not signed off here.
+
+## 7. CI step times
 
 CI runs `.ci/run`, which installs the two environments and calls `make test`.
 Each step of `make test` writes its time to `build/steps.txt`. The times
