@@ -12,6 +12,7 @@ import tempfile
 
 from prelix import template as t
 from prelix.tools import ToolError, require
+from prelix.views import lef
 
 COMMAND          = "python -m prelix.block"
 PREFIX           = "block"
@@ -138,9 +139,9 @@ def liberty_cells(text):
     return set(re.findall(r"\bcell\s*\(\s*\"?\s*([^\s\"()]+)\s*\"?\s*\)", text))
 
 
-def input_faults(netlist, lef, liberty, gds, extra_cells=()):
+def input_faults(netlist, lef_dir, liberty, gds, extra_cells=()):
     """Lines naming every view missing for a cell of NETLIST or EXTRA_CELLS."""
-    lef, gds = pathlib.Path(lef), pathlib.Path(gds)
+    lef_dir, gds = pathlib.Path(lef_dir), pathlib.Path(gds)
     faults = []
     try:
         _, instances = read_netlist(netlist)
@@ -153,7 +154,7 @@ def input_faults(netlist, lef, liberty, gds, extra_cells=()):
     for cell in extra_cells:
         users.setdefault(cell, "named by --cell")
 
-    site = lef / f"{t.SITE_NAME}.lef"
+    site = lef_dir / f"{t.SITE_NAME}.lef"
     if not site.is_file():
         faults.append(f"no site LEF {site}")
 
@@ -165,7 +166,7 @@ def input_faults(netlist, lef, liberty, gds, extra_cells=()):
         library = liberty_cells(library_text)
 
     for cell, user in users.items():
-        path = lef / f"{cell}.lef"
+        path = lef_dir / f"{cell}.lef"
         text = _read(path)
         if text is None:
             faults.append(f"no LEF {path} for cell {cell} {user}")
@@ -331,14 +332,10 @@ def cell_lef_faults(text, source="cell LEF"):
             if site != t.SITE_NAME:
                 faults.append(f"{source}: MACRO {name} is on SITE {site}, not {t.SITE_NAME}")
 
-        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro, re.M)
-        if not size:
-            faults.append(f"{source}: MACRO {name} has no SIZE")
-            continue
         try:
-            width, height = _number(size.group(1)), _number(size.group(2))
-        except ValueError:
-            faults.append(f"{source}: MACRO {name}: cannot read {size.group(0).strip()!r}")
+            width, height = lef.macro_size(body, name, source)
+        except lef.LefError as error:
+            faults.append(str(error))
             continue
         if not _close(height, t.CELL_HEIGHT):
             faults.append(f"{source}: MACRO {name} is {height:g} um high, "
@@ -350,9 +347,9 @@ def cell_lef_faults(text, source="cell LEF"):
     return faults
 
 
-def platform_faults(platform, lef):
+def platform_faults(platform, lef_dir):
     """Every fault of the platform folder and the LEF folder, and the cell LEF count."""
-    platform, lef = pathlib.Path(platform), pathlib.Path(lef)
+    platform, lef_dir = pathlib.Path(platform), pathlib.Path(lef_dir)
     faults = []
     for name, check in (("make_tracks.tcl", track_faults), ("config.mk", config_faults),
                         ("tapcell.tcl", tap_faults)):
@@ -363,16 +360,16 @@ def platform_faults(platform, lef):
         else:
             faults += check(text, str(path))
 
-    site = lef / f"{t.SITE_NAME}.lef"
+    site = lef_dir / f"{t.SITE_NAME}.lef"
     text = _read(site)
     if text is None:
         faults.append(f"no site LEF {site}")
     else:
         faults += site_faults(text, str(site))
 
-    cells = sorted(path for path in lef.glob("*.lef") if path != site)
+    cells = sorted(path for path in lef_dir.glob("*.lef") if path != site)
     if not cells:
-        faults.append(f"no cell LEF in {lef}")
+        faults.append(f"no cell LEF in {lef_dir}")
     for path in cells:
         faults += cell_lef_faults(path.read_text(errors="replace"), str(path))
     return faults, len(cells)
@@ -510,22 +507,18 @@ def _text(path):
     return text
 
 
-def lef_widths(lef):
-    """Width in um of every MACRO in the LEF files of folder LEF."""
+def lef_widths(folder):
+    """Width in um of every MACRO in the LEF files of FOLDER."""
     widths = {}
-    for path in sorted(pathlib.Path(lef).glob("*.lef")):
-        body = strip_lef_comments(_text(path))
-        for name, macro in re.findall(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$",
-                                      body, re.M | re.S):
-            size = re.search(r"^\s*SIZE\s+(\S+)\s+BY", macro, re.M)
+    for path in sorted(pathlib.Path(folder).glob("*.lef")):
+        text = strip_lef_comments(_text(path))
+        for name in lef.macro_names(text):
             try:
-                widths[name] = _number(size.group(1)) if size else None
-            except ValueError:
-                widths[name] = None
-            if widths[name] is None:
-                raise BlockError(f"{path}: MACRO {name} has no readable SIZE")
+                widths[name] = lef.macro_size(text, name, str(path))[0]
+            except lef.LefError as error:
+                raise BlockError(str(error)) from None
     if not widths:
-        raise BlockError(f"no MACRO in the LEF files of {lef}")
+        raise BlockError(f"no MACRO in the LEF files of {folder}")
     return widths
 
 

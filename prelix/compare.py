@@ -17,6 +17,7 @@ import tomllib
 
 from prelix import logic
 from prelix.tools import ToolError, kit_root, require
+from prelix.views import lef
 
 CONFIG = pathlib.Path("signoff/prelix.toml")
 LIMITS = pathlib.Path("signoff/prelix.limits.toml")
@@ -169,21 +170,10 @@ def execute(runs, jobs=PARALLEL):
 
 def lef_size(text, macro, source="LEF"):
     """Width and height of MACRO in a LEF text, in um."""
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == ["MACRO", macro]:
-            inside = True
-        elif inside and words[:2] == ["END", macro]:
-            break
-        elif inside and words[:1] == ["SIZE"]:
-            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
-                raise CompareError(f"{source}: cannot read {line.strip()!r} of {macro}")
-            try:
-                return float(words[1]), float(words[3])
-            except ValueError:
-                raise CompareError(f"{source}: cannot read {line.strip()!r} of {macro}") from None
-    raise CompareError(f"{source}: no SIZE of macro {macro}")
+    try:
+        return lef.macro_size(text, macro, source)
+    except lef.LefError as error:
+        raise CompareError(str(error)) from None
 
 
 def areas(cells=CELLS):

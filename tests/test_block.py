@@ -504,3 +504,12 @@ def test_core_narrower_than_the_tap_distance_stops_the_flow(tmp_path):
         capture_output=True, text=True, env=env, timeout=600)
     assert result.returncode != 0
     assert "no prelix__tap_1 placed" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("size, message", [(None, "no SIZE of macro x"),
+                                           ("SIZE 1.38 BY 2.0x ;", "cannot read"),
+                                           ("SIZE inf BY 2.04 ;", "cannot read")])
+def test_cell_lef_without_a_readable_size_fails(size, message):
+    text = "MACRO x\n" + (f"  {size}\n" if size else "") + "  SITE prelix_core ;\nEND x\n"
+    faults = block.cell_lef_faults(text)
+    assert len(faults) == 1 and message in faults[0]

@@ -2,6 +2,8 @@
 # lef.py     LEF abstracts of the site and the row cells
 # ------------------------------------------------------------------------------
 
+import math
+
 from prelix import template as t
 from prelix.stick.shapes import Rect
 
@@ -101,3 +103,38 @@ def cell_text(layout):
         lines += ["  OBS", *obstruction, "  END"]
     lines += [f"END {layout.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+class LefError(ValueError):
+    """A LEF statement that cannot be read."""
+
+
+def macro_names(text):
+    return [words[1] for words in (line.split() for line in text.splitlines())
+            if len(words) == 2 and words[0] == "MACRO"]
+
+
+def macro_size(text, macro, source="LEF"):
+    """Width and height of MACRO in a LEF text, in um."""
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", macro]:
+            inside = True
+        elif inside and words[:2] == ["END", macro]:
+            break
+        elif inside and words[:1] == ["SIZE"]:
+            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                raise LefError(f"{source}: cannot read {line.strip()!r} of {macro}")
+            try:
+                width, height = float(words[1]), float(words[3])
+            except ValueError:
+                width = height = math.nan
+            if not (math.isfinite(width) and math.isfinite(height)):
+                raise LefError(f"{source}: cannot read {line.strip()!r} of {macro}")
+            return width, height
+    raise LefError(f"{source}: no SIZE of macro {macro}")
