@@ -193,15 +193,18 @@ from `make block` on 2026-12-20 are given in the following table.
 
 The core area is 37 x 0.46 um by 8 x 2.04 um, and the logic area of 122.9
 um2 is the sum of the LEF areas above (34 cells of 2.815 um2, 5 of 4.692 um2
-and one of 3.754 um2), both as the flow reports them. The pair count is that of
-`python -m prelix.block pairs`, which `make block` runs on the routed DEF.
+and one of 3.754 um2), both as the flow reports them. The pair count is that
+of `python -m prelix.block pairs`, which `make block` runs on the routed DEF.
 A separate script written for this comparison over the same DEF found the
 same 17 pairs. The placer leaves 28 pairs of row cells apart, among them
-conb_1 with every cell but fill_1, so those junctions are only tested by the sign-off's
-`abutment` check, which joins every pair of row cells in every flip. In `signoff run` the
-`routed` check finds every row cell in the block as now drawn, and Magic,
-KLayout and Netgen find the block's GDS clean in DRC and LVS. The block's
-timing is not signed off here.
+conb_1 with every cell but fill_1, so those junctions are only tested by the
+sign-off's `abutment` check, which joins every pair of row cells in every
+flip. The open target is listed in `signoff/pending`.
+
+In `signoff run` the `routed` check finds every row cell in the block as now
+drawn, and Magic, KLayout and Netgen find the block's GDS clean in DRC and
+LVS. The block's timing is not signed off here. The flow itself took 61.5 s
+on two cores in the CI run of section 7.
 
 ## 7. CI step times
 
@@ -210,22 +213,26 @@ Each step of `make test` writes its time to `build/steps.txt`. The times
 below were measured by one run of `.ci/run` on a clean clone, with an empty
 HOME, held to two cores of the development machine by `taskset -c 0,1`
 (2026-12-20). The layout and cases steps are the stick step, whose router
-runs on one core; the characterisation steps run one ngspice worker a core.
+runs on one core; the characterisation steps run one ngspice worker a core,
+and the block flow runs OpenROAD on both cores.
 
 | Step                                   | Time   |
 |----------------------------------------|--------|
-| Python environments (pip)              | 69 s   |
-| pytest (532 tests)                     | 43.6 s |
+| Python environments (pip), make        | 82 s   |
+| pytest (597 tests)                     | 65.6 s |
 | schematics (Hdl21)                     | 2.2 s  |
-| layout (GDS and LEF)                   | 29.9 s |
-| png (KLayout)                          | 42.5 s |
-| cases (domino node drawn)              | 129.3 s |
-| signoff run on the case                | 11.8 s |
-| extract (`signoff extract`)            | 5.3 s  |
-| char-tt, char-ss (characterisation)    | 38.3 s, 40.1 s |
-| char-check (second deck)               | 4.1 s  |
-| liberty, verilog                       | 0.3 s  |
-| signoff run                            | 45.5 s |
-| compare (delay, internal, tie benches) | 45.5 s |
-| compare-check (second simulations)     | 46.5 s |
-| Whole `.ci/run`                        | 554 s  |
+| layout (GDS and LEF)                   | 24.5 s |
+| png (KLayout)                          | 42.4 s |
+| cases (domino node drawn)              | 124.7 s |
+| signoff run on the case                | 9.7 s  |
+| extract (`signoff extract`)            | 5.5 s  |
+| char-tt, char-ss (characterisation)    | 31.4 s, 29.0 s |
+| char-check (second deck)               | 3.6 s  |
+| liberty, verilog                       | 0.2 s  |
+| block-inputs, block-platform, block-function | 0.4 s |
+| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 61.5 s |
+| block-pairs, block-png                 | 3.7 s  |
+| signoff run                            | 44.7 s |
+| compare (delay, internal, tie benches) | 36.1 s |
+| compare-check (second simulations)     | 42.4 s |
+| Whole `.ci/run`                        | 610 s  |
