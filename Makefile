@@ -21,7 +21,7 @@ export PYTHONPATH := $(CURDIR)
 .PHONY: all venv schematics cells cases lib block views test pytest signoff compare compare-check \
         pending clean
 
-all: lib signoff pending
+all: lib block signoff pending
 
 # ------------------------------------------------------------------------------
 # Environments
