@@ -86,7 +86,7 @@ BLOCK_FLOW  := $(MAKE) --no-print-directory -C $(FLOW_HOME) \
                LOG_DIR=$(BLOCK_DIR)/logs REPORTS_DIR=$(BLOCK_DIR)/reports \
                OBJECTS_DIR=$(BLOCK_DIR)/objects NUM_CORES=$(JOBS) OR_SEED=1
 
-# OpenROAD-flow-scripts on the platform in block/platform, from the views in build/
+# OpenROAD-flow-scripts on the platform in block/platform, from the views in $(VIEWS)
 block: venv
 	$(STEP) block-inputs -- $(PYTHON) -m prelix.block inputs --netlist block/prelix_block.v \
 	    --lef $(VIEWS)/lef --lib $(VIEWS)/lib/prelix__tt_025C_1v80.lib --gds $(VIEWS)/gds \

@@ -7,6 +7,7 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -25,6 +26,8 @@ CONFIG = (PLATFORM / "config.mk").read_text()
 TAPS = (PLATFORM / "tapcell.tcl").read_text()
 SITE = (LEF / "prelix_core.lef").read_text()
 INV = (LEF / "prelix__inv_1.lef").read_text()
+with (ROOT / "signoff" / "prelix.toml").open("rb") as config:
+    BLOCK_CELLS = tuple(tomllib.load(config)["library"]["cells"])
 
 
 def _run(*arguments, **environment):
@@ -65,9 +68,7 @@ def test_inputs_pass_with_every_view(tmp_path):
 
 def test_real_block_has_committed_lef_and_liberty(tmp_path):
     (tmp_path / "gds").mkdir()
-    for cell in ("prelix__inv_1", "prelix__inv_2", "prelix__nand2_1", "prelix__nor2_1",
-                 "prelix__nor3_1", "prelix__buf_2", "prelix__conb_1", "prelix__tap_1",
-                 "prelix__fill_1"):
+    for cell in BLOCK_CELLS:
         (tmp_path / "gds" / f"{cell}.gds").write_bytes(b"")
     result = _run("inputs", "--netlist", NETLIST, "--lef", LEF,
                   "--lib", ROOT / "lib" / "prelix__tt_025C_1v80.lib", "--gds", tmp_path / "gds",
@@ -359,11 +360,6 @@ def test_unknown_output_mismatches():
 # make block
 # ------------------------------------------------------------------------------
 
-BLOCK_CELLS = ("prelix__inv_1", "prelix__inv_2", "prelix__nand2_1", "prelix__nor2_1",
-               "prelix__nor3_1", "prelix__buf_2", "prelix__conb_1", "prelix__tap_1",
-               "prelix__fill_1")
-
-
 def _committed_views(folder):
     """Committed LEF, Liberty and Verilog views, with empty GDS stand-ins."""
     shutil.copytree(LEF, folder / "lef")
@@ -498,7 +494,8 @@ def test_core_narrower_than_the_tap_distance_stops_the_flow(tmp_path):
     result = subprocess.run(
         ["make", "--no-print-directory", "-C", str(flow),
          f"DESIGN_CONFIG={ROOT / 'block' / 'config.mk'}", f"PRELIX_ROOT={ROOT}",
-         f"PRELIX_BUILD={views}", f"WORK_HOME={work}", f"RESULTS_DIR={work}",
+         f"PRELIX_BUILD={views}", f"PRELIX_CELLS={' '.join(BLOCK_CELLS)}",
+         f"WORK_HOME={work}", f"RESULTS_DIR={work}",
          f"LOG_DIR={work}/logs", f"REPORTS_DIR={work}/reports", f"OBJECTS_DIR={work}/objects",
          "NUM_CORES=1", "CORE_UTILIZATION=65", "floorplan"],
         capture_output=True, text=True, env=env, timeout=600)

@@ -12,9 +12,10 @@ export PROCESS = 130
 ifeq ($(PRELIX_ROOT),)
 $(error PRELIX_ROOT is not set: run the flow through the block's config.mk)
 endif
+ifeq ($(PRELIX_CELLS),)
+$(error PRELIX_CELLS is not set: the Makefile passes its row cells)
+endif
 export PRELIX_BUILD ?= $(PRELIX_ROOT)/build
-export PRELIX_CELLS ?= prelix__inv_1 prelix__inv_2 prelix__nand2_1 prelix__nor2_1 prelix__nor3_1 \
-                       prelix__buf_2 prelix__conb_1 prelix__tap_1 prelix__fill_1
 
 export TECH_LEF        = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 export SC_LEF          = $(PRELIX_BUILD)/lef/prelix_core.lef
