@@ -124,6 +124,19 @@ def test_netlist_without_ends_fails(tmp_path):
         netlist.devices(path, "prelix__inv_1")
 
 
+def test_ports_without_parameters(tmp_path):
+    path = tmp_path / "prelix__nand2_1.spice"
+    path.write_text(".subckt prelix__nand2_1 A B VGND VNB\n+ VPB VPWR Y m=1\n.ends\n")
+    assert netlist.ports(path, "prelix__nand2_1") == NAND2_PORTS
+
+
+def test_garbled_netlist_fails_as_char_error(tmp_path):
+    path = tmp_path / "prelix__nand2_1.spice"
+    path.write_text("+ A B\n.subckt prelix__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n")
+    with pytest.raises(CharError, match="continuation line before any statement"):
+        netlist.ports(path, "prelix__nand2_1")
+
+
 def test_ports_other_than_pins_fail():
     cell = logic.Cell("prelix__nand2_1", ["A", "B"], {"Y": "!(A&B)"})
     netlist.check_ports(NAND2_PORTS, cell, "x.spice")

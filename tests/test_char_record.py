@@ -217,3 +217,79 @@ def test_unsound_record_not_written(tmp_path):
     with pytest.raises(RecordError):
         record_module.write(tmp_path / "x.json", record)
     assert not (tmp_path / "x.json").exists()
+
+
+# ------------------------------------------------------------------------------
+# Checks shared with the Liberty reader
+# ------------------------------------------------------------------------------
+
+def test_check_takes_the_records_own_grid():
+    record = nand2()
+    record["loads_pf"][4] = 0.1
+    record_module.check(record)
+    with pytest.raises(RecordError, match="grid differs"):
+        validate(record)
+
+
+def test_zero_transition_passes_the_check_but_is_not_written():
+    record = nand2()
+    record["arcs"][1]["rise_transition"][2][2] = 0.0
+    record_module.check(record)
+    with pytest.raises(RecordError, match="zero transition"):
+        validate(record)
+
+
+@pytest.mark.parametrize("grid", [[0.05, 0.01, 0.15, 0.5, 1.5], [0.01, 0.01, 0.15, 0.5, 1.5]])
+def test_grid_not_ascending_fails(grid):
+    record = nand2()
+    record["slews_ns"] = grid
+    with pytest.raises(RecordError, match="not ascending"):
+        record_module.check(record)
+
+
+@pytest.mark.parametrize("path, value, message", [
+    (("slews_ns", 1), "0.05", "not a number"),
+    (("arcs", 0, "cell_fall", 2, 2), None, "not a number"),
+    (("arcs", 0, "cell_rise", 0, 0), True, "not a number"),
+    (("arcs", 1, "fall_energy_pj", 4, 4), math.inf, "not a finite number"),
+    (("leakage", 2, "when"), 3, "not a string"),
+    (("arcs", 0, "related"), "C", "no such arc"),
+    (("arcs", 1, "side_states"), [], "side_states"),
+])
+def test_garbled_entry_fails(path, value, message):
+    record = nand2()
+    target = record
+    for key in path[:-1]:
+        target = target[key]
+    target[path[-1]] = value
+    with pytest.raises(RecordError, match=message):
+        record_module.check(record)
+
+
+def test_missing_pin_table_fails():
+    record = nand2()
+    del record["inputs"]["A"]["rise_capacitance_pf"]
+    with pytest.raises(RecordError, match="missing rise_capacitance_pf"):
+        record_module.check(record)
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0009, True), (1.0011, False),
+                                            (0.9991, True), (0.9989, False)])
+def test_cell_leakage_is_the_mean(factor, passes):
+    record = nand2()
+    record["leakage"][0]["value_nw"] = 0.02
+    record["cell_leakage_nw"] = 0.0125 * factor
+    if passes:
+        validate(record)
+    else:
+        with pytest.raises(RecordError, match="not the mean"):
+            validate(record)
+
+
+def test_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(RecordError, match="cannot read"):
+        record_module.load(tmp_path / "prelix__nand2_1.json")
+    path = tmp_path / "broken.json"
+    path.write_text('{"cell": "prelix__nand2_1",')
+    with pytest.raises(RecordError, match="cannot read"):
+        record_module.load(path)

@@ -14,6 +14,7 @@ import sys
 import pytest
 
 from prelix import logic, tools
+from prelix.char.record import RecordError
 from prelix.views import liberty
 
 ROOT = pathlib.Path(__file__).parent.parent
@@ -277,6 +278,33 @@ def test_lef_without_size_raises(tmp_path):
     (tmp_path / "prelix__nand2_1.lef").write_text("MACRO prelix__nand2_1\nEND prelix__nand2_1\n")
     with pytest.raises(liberty.LibertyError, match="0 SIZE statements"):
         liberty.lef_size(tmp_path / "prelix__nand2_1.lef")
+
+
+@pytest.mark.parametrize("size, message", [("SIZE nan BY 2.040 ;", "cannot read"),
+                                           ("SIZE 1.380 2.040 ;", "cannot read"),
+                                           ("SIZE 0.000 BY 2.040 ;", "is empty")])
+def test_lef_with_garbled_size_raises(tmp_path, size, message):
+    path = tmp_path / "prelix__nand2_1.lef"
+    path.write_text(f"MACRO prelix__nand2_1\n  {size}\nEND prelix__nand2_1\n")
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.lef_size(path)
+
+
+def test_lef_size_of_the_one_macro(tmp_path):
+    path = tmp_path / "prelix__nand2_1.lef"
+    path.write_text("MACRO prelix__nand2_1\n  SIZE 1.380 BY 2.040 ;\nEND prelix__nand2_1\n")
+    assert liberty.lef_size(path) == (1.38, 2.04)
+    path.write_text("MACRO a\n  SIZE 1.380 BY 2.040 ;\nEND a\nMACRO b\nEND b\n")
+    with pytest.raises(liberty.LibertyError, match="2 MACRO statements"):
+        liberty.lef_size(path)
+
+
+def test_record_fault_raised_as_liberty_error():
+    record = _record()
+    record["arcs"][0]["cell_rise"][1][2] = "fast"
+    with pytest.raises(liberty.LibertyError, match="^case: .*not a number") as raised:
+        _check(record)
+    assert not isinstance(raised.value, RecordError)
 
 
 def test_missing_record_raises(tmp_path):

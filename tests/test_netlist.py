@@ -10,7 +10,8 @@ import tomllib
 
 import pytest
 
-from prelix.stick.read import NetlistError, read
+from prelix.char import netlist
+from prelix.stick.read import NetlistError, logical_lines, parse, read, subcircuit
 
 CASES = pathlib.Path(__file__).parent / "cases"
 ROOT = pathlib.Path(__file__).parent.parent
@@ -181,3 +182,53 @@ def test_verilog_model_named_after_file(cell):
     path = ROOT / "verilog" / f"{cell}.v"
     assert path.is_file(), f"no Verilog model {path.name}"
     assert f"\nmodule {cell} (" in path.read_text()
+
+
+# ------------------------------------------------------------------------------
+# SPICE statements and subcircuits (shared with prelix.char.netlist)
+# ------------------------------------------------------------------------------
+
+INVERTER = ("* inverter\n.subckt prelix__inv_1 A VGND VNB\n\n* split port list\n"
+            "+ VPB VPWR Y\nXmn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+            "Xmp Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt\n+ w=0.55 l=0.15\n.ends\n")
+
+
+def test_continuations_joined_and_comments_left_out():
+    lines = logical_lines(INVERTER)
+    assert lines[0] == ".subckt prelix__inv_1 A VGND VNB VPB VPWR Y"
+    assert lines[2].endswith("pfet_01v8_hvt w=0.55 l=0.15")
+    assert len(lines) == 4
+
+
+def test_char_and_stick_read_the_same_ports(tmp_path):
+    path = tmp_path / "prelix__inv_1.spice"
+    path.write_text(INVERTER)
+    assert read(path, "prelix__inv_1").ports == netlist.ports(path, "prelix__inv_1")
+    assert netlist.ports(path, "prelix__inv_1") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_subckt_parameters_are_not_ports():
+    ports, body = subcircuit([".subckt x A Y mult=2", "Xm Y A", ".ends x"], "x")
+    assert ports == ["A", "Y"]
+    assert body == ["Xm Y A"]
+
+
+def test_continuation_before_any_statement_fails():
+    with pytest.raises(NetlistError, match="continuation line before any statement"):
+        logical_lines("* no statement yet\n+ A Y\n.subckt x A Y\n.ends\n")
+
+
+def test_subckt_without_ends_fails():
+    with pytest.raises(NetlistError, match="no .ends"):
+        parse(INVERTER.replace(".ends\n", ""), "prelix__inv_1")
+
+
+def test_subckt_without_name_fails():
+    with pytest.raises(NetlistError, match="garbled .subckt line"):
+        parse(".subckt\n" + INVERTER, "prelix__inv_1")
+
+
+def test_extracted_capacitor_refused_by_the_stick_step():
+    extracted = INVERTER.replace(".ends", "Cw0 A Y 1e-17\n.ends")
+    with pytest.raises(NetlistError, match="unexpected line 'Cw0"):
+        parse(extracted, "prelix__inv_1")

@@ -5,42 +5,24 @@
 import pathlib
 
 from prelix.char import CharError
+from prelix.stick import read
 
 
-def _lines(path, cell):
-    """Lines of PATH with continuations joined."""
-    path = pathlib.Path(path)
+def _subcircuit(path, cell):
+    """Ports and body statements of CELL in the netlist at PATH."""
     try:
-        text = path.read_text()
+        text = pathlib.Path(path).read_text()
     except OSError as error:
         raise CharError(f"{cell}: no netlist {path}: {error}") from error
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def _body(path, cell):
-    """The .subckt line of CELL and the lines up to its .ends."""
-    lines = _lines(path, cell)
-    for start, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            for end in range(start + 1, len(lines)):
-                if lines[end].lower().startswith(".ends"):
-                    return lines[start:end]
-            raise CharError(f"{cell}: {path} has no .ends for {cell}")
-    raise CharError(f"{cell}: {path} has no .subckt {cell}")
+    try:
+        return read.subcircuit(read.logical_lines(text), cell)
+    except read.NetlistError as error:
+        raise CharError(f"{cell}: {path}: {error}") from error
 
 
 def ports(path, cell):
     """Ports of CELL in the order of its .subckt line in PATH."""
-    fields = _body(path, cell)[0].split()
-    names = [field for field in fields[2:] if "=" not in field]
+    names = _subcircuit(path, cell)[0]
     if not names:
         raise CharError(f"{cell}: {path} has a .subckt line with no ports")
     return names
@@ -48,7 +30,7 @@ def ports(path, cell):
 
 def devices(path, cell):
     """Transistors of CELL; the extracted devices are X or M instances."""
-    return sum(1 for line in _body(path, cell)[1:] if line[:1].lower() in ("x", "m"))
+    return sum(1 for line in _subcircuit(path, cell)[1] if line[:1].lower() in ("x", "m"))
 
 
 def check_ports(names, logic, path):

@@ -28,10 +28,11 @@ TRANSITIONS = ("rise_transition", "fall_transition")
 ENERGIES    = ("rise_energy_pj", "fall_energy_pj")
 TABLES      = DELAYS + TRANSITIONS + ENERGIES
 
-TOP_KEYS = ("cell", "corner", "process", "vdd", "temp", "netlist", "slews_ns", "loads_pf",
-            "inputs", "outputs", "arcs", "leakage", "cell_leakage_nw")
-ARC_KEYS = ("related", "pin", "sense", "side_states") + TABLES
-SENSES   = ("positive_unate", "negative_unate", "non_unate")
+TOP_KEYS         = ("cell", "corner", "process", "vdd", "temp", "netlist", "slews_ns",
+                    "loads_pf", "inputs", "outputs", "arcs", "leakage", "cell_leakage_nw")
+ARC_KEYS         = ("related", "pin", "sense", "side_states") + TABLES
+CAPACITANCE_KEYS = ("rise_capacitance_pf", "fall_capacitance_pf")
+SENSES           = ("positive_unate", "negative_unate", "non_unate")
 
 
 class RecordError(CharError):
@@ -48,7 +49,7 @@ def worst(tables, what="table"):
     if not tables:
         raise CharError(f"{what}: nothing to reduce")
     for table in tables:
-        _check_table(table, what, allow_negative=True)
+        _table(table, what)
     return [[max(table[row][column] for table in tables) for column in range(len(LOADS_PF))]
             for row in range(len(SLEWS_NS))]
 
@@ -81,35 +82,17 @@ def grid_index(slew_ns, load_pf):
 # Checks
 # ------------------------------------------------------------------------------
 
-def _finite(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise RecordError(f"{what}: {value!r} is not a finite number")
-    return value
+def _number(value, what):
+    """VALUE as a float; anything but a finite number raises RecordError."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RecordError(f"{what}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise RecordError(f"{what}: {value!r} is not a finite number (NaN and infinity "
+                          f"are not finite)")
+    return float(value)
 
 
-def _check_table(table, what, allow_negative=False):
-    if not isinstance(table, list) or len(table) != len(SLEWS_NS):
-        raise RecordError(f"{what}: expected {len(SLEWS_NS)} rows")
-    for row in table:
-        if not isinstance(row, list) or len(row) != len(LOADS_PF):
-            raise RecordError(f"{what}: expected {len(LOADS_PF)} values a row")
-        for value in row:
-            _finite(value, what)
-            if not allow_negative and value < 0:
-                raise RecordError(f"{what}: negative value {value}")
-
-
-def _check_delays(table, what):
-    """A delay may be negative, but the output cannot cross before the input moves."""
-    _check_table(table, what, allow_negative=True)
-    for slew, row in zip(SLEWS_NS, table):
-        for value in row:
-            if value <= -0.5 * slew / SLEW_SHARE:
-                raise RecordError(f"{what}: delay {value} ns at slew {slew} ns is earlier "
-                                  f"than the input edge")
-
-
-def _keys(entry, keys, what):
+def check_keys(entry, keys, what):
     if not isinstance(entry, dict):
         raise RecordError(f"{what}: not a table")
     missing = [key for key in keys if key not in entry]
@@ -117,50 +100,124 @@ def _keys(entry, keys, what):
         raise RecordError(f"{what}: missing {', '.join(missing)}")
 
 
-def validate(record):
-    """Raise RecordError unless RECORD is complete and sound."""
-    _keys(record, TOP_KEYS, "record")
+def _grid(values, what):
+    if not isinstance(values, list) or len(values) < 2:
+        raise RecordError(f"{what}: index needs a list of at least two values")
+    values = [_number(value, what) for value in values]
+    if values[0] <= 0:
+        raise RecordError(f"{what}: index starts at {values[0]}, not above zero")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise RecordError(f"{what}: index {values} is not ascending")
+    return values
+
+
+def _table(values, what, rows=len(SLEWS_NS), columns=len(LOADS_PF), allow_negative=True):
+    shape = f"{what}: table needs {rows} rows of {columns} values a row"
+    if not isinstance(values, list) or len(values) != rows:
+        raise RecordError(shape)
+    for row in values:
+        if not isinstance(row, list) or len(row) != columns:
+            raise RecordError(shape)
+        for value in row:
+            _number(value, what)
+            if not allow_negative and value < 0:
+                raise RecordError(f"{what}: negative value {value}")
+
+
+def _delays(values, what, slews, columns):
+    """A delay may be negative, but the output cannot cross before the input moves."""
+    _table(values, what, len(slews), columns)
+    for slew, row in zip(slews, values):
+        for value in row:
+            if value <= -0.5 * slew / SLEW_SHARE:
+                raise RecordError(f"{what}: delay {value} ns at slew {slew} ns is earlier "
+                                  f"than the input edge")
+
+
+def check_header(record):
+    """Keys, corner values, index grid and pin tables of RECORD."""
+    check_keys(record, TOP_KEYS, "record")
     cell = record["cell"]
     for key in ("vdd", "temp", "cell_leakage_nw"):
-        _finite(record[key], f"{cell} {key}")
-    if list(record["slews_ns"]) != list(SLEWS_NS) or list(record["loads_pf"]) != list(LOADS_PF):
-        raise RecordError(f"{cell}: grid differs from the library grid")
+        _number(record[key], f"{cell} {key}")
+    _grid(record["slews_ns"], f"{cell} slews_ns")
+    _grid(record["loads_pf"], f"{cell} loads_pf")
+    for key in ("inputs", "outputs"):
+        if not isinstance(record[key], dict):
+            raise RecordError(f"{cell} {key}: not a table")
+    for key in ("arcs", "leakage"):
+        if not isinstance(record[key], list):
+            raise RecordError(f"{cell} {key}: not a list")
 
-    for pin, entry in record["inputs"].items():
-        _keys(entry, ("rise_capacitance_pf", "fall_capacitance_pf"), f"{cell} input {pin}")
-        for key in ("rise_capacitance_pf", "fall_capacitance_pf"):
-            if _finite(entry[key], f"{cell} {pin} {key}") <= 0:
-                raise RecordError(f"{cell} {pin} {key}: not positive")
 
-    if not isinstance(record["outputs"], dict):
-        raise RecordError(f"{cell} outputs: not a table")
+def check_body(record):
+    """Capacitances, arc tables and leakage of a RECORD that passed check_header."""
+    cell, inputs, outputs = record["cell"], record["inputs"], record["outputs"]
+    slews, columns = record["slews_ns"], len(record["loads_pf"])
+
+    for pin, entry in inputs.items():
+        check_keys(entry, CAPACITANCE_KEYS, f"{cell} input {pin}")
+        for key in CAPACITANCE_KEYS:
+            value = _number(entry[key], f"{cell} {pin} {key}")
+            if value <= 0:
+                raise RecordError(f"{cell} {pin} {key}: {value} pF is not positive "
+                                  f"(a pin capacitance is above zero)")
 
     for arc in record["arcs"]:
-        _keys(arc, ARC_KEYS, f"{cell} arc")
+        check_keys(arc, ARC_KEYS, f"{cell} arc")
         what = f"{cell} arc {arc['related']}->{arc['pin']}"
-        if arc["related"] not in record["inputs"] or arc["pin"] not in record["outputs"]:
-            raise RecordError(f"{what}: pins not in the record")
+        if (not isinstance(arc["related"], str) or not isinstance(arc["pin"], str)
+                or arc["related"] not in inputs or arc["pin"] not in outputs):
+            raise RecordError(f"{what}: no such arc among the record's pins")
         if arc["sense"] not in SENSES:
             raise RecordError(f"{what}: sense {arc['sense']!r}")
-        if not arc["side_states"]:
-            raise RecordError(f"{what}: no side states")
+        if not isinstance(arc["side_states"], list) or not arc["side_states"]:
+            raise RecordError(f"{what}: side_states {arc['side_states']!r} is not a "
+                              f"non-empty list")
         for name in DELAYS:
-            _check_delays(arc[name], f"{what} {name}")
+            _delays(arc[name], f"{what} {name}", slews, columns)
         for name in TRANSITIONS:
-            _check_table(arc[name], f"{what} {name}")
-            if any(value == 0 for row in arc[name] for value in row):
-                raise RecordError(f"{what} {name}: zero transition")
+            _table(arc[name], f"{what} {name}", len(slews), columns, allow_negative=False)
         for name in ENERGIES:
-            _check_table(arc[name], f"{what} {name}", allow_negative=True)
+            _table(arc[name], f"{what} {name}", len(slews), columns)
 
-    if not record["leakage"]:
-        raise RecordError(f"{cell}: no leakage states")
-    for entry in record["leakage"]:
-        _keys(entry, ("when", "value_nw"), f"{cell} leakage")
-        _finite(entry["value_nw"], f"{cell} leakage {entry['when']!r}")
-    if len(record["leakage"]) != 2 ** len(record["inputs"]):
-        raise RecordError(f"{cell}: {len(record['leakage'])} leakage states for "
-                          f"{len(record['inputs'])} inputs")
+    leakage = record["leakage"]
+    for entry in leakage:
+        check_keys(entry, ("when", "value_nw"), f"{cell} leakage")
+        if not isinstance(entry["when"], str):
+            raise RecordError(f"{cell}: leakage when {entry['when']!r} is not a string")
+        _number(entry["value_nw"], f"{cell} leakage {entry['when']!r}")
+    states = 2 ** len(inputs)
+    if len(leakage) != states:
+        raise RecordError(f"{cell}: {len(leakage)} leakage states for {len(inputs)} inputs, "
+                          f"not one entry for each of the {states} input states")
+    total = record["cell_leakage_nw"]
+    mean = sum(entry["value_nw"] for entry in leakage) / states
+    if not math.isclose(total, mean, rel_tol=1e-3, abs_tol=1e-9):
+        raise RecordError(f"{cell}: cell_leakage_nw {total} is not the mean {mean:.6g}")
+
+
+def check(record):
+    """Raise RecordError unless RECORD is complete and sound on its own grid."""
+    check_header(record)
+    check_body(record)
+    return record
+
+
+def validate(record):
+    """Raise RecordError unless RECORD is sound and on the library grid."""
+    check_header(record)
+    cell = record["cell"]
+    if list(record["slews_ns"]) != list(SLEWS_NS) or list(record["loads_pf"]) != list(LOADS_PF):
+        raise RecordError(f"{cell}: grid differs from the library grid")
+    check_body(record)
+
+    # A transition of exactly zero comes from a failed measure, so none is written.
+    for arc in record["arcs"]:
+        for name in TRANSITIONS:
+            if any(value == 0 for row in arc[name] for value in row):
+                raise RecordError(f"{cell} arc {arc['related']}->{arc['pin']} {name}: "
+                                  f"zero transition")
     return record
 
 
@@ -186,10 +243,13 @@ def write(path, record):
     return path
 
 
-def read(path):
-    path = pathlib.Path(path)
+def load(path):
+    """Unchecked contents of a record file."""
     try:
-        record = json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
+        return json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
         raise RecordError(f"cannot read {path}: {error}") from error
-    return validate(record)
+
+
+def read(path):
+    return validate(load(path))

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# read.py     Schematic reader for the stick step
+# read.py     SPICE subcircuit reader and the stick step's schematic
 # ------------------------------------------------------------------------------
 
 import pathlib
@@ -45,7 +45,8 @@ FINGER_NAME = re.compile(r"^(?P<device>.+)_f(?P<index>\d+)$")
 KINDS = {t.NFET_MODEL: "n", t.SPECIAL_NFET_MODEL: "n", t.PFET_MODEL: "p"}
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """SPICE statements of TEXT, continuations joined, comments and blank lines left out."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -58,6 +59,27 @@ def _logical_lines(text):
         else:
             lines.append(line)
     return lines
+
+
+def subcircuit(lines, cell):
+    """Ports and body statements of subcircuit CELL in logical LINES.
+
+    Parameters (name=value) on the .subckt line are not ports.
+    """
+    for start, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() != ".subckt":
+            continue
+        if len(words) < 2:
+            raise NetlistError(f"garbled .subckt line: {line!r}")
+        if words[1] != cell:
+            continue
+        for end in range(start + 1, len(lines)):
+            if lines[end].split()[0].lower() == ".ends":
+                ports = [word for word in words[2:] if "=" not in word]
+                return ports, lines[start + 1:end]
+        raise NetlistError(f"no .ends for subcircuit {cell}")
+    raise NetlistError(f"no subcircuit {cell} (no .subckt {cell} line)")
 
 
 def _parameter(words, key, where):
@@ -73,26 +95,11 @@ def _parameter(words, key, where):
 
 def parse(text, cell):
     """Read subcircuit CELL from SPICE TEXT."""
-    ports = None
+    ports, statements = subcircuit(logical_lines(text), cell)
     fingers = []
-    inside = False
-    for line in _logical_lines(text):
+    for line in statements:
         words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) < 2:
-                raise NetlistError(f"garbled .subckt line: {line!r}")
-            inside = words[1] == cell
-            if inside:
-                ports = words[2:]
-            continue
-        if head == ".ends":
-            if inside:
-                break
-            continue
-        if not inside:
-            continue
-        if not head.startswith("x"):
+        if not words[0].lower().startswith("x"):
             raise NetlistError(f"{cell}: unexpected line {line!r}")
         if len(words) < 6:
             raise NetlistError(f"{cell}: garbled device line {line!r}")
@@ -110,8 +117,6 @@ def parse(text, cell):
         device = match.group("device") if match else name
         fingers.append(Finger(name, device, KINDS[model], model, drain, gate,
                               source, body, width, length))
-    if ports is None:
-        raise NetlistError(f"no subcircuit {cell} in the schematic")
     return Schematic(cell, ports, fingers)
 
 

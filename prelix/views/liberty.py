@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import json
+import contextlib
 import math
 import os
 import pathlib
@@ -13,16 +13,13 @@ import tempfile
 import tomllib
 
 from prelix import logic
+from prelix.char import record as record_module
+from prelix.views import lef
 
 CONFIG = pathlib.Path("signoff/prelix.toml")
 MAX_TRANSITION = 1.5
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_TABLES = record_module.DELAYS + record_module.TRANSITIONS
 ENERGY_TABLES = {"rise_energy_pj": "rise_power", "fall_energy_pj": "fall_power"}
-SLEW_SHARE = 0.6                # 20% to 80% of a straight ramp
-RECORD_KEYS = ("cell", "corner", "process", "vdd", "temp", "netlist", "slews_ns", "loads_pf",
-               "inputs", "outputs", "arcs", "leakage", "cell_leakage_nw")
-ARC_KEYS = ("related", "pin", "sense", "side_states", *DELAY_TABLES, *ENERGY_TABLES)
-CAPACITANCE_KEYS = ("rise_capacitance_pf", "fall_capacitance_pf")
 PG_PINS = {
     "VGND": ("primary_ground", "VNB"),
     "VNB":  ("pwell", None),
@@ -40,10 +37,17 @@ class LibertyError(Exception):
 # Configuration and corners
 # ------------------------------------------------------------------------------
 
+def _text(path):
+    try:
+        return pathlib.Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error}") from error
+
+
 def _toml(path):
     try:
-        return tomllib.loads(pathlib.Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        return tomllib.loads(_text(path))
+    except tomllib.TOMLDecodeError as error:
         raise LibertyError(f"cannot read {path}: {error}") from error
 
 
@@ -88,53 +92,17 @@ def library_name(corner):
 # Records
 # ------------------------------------------------------------------------------
 
-def _number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise LibertyError(f"{where}: {value!r} is not a number")
-    if not math.isfinite(value):
-        raise LibertyError(f"{where}: {value!r} is not finite")
-    return float(value)
+@contextlib.contextmanager
+def _record_faults(where=None):
+    """Raise the record module's faults as LibertyError."""
+    try:
+        yield
+    except record_module.RecordError as error:
+        raise LibertyError(f"{where}: {error}" if where else str(error)) from error
 
 
-def _grid(values, where):
-    if not isinstance(values, list) or len(values) < 2:
-        raise LibertyError(f"{where}: index needs a list of at least two values")
-    values = [_number(value, where) for value in values]
-    if values[0] <= 0:
-        raise LibertyError(f"{where}: index starts at {values[0]}, not above zero")
-    if any(later <= earlier for earlier, later in zip(values, values[1:])):
-        raise LibertyError(f"{where}: index {values} is not ascending")
-    return values
-
-
-def _table(values, rows, columns, where, least=None, earliest=None):
-    if not isinstance(values, list) or len(values) != rows:
-        raise LibertyError(f"{where}: table needs {rows} rows of {columns}")
-    table = []
-    for row in values:
-        if not isinstance(row, list) or len(row) != columns:
-            raise LibertyError(f"{where}: table needs {rows} rows of {columns}")
-        table.append([_number(value, where) for value in row])
-    if least is not None:
-        for row, values in enumerate(table):
-            for column, value in enumerate(values):
-                if value < least:
-                    raise LibertyError(f"{where}: negative entry {value} at [{row}][{column}]")
-    if earliest is not None:
-        for row, values in enumerate(table):
-            for column, value in enumerate(values):
-                if value <= earliest[row]:
-                    raise LibertyError(f"{where}: delay {value} at [{row}][{column}] is earlier "
-                                       f"than the input edge")
-    return table
-
-
-def _keys(mapping, keys, where):
-    if not isinstance(mapping, dict):
-        raise LibertyError(f"{where}: not a JSON object")
-    missing = [key for key in keys if key not in mapping]
-    if missing:
-        raise LibertyError(f"{where}: missing {', '.join(missing)}")
+def _floats(table):
+    return [[float(value) for value in row] for row in table]
 
 
 def _state(text, inputs, where):
@@ -162,25 +130,31 @@ def same_function(cell, output, text, where):
 
 
 def check_record(record, cell, corner, where):
-    """Checked record of CELL (a logic.Cell) at CORNER; raises on any fault."""
-    _keys(record, RECORD_KEYS, where)
+    """Checked record of CELL (a logic.Cell) at CORNER; raises on any fault.
+
+    prelix.char.record checks the structure and values, and the checks here hold
+    the record against CORNER and prelix.logic.
+    """
+    with _record_faults(where):
+        return _check_record(record, cell, corner, where)
+
+
+def _check_record(record, cell, corner, where):
+    record_module.check_header(record)
     if record["cell"] != cell.name:
         raise LibertyError(f"{where}: record of {record['cell']}, not {cell.name}")
     if record["corner"] != corner["name"] or record["process"] != corner["process"]:
         raise LibertyError(f"{where}: corner {record['corner']}/{record['process']}, "
                            f"not {corner['name']}/{corner['process']}")
-    if (abs(_number(record["vdd"], f"{where} vdd") - corner["vdd"]) > 1e-9
-            or abs(_number(record["temp"], f"{where} temp") - corner["temp"]) > 1e-9):
+    if (abs(record["vdd"] - corner["vdd"]) > 1e-9
+            or abs(record["temp"] - corner["temp"]) > 1e-9):
         raise LibertyError(f"{where}: {record['vdd']} V {record['temp']} C, "
                            f"not the corner's {corner['vdd']} V {corner['temp']} C")
 
-    slews = _grid(record["slews_ns"], f"{where} slews_ns")
-    loads = _grid(record["loads_pf"], f"{where} loads_pf")
-
     # pins against prelix.logic
     inputs, outputs = record["inputs"], record["outputs"]
-    _keys(inputs, cell.inputs, f"{where} inputs")
-    _keys(outputs, cell.outputs, f"{where} outputs")
+    record_module.check_keys(inputs, cell.inputs, "inputs")
+    record_module.check_keys(outputs, cell.outputs, "outputs")
     if set(inputs) != set(cell.inputs) or set(outputs) != set(cell.outputs):
         raise LibertyError(f"{where}: pins {sorted(inputs)} -> {sorted(outputs)} disagree with "
                            f"prelix.logic {cell.inputs} -> {sorted(cell.outputs)}")
@@ -188,23 +162,15 @@ def check_record(record, cell, corner, where):
         if not isinstance(text, str):
             raise LibertyError(f"{where}: function of {output} is not a string")
         same_function(cell, output, text, f"{where} outputs")
-    capacitances = {}
-    for pin in cell.inputs:
-        _keys(inputs[pin], CAPACITANCE_KEYS, f"{where} inputs {pin}")
-        values = [_number(inputs[pin][key], f"{where} inputs {pin}") for key in CAPACITANCE_KEYS]
-        if min(values) <= 0:
-            raise LibertyError(f"{where}: capacitance of {pin} is not above zero")
-        capacitances[pin] = values
 
-    # arcs
-    if not isinstance(record["arcs"], list):
-        raise LibertyError(f"{where}: arcs is not a list")
+    record_module.check_body(record)
+
+    # arcs against prelix.logic
     expected = {(pin, output): cell.sense(pin, output)
                 for output in cell.outputs for pin in cell.inputs
                 if cell.sense(pin, output) is not None}
     arcs = {}
     for arc in record["arcs"]:
-        _keys(arc, ARC_KEYS, f"{where} arc")
         key = (arc["related"], arc["pin"])
         label = f"{where} arc {key[0]}->{key[1]}"
         if key not in expected:
@@ -214,75 +180,57 @@ def check_record(record, cell, corner, where):
         if arc["sense"] != expected[key]:
             raise LibertyError(f"{label}: sense {arc['sense']}, prelix.logic gives {expected[key]}")
         sides = [side for side, _ in cell.sensitising(*key)]
-        if (not isinstance(arc["side_states"], list) or not arc["side_states"]
-                or any(side not in sides for side in arc["side_states"])):
+        if any(side not in sides for side in arc["side_states"]):
             raise LibertyError(f"{label}: side_states {arc['side_states']!r} do not sensitise it")
-        # A slow input can leave the output at 50% before the input gets there, so a
-        # delay may be negative, but never by half the input ramp or more.
-        earliest = [-0.5 * slew / SLEW_SHARE for slew in slews]
-        tables = {name: _table(arc[name], len(slews), len(loads), f"{label} {name}",
-                               earliest=earliest)
-                  for name in ("cell_rise", "cell_fall")}
-        tables.update({name: _table(arc[name], len(slews), len(loads), f"{label} {name}", least=0.0)
-                       for name in ("rise_transition", "fall_transition")})
-        tables.update({name: _table(arc[name], len(slews), len(loads), f"{label} {name}")
-                       for name in ENERGY_TABLES})
-        arcs[key] = {"sense": arc["sense"], **tables}
+        arcs[key] = {"sense": arc["sense"],
+                     **{name: _floats(arc[name]) for name in record_module.TABLES}}
     missing = [f"{pin}->{output}" for pin, output in expected if (pin, output) not in arcs]
     if missing:
         raise LibertyError(f"{where}: no arc {', '.join(missing)}")
 
-    # leakage
-    if not isinstance(record["leakage"], list):
-        raise LibertyError(f"{where}: leakage is not a list")
+    # leakage states against prelix.logic
     leakage = {}
     for entry in record["leakage"]:
-        _keys(entry, ("when", "value_nw"), f"{where} leakage")
-        if not isinstance(entry["when"], str):
-            raise LibertyError(f"{where}: leakage when {entry['when']!r} is not a string")
         state = _state(entry["when"], cell.inputs, f"{where} leakage")
         key = logic.when(state)
         if key in leakage:
             raise LibertyError(f"{where}: leakage when {entry['when']!r} given twice")
-        leakage[key] = _number(entry["value_nw"], f"{where} leakage {entry['when']!r}")
+        leakage[key] = float(entry["value_nw"])
     states = [logic.when(state) for state in cell.states()]
     if set(leakage) != set(states):
         raise LibertyError(f"{where}: leakage needs one entry for each of {states}")
-    total = _number(record["cell_leakage_nw"], f"{where} cell_leakage_nw")
-    mean = sum(leakage.values()) / len(leakage)
-    if not math.isclose(total, mean, rel_tol=1e-3, abs_tol=1e-9):
-        raise LibertyError(f"{where}: cell_leakage_nw {total} is not the mean {mean:.6g}")
 
     return {
-        "cell": cell, "slews": slews, "loads": loads, "capacitances": capacitances,
-        "arcs": arcs, "leakage": [(state, leakage[state]) for state in states],
-        "cell_leakage": total,
+        "cell": cell,
+        "slews": [float(value) for value in record["slews_ns"]],
+        "loads": [float(value) for value in record["loads_pf"]],
+        "capacitances": {pin: [float(inputs[pin][key]) for key in record_module.CAPACITANCE_KEYS]
+                         for pin in cell.inputs},
+        "arcs": arcs,
+        "leakage": [(state, leakage[state]) for state in states],
+        "cell_leakage": float(record["cell_leakage_nw"]),
     }
 
 
 def read_record(path, cell, corner):
-    path = pathlib.Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise LibertyError(f"cannot read {path}: {error}") from error
+    with _record_faults():
+        record = record_module.load(path)
     return check_record(record, cell, corner, str(path))
 
 
 def lef_size(path):
     """Width and height of the one MACRO in a cell's LEF."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LibertyError(f"cannot read {path}: {error}") from error
-    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    text = _text(path)
+    sizes = [line for line in text.splitlines() if line.split()[:1] == ["SIZE"]]
     if len(sizes) != 1:
         raise LibertyError(f"{path}: {len(sizes)} SIZE statements, expected one")
+    macros = lef.macro_names(text)
+    if len(macros) != 1:
+        raise LibertyError(f"{path}: {len(macros)} MACRO statements, expected one")
     try:
-        width, height = (float(value) for value in sizes[0])
-    except ValueError as error:
-        raise LibertyError(f"{path}: cannot read SIZE {sizes[0]}") from error
+        width, height = lef.macro_size(text, macros[0], str(path))
+    except lef.LefError as error:
+        raise LibertyError(str(error)) from error
     if width <= 0 or height <= 0:
         raise LibertyError(f"{path}: SIZE {width} BY {height} is empty")
     return width, height
@@ -628,12 +576,7 @@ def parse(text, where="liberty"):
 
 
 def read_liberty(path):
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LibertyError(f"cannot read {path}: {error}") from error
-    return parse(text, str(path))
+    return parse(_text(path), str(path))
 
 
 def _numbers(text, where):
