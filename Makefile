@@ -18,10 +18,10 @@ STEP        := $(PYTHON) -m prelix.step
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv schematics cells cases lib block views test pytest signoff compare compare-check \
-        pending clean
+.PHONY: all venv schematics cells benches cases lib block views test pytest signoff compare \
+        compare-check pending clean
 
-all: lib block signoff pending
+all: lib benches block signoff pending
 
 # ------------------------------------------------------------------------------
 # Environments
@@ -50,6 +50,11 @@ schematics: venv
 cells: schematics
 	$(STEP) layout -- $(PYTHON) -m prelix.stick.build --site --schematics build/cells --out build $(CELLS)
 	$(STEP) png -- $(PYTHON) -m prelix.stick.picture --out build/png $(CELLS)
+
+# driven bench and its capacitor fixture, in the cells' port order
+benches: schematics
+	$(STEP) benches -- $(PYTHON) -m prelix.driven --schematics build/cells \
+	    --bench build/benches/driven.sp --capacitor build/benches/driven_cap.sp
 
 # stick-step test cases, drawn from their own schematics
 cases: cells
@@ -100,8 +105,10 @@ block: venv
 	$(STEP) block-png -- $(PYTHON) -m prelix.stick.picture --gds $(BLOCK_DIR) --out $(BLOCK_DIR) 6_final
 
 # copy rebuilt views over the committed ones
-views: lib
+views: lib benches
 	cp build/cells/*.spice cells/
+	cp build/benches/driven.sp benches/
+	cp build/benches/driven_cap.sp tests/cases/
 	cp build/lef/*.lef lef/
 	mkdir -p lib
 	cp build/lib/*.lib lib/
@@ -129,7 +136,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: pytest cells cases lib block signoff compare compare-check pending
+test: pytest cells benches cases lib block signoff compare compare-check pending
 
 clean:
 	rm -rf build

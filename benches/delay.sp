@@ -1,6 +1,6 @@
-* Prelix delay bench: worst arc of each cell against its kit twin
+* Prelix delay bench: worst arc and worst per-arc ratio against the kit twins
 * ------------------------------------------------------------------------------
-* delay.sp     Worst arc delay of each cell and its kit twin
+* delay.sp     Worst arc and per-arc delay against kit twins
 * ------------------------------------------------------------------------------
 * One fixture per input pin and cell, each with its own supply and input
 * source. Side inputs sit at the non-controlling level: the fixture's own
@@ -226,12 +226,22 @@ let nand2_1_ratio  = nand2_1_ps / nand2_1_kit_ps
 let nor2_1_ratio   = nor2_1_ps / nor2_1_kit_ps
 let nor3_1_ratio   = nor3_1_ps / nor3_1_kit_ps
 
+* worst of the per-arc ratios: same pin and output edge on both cells
+let inv_1_arc_ratio   = max(inv_1_a_rise / inv_1_kit_a_rise, inv_1_a_fall / inv_1_kit_a_fall)
+let inv_2_arc_ratio   = max(inv_2_a_rise / inv_2_kit_a_rise, inv_2_a_fall / inv_2_kit_a_fall)
+let buf_2_arc_ratio   = max(buf_2_a_rise / buf_2_kit_a_rise, buf_2_a_fall / buf_2_kit_a_fall)
+let nand2_1_arc_ratio = max(max(max(nand2_1_a_rise / nand2_1_kit_a_rise, nand2_1_a_fall / nand2_1_kit_a_fall), nand2_1_b_rise / nand2_1_kit_b_rise), nand2_1_b_fall / nand2_1_kit_b_fall)
+let nor2_1_arc_ratio  = max(max(max(nor2_1_a_rise / nor2_1_kit_a_rise, nor2_1_a_fall / nor2_1_kit_a_fall), nor2_1_b_rise / nor2_1_kit_b_rise), nor2_1_b_fall / nor2_1_kit_b_fall)
+let nor3_1_arc_ratio  = max(max(max(max(max(nor3_1_a_rise / nor3_1_kit_a_rise, nor3_1_a_fall / nor3_1_kit_a_fall), nor3_1_b_rise / nor3_1_kit_b_rise), nor3_1_b_fall / nor3_1_kit_b_fall), nor3_1_c_rise / nor3_1_kit_c_rise), nor3_1_c_fall / nor3_1_kit_c_fall)
+
 print inv_1_ps inv_1_kit_ps inv_1_ratio
 print inv_2_ps inv_2_kit_ps inv_2_ratio
 print buf_2_ps buf_2_kit_ps buf_2_ratio
 print nand2_1_ps nand2_1_kit_ps nand2_1_ratio
 print nor2_1_ps nor2_1_kit_ps nor2_1_ratio
 print nor3_1_ps nor3_1_kit_ps nor3_1_ratio
+print inv_1_arc_ratio inv_2_arc_ratio buf_2_arc_ratio
+print nand2_1_arc_ratio nor2_1_arc_ratio nor3_1_arc_ratio
 .endc
 
 .end

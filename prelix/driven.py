@@ -1,0 +1,288 @@
+# ------------------------------------------------------------------------------
+# driven.py     Writer of the driven-input bench and its fixture
+# ------------------------------------------------------------------------------
+
+import argparse
+import pathlib
+import sys
+
+from prelix import logic
+from prelix.char import CharError
+from prelix.char import netlist
+from prelix.tools import ToolError, kit_root
+
+CELLS = ("inv_1", "inv_2", "buf_2", "nand2_1", "nor2_1", "nor3_1")
+KIT_PREFIX = "sky130_fd_sc_hd__"
+DRIVER = KIT_PREFIX + "inv_1"
+KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SCHEMATIC = "cells/prelix__{cell}.spice"
+COMMAND = "python -m prelix.driven"
+
+# fixture values
+LOAD = "10f"
+COPIES = 3
+CAPACITOR = "5f"
+POINTS = ("fo4", "load")
+
+# stimulus: 50 ps from 20% to 80%, edges 3 ns apart
+RAMP_NS = 0.083333
+RISE_NS = 0.2
+HALF_NS = 3.0
+STOP_NS = RISE_NS + 2 * HALF_NS + 0.3
+
+RULE = "* " + "-" * 78
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cells and pins
+# ------------------------------------------------------------------------------
+
+class Fixture:
+    """One input pin of one cell at one point, driven through the kit's inv_1."""
+
+    def __init__(self, cell, pin, side, output, sense, point, kit):
+        self.cell = cell
+        self.pin = pin
+        self.side = side
+        self.output = output
+        self.sense = sense
+        self.point = point
+        self.kit = kit
+
+    @property
+    def subckt(self):
+        return (KIT_PREFIX if self.kit else "prelix__") + self.cell.short
+
+    @property
+    def owner(self):
+        return self.cell.short + ("_kit" if self.kit else "")
+
+    @property
+    def name(self):
+        return f"{self.owner}_{self.pin.lower()}_{self.point}"
+
+    def output_edge(self, ramp_edge):
+        """The cell's output edge for an edge of the ramp; the driver inverts."""
+        if self.sense == "negative_unate":
+            return ramp_edge
+        return {"rise": "fall", "fall": "rise"}[ramp_edge]
+
+
+def _ports(path, name):
+    try:
+        return netlist.ports(path, name)
+    except CharError as error:
+        raise BenchError(str(error)) from None
+
+
+def cell_fixtures(short, kit_spice, schematic=SCHEMATIC):
+    """Every fixture of one cell and its twin, after a port-order check."""
+    cell = logic.cell(f"prelix__{short}")
+    if len(cell.outputs) != 1:
+        raise BenchError(f"{cell.name}: the bench drives cells of one output")
+    output = next(iter(cell.outputs))
+    order = cell.inputs + list(cell.supplies) + [output]
+
+    # one instance line serves both cells, so both port lists must match it
+    for path, name in ((schematic.format(cell=short), cell.name),
+                       (kit_spice, KIT_PREFIX + short)):
+        ports = _ports(path, name)
+        if ports != order:
+            raise BenchError(f"{name} in {path} has ports {' '.join(ports)}, "
+                             f"the bench expects {' '.join(order)}")
+
+    fixtures = []
+    for kit in (False, True):
+        for pin in cell.inputs:
+            found = cell.sensitising(pin, output)
+            if not found:
+                raise BenchError(f"{cell.name}: {output} does not follow {pin}")
+            side, sense = found[0]
+            if sense not in ("negative_unate", "positive_unate"):
+                raise BenchError(f"{cell.name}: {pin} is not unate")
+            for point in POINTS:
+                fixtures.append(Fixture(cell, pin, side, output, sense, point, kit))
+    return fixtures
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+def _instance(fixture, name, pin_node, out_node):
+    nodes = []
+    for port in fixture.cell.inputs:
+        if port == fixture.pin:
+            nodes.append(pin_node)
+        else:
+            nodes.append("pwr" if fixture.side[port] else "0")
+    nodes += ["0", "0", "pwr", "pwr", out_node]
+    return [f"X{name:<22} {' '.join(nodes)}", f"+{'':<22} {fixture.subckt}"]
+
+
+def fixture_lines(fixture):
+    name = fixture.name
+    lines = [f"Xdrv_{name:<18} in 0 0 pwr pwr drv_{name} {DRIVER}",
+             f"Vsense_{name:<16} drv_{name} pin_{name} 0"]
+    lines += _instance(fixture, name, f"pin_{name}", f"out_{name}")
+    lines.append(f"Cload_{name:<17} out_{name} 0 {LOAD}")
+    if fixture.point == "fo4":
+        for copy in range(1, COPIES + 1):
+            lines += _instance(fixture, f"{name}_{copy}", f"drv_{name}", f"out_{name}_{copy}")
+            lines.append(f"{'Cload_' + name + '_' + str(copy):<23} out_{name}_{copy} 0 {LOAD}")
+    else:
+        lines.append(f"Cdrv_{name:<18} drv_{name} 0 {LOAD}")
+    return lines
+
+
+def _header(title, name, description, notes):
+    return [title, RULE, f"* {name}     {description}", RULE,
+            f"* Generated by {COMMAND}; edit the generator, not this file.", *notes, ""]
+
+
+def _stimulus():
+    ramp = f"{RAMP_NS * 1000:g}p"
+    width = f"{(HALF_NS - RAMP_NS) * 1000:g}p"
+    return [".csparam supply={vdd}", "",
+            "Vpwr                    pwr 0 {vdd}",
+            f"Vin                     in  0 PULSE(0 {{vdd}} {RISE_NS * 1000:g}p {ramp} {ramp} "
+            f"{width} {2 * HALF_NS * 1000:g}p)", ""]
+
+
+def _windows():
+    fall_start = RISE_NS
+    rise_start = RISE_NS + HALF_NS
+    return (f"from={fall_start:g}n to={rise_start:g}n",
+            f"from={rise_start:g}n to={rise_start + HALF_NS:g}n")
+
+
+def _nested_max(terms):
+    text = terms[0]
+    for term in terms[1:]:
+        text = f"max({text}, {term})"
+    return text
+
+
+def bench_text(fixtures):
+    """The driven bench for FIXTURES of cells and their twins."""
+    notes = [
+        "* Each input pin of each cell and of its kit twin is driven by the kit's",
+        "* inv_1 from one ramp, with the side inputs at their non-controlling level",
+        "* and 10 fF on the cell's output. At fo4 the driver also drives three",
+        "* more copies of the pin, each with 10 fF on its output; at load it",
+        "* carries 10 fF more. A zero-volt source between the driver and the pin",
+        "* gives the input charge on both edges at fo4. The ramp takes 50 ps from",
+        f"* 20% to 80%, rises at {RISE_NS:g} ns and falls {HALF_NS:g} ns later.",
+    ]
+    lines = _header("* Prelix driven bench: delay from a driven input against the kit twins",
+                    "driven.sp", "Driven-input delay and input charge against twins", notes)
+    lines += _stimulus()
+
+    cells = []
+    for fixture in fixtures:
+        if fixture.cell.short not in cells:
+            cells.append(fixture.cell.short)
+    for short in cells:
+        lines += [RULE, f"* {short}", RULE, ""]
+        for fixture in fixtures:
+            if fixture.cell.short == short:
+                lines += fixture_lines(fixture) + [""]
+
+    lines += [RULE, "* Measurements", RULE,
+              "* Arcs are named by fixture and output edge, charges by cell and pin.",
+              "* A failed measurement leaves no vector, so the reduction stops with an",
+              "* error and prints no figure.", "",
+              ".control", f"tran 1p {STOP_NS:g}n 0 2p", "let half = supply / 2", ""]
+
+    fall_window, rise_window = _windows()
+    arcs = {}
+    for fixture in fixtures:
+        for ramp_edge in ("rise", "fall"):
+            edge = fixture.output_edge(ramp_edge)
+            measure = f"{fixture.name}_{edge}"
+            lines.append(f"meas tran {measure:<24} trig v(in) val=$&half {ramp_edge}=1 "
+                         f"targ v(out_{fixture.name}) val=$&half {edge}=1")
+            arcs.setdefault((fixture.cell.short, fixture.kit), []).append(
+                (fixture.pin.lower(), fixture.point, edge))
+    lines.append("")
+
+    charged = [fixture for fixture in fixtures if fixture.point == "fo4"]
+    for fixture in charged:
+        stem = f"{fixture.owner}_{fixture.pin.lower()}"
+        lines.append(f"meas tran q_{stem}_fall integ i(Vsense_{fixture.name}) {fall_window}")
+        lines.append(f"meas tran q_{stem}_rise integ i(Vsense_{fixture.name}) {rise_window}")
+    lines += ["", "* input charge, in fC, positive on both edges"]
+    for fixture in charged:
+        stem = f"{fixture.owner}_{fixture.pin.lower()}"
+        lines.append(f"let {stem}_qrise_fc = 1e15 * q_{stem}_rise")
+        lines.append(f"let {stem}_qfall_fc = -1e15 * q_{stem}_fall")
+    lines += ["", "* worst of the per-arc ratios over pins, edges and both points"]
+    for short in cells:
+        terms = [f"{short}_{pin}_{point}_{edge} / {short}_kit_{pin}_{point}_{edge}"
+                 for pin, point, edge in arcs[short, False]]
+        lines.append(f"let {short}_ratio = {_nested_max(terms)}")
+    lines.append("")
+    lines += [f"print {short}_ratio" for short in cells]
+    for fixture in charged:
+        stem = f"{fixture.owner}_{fixture.pin.lower()}"
+        lines.append(f"print {stem}_qrise_fc {stem}_qfall_fc")
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def capacitor_text():
+    """The fo4 fixture with a plain capacitor in place of the pin."""
+    notes = [
+        "* The fo4 fixture of the driven bench with a plain 5 fF capacitor as the",
+        "* pin and as each of the three copies, so that the bench's charge reading",
+        "* can be compared with Q = C VDD.",
+    ]
+    lines = _header("* Prelix driven-bench fixture on a plain capacitor", "driven_cap.sp",
+                    "Driven-bench fixture loaded by 5 fF capacitors", notes)
+    lines += _stimulus()
+    lines += [f"Xdrv_cap                in 0 0 pwr pwr drv_cap {DRIVER}",
+              "Vsense_cap              drv_cap pin_cap 0",
+              f"Cpin_cap                pin_cap 0 {CAPACITOR}"]
+    lines += [f"Ccopy_cap_{copy}             drv_cap 0 {CAPACITOR}" for copy in range(1, COPIES + 1)]
+    fall_window, rise_window = _windows()
+    lines += ["", ".control", f"tran 1p {STOP_NS:g}n 0 2p",
+              f"meas tran q_cap_fall integ i(Vsense_cap) {fall_window}",
+              f"meas tran q_cap_rise integ i(Vsense_cap) {rise_window}",
+              "let cap_qrise_fc = 1e15 * q_cap_rise",
+              "let cap_qfall_fc = -1e15 * q_cap_fall",
+              "print cap_qrise_fc cap_qfall_fc", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the driven bench")
+    parser.add_argument("--bench", required=True, help="bench deck to write")
+    parser.add_argument("--capacitor", required=True, help="capacitor fixture deck to write")
+    parser.add_argument("--schematics", default="cells",
+                        help="folder of the cells' schematics, for the port order")
+    arguments = parser.parse_args(argv)
+    try:
+        kit_spice = kit_root() / KIT_SPICE
+        schematic = str(pathlib.Path(arguments.schematics) / "prelix__{cell}.spice")
+        fixtures = [fixture for short in CELLS
+                    for fixture in cell_fixtures(short, kit_spice, schematic)]
+        for path, text in ((arguments.bench, bench_text(fixtures)),
+                           (arguments.capacitor, capacitor_text())):
+            path = pathlib.Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+            print(f"wrote {path}")
+    except (BenchError, ToolError, logic.LogicError) as error:
+        sys.exit(f"prelix.driven: {error}")
+
+
+if __name__ == "__main__":
+    main()
