@@ -17,7 +17,7 @@ import tomllib
 
 from prelix import logic
 from prelix.tools import ToolError, kit_root, require
-from prelix.views import lef
+from prelix.views import lef, liberty
 
 CONFIG = pathlib.Path("signoff/prelix.toml")
 LIMITS = pathlib.Path("signoff/prelix.limits.toml")
@@ -25,12 +25,16 @@ CHECKS = pathlib.Path("signoff/checks.toml")
 REPORT = pathlib.Path("build/signoff/prelix/report.json")
 RUNS = pathlib.Path("build/compare")
 OUR_LEF = "build/lef/prelix__{cell}.lef"
+OUR_LIBERTY = {"tt": "build/lib/prelix__tt_025C_1v80.lib",
+               "ss": "build/lib/prelix__ss_100C_1v60.lib"}
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 
 CELLS = ("inv_1", "inv_2", "buf_2", "nand2_1", "nor2_1", "nor3_1")
 TIE_CELLS = ("conb_1",)
 CORNERS = ("tt", "ss")
+EDGES = ("rise", "fall")
+POINTS = ("fo4", "load")
 PARALLEL = 3
 COMMAND = "python -m prelix.compare"
 
@@ -41,6 +45,17 @@ ENERGY_LOAD = 100e-15
 ENERGY_AGREEMENT = 0.15
 ENERGY_ARITHMETIC_FJ = 0.05
 AREA_AGREEMENT = 1e-6
+CAP_FIXTURE_FF = 5.0
+CAP_AGREEMENT = 0.02
+LIBERTY_AGREEMENT = 0.05
+CYCLE_AGREEMENT = 0.05
+
+# specification rows bounding each cell, and the printed figure behind each
+BOUNDED = ("delay.{cell}_ratio", "delay.{cell}_arc_ratio", "driven.{cell}_ratio")
+WORST_ARC = {"delay": ("{cell}_arc_ratio", ()), "driven": ("{cell}_ratio", POINTS)}
+
+# Liberty capacitance units, in fF
+LIBERTY_UNITS = {"ff": 1.0, "pf": 1e3}
 
 
 class CompareError(Exception):
@@ -197,6 +212,92 @@ def areas(cells=CELLS):
 
 
 # ------------------------------------------------------------------------------
+# Arcs, input charge and energy per cycle
+# ------------------------------------------------------------------------------
+
+def inputs(cell):
+    """Input pins of CELL from prelix.logic."""
+    return logic.cell(f"prelix__{cell}").inputs
+
+
+def arc_text(arc):
+    return " ".join(arc)
+
+
+def arc_name(name, arc):
+    """Figure name of an arc, such as nand2_1_kit_b_fo4_rise."""
+    pin, *rest = arc
+    return "_".join([name, pin.lower(), *rest])
+
+
+def arcs(table, name, pins, source, points=()):
+    """Delay of every arc of NAME, in s.
+
+    Keys are (pin, edge), or (pin, point, edge) at each of POINTS."""
+    found = {}
+    for pin in pins:
+        for point in points or (None,):
+            for edge in EDGES:
+                arc = (pin, edge) if point is None else (pin, point, edge)
+                found[arc] = figure(table, arc_name(name, arc), source)
+    return found
+
+
+def worst_arc(ours, kit, what):
+    """Greatest ratio of our delay to the kit's over the arcs of both cells,
+    and the arc that sets it."""
+    ours_only = [arc_text(arc) for arc in ours if arc not in kit]
+    kit_only = [arc_text(arc) for arc in kit if arc not in ours]
+    if ours_only or kit_only:
+        raise CompareError(f"{what}: arcs differ (Prelix only: {', '.join(ours_only) or 'none'}; "
+                           f"kit only: {', '.join(kit_only) or 'none'})")
+    if not ours:
+        raise CompareError(f"{what}: no arcs")
+    worst = None
+    for arc, delay in ours.items():
+        for side, value in (("Prelix", delay), ("kit", kit[arc])):
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value) or value <= 0):
+                raise CompareError(f"{what}: {side} delay of arc {arc_text(arc)} is {value!r}")
+        share = delay / kit[arc]
+        if worst is None or share > worst[0]:
+            worst = (share, arc)
+    return worst
+
+
+def worst_of(table, cell, pins, source, points=()):
+    """Worst per-arc ratio of CELL, its arc, and both delays of that arc in ps."""
+    ours = arcs(table, cell, pins, source, points)
+    kit = arcs(table, f"{cell}_kit", pins, source, points)
+    share, arc = worst_arc(ours, kit, f"{source}: {cell}")
+    return share, arc, 1e12 * ours[arc], 1e12 * kit[arc]
+
+
+def charge(table, name, source):
+    """An input charge in fC, which the driven bench prints above zero."""
+    value = figure(table, name, source)
+    if value <= 0:
+        raise CompareError(f"{source}: {name} is {value:g} fC, not above zero")
+    return value
+
+
+def input_capacitance(driven, name, pin, vdd, corner):
+    """Mean input charge of both edges over VDD, in fF."""
+    source = f"driven at {corner}"
+    rise = charge(driven, f"{name}_{pin.lower()}_qrise_fc", source)
+    fall = charge(driven, f"{name}_{pin.lower()}_qfall_fc", source)
+    return (rise + fall) / 2 / vdd
+
+
+def cycle_energy(energy, driven, name, vdd, corner):
+    """Internal energy of both output edges plus the energy drawn by input A
+    on its rising edge, in fJ."""
+    source = f"internal at {corner}"
+    internal = figure(energy, f"{name}_rise_fj", source) + figure(energy, f"{name}_fall_fj", source)
+    return internal + vdd * charge(driven, f"{name}_a_qrise_fc", f"driven at {corner}")
+
+
+# ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
 
@@ -206,24 +307,43 @@ def ratio(ours, kit, what):
     return ours / kit
 
 
-def rows(area, delay, energy, cells=CELLS, corners=CORNERS):
+def rows(area, delay, driven, energy, vdd, cells=CELLS, corners=CORNERS):
     """(cell, figure, unit, ours, kit, ratio) for the table.
 
-    DELAY and ENERGY hold the figures of each corner's run, by corner."""
+    DELAY, DRIVEN and ENERGY hold the figures of each corner's run and VDD
+    the supply, by corner."""
     table = []
     for cell in cells:
+        pins = inputs(cell)
         entries = [("area", "um2", *area[cell])]
+
+        # delays
         for corner in corners:
             source = f"delay at {corner}"
             entries.append((f"worst delay, {corner}", "ps",
                             figure(delay[corner], f"{cell}_ps", source),
                             figure(delay[corner], f"{cell}_kit_ps", source)))
+            _, arc, ours, kit = worst_of(delay[corner], cell, pins, source)
+            entries.append((f"worst arc {arc_text(arc)}, {corner}", "ps", ours, kit))
+            _, arc, ours, kit = worst_of(driven[corner], cell, pins, f"driven at {corner}",
+                                         POINTS)
+            entries.append((f"driven {arc_text(arc)}, {corner}", "ps", ours, kit))
+
+        # input capacitance
+        for pin in pins:
+            for corner in corners:
+                entries.append((f"input capacitance {pin}, {corner}", "fF",
+                                input_capacitance(driven[corner], cell, pin, vdd[corner], corner),
+                                input_capacitance(driven[corner], f"{cell}_kit", pin,
+                                                  vdd[corner], corner)))
+
+        # energy per cycle
         for corner in corners:
-            source = f"energy at {corner}"
-            for edge in ("rise", "fall"):
-                entries.append((f"energy per {edge}, {corner}", "fJ",
-                                figure(energy[corner], f"{cell}_{edge}_fj", source),
-                                figure(energy[corner], f"{cell}_kit_{edge}_fj", source)))
+            entries.append((f"energy per cycle, {corner}", "fJ",
+                            cycle_energy(energy[corner], driven[corner], cell, vdd[corner], corner),
+                            cycle_energy(energy[corner], driven[corner], f"{cell}_kit",
+                                         vdd[corner], corner)))
+
         for what, unit, ours, kit in entries:
             table.append((cell, what, unit, ours, kit, ratio(ours, kit, f"{cell} {what}")))
     return table
@@ -245,7 +365,7 @@ def tie_rows(area, tie, cells=TIE_CELLS, corners=CORNERS):
     return table
 
 
-DIGITS = {"um2": 3, "ps": 1, "fJ": 2, "VDD": 4}
+DIGITS = {"um2": 3, "ps": 1, "fF": 2, "fJ": 2, "VDD": 4}
 
 
 def _cells(row):
@@ -285,15 +405,32 @@ def rst(table, corners, date, out, found=()):
         "=" * 32,
         "",
         "Each Prelix cell is measured against the sky130_fd_sc_hd cell of the same",
-        "name on the netlists of ``signoff extract``. Delay is that of the worst arc",
-        "over both output edges, 50% to 50%, with a 50 ps input slew (20% to 80%)",
-        "and 10 fF on the output. Energy, with the same slew and load, is the",
-        "internal energy drawn from VPWR and VPB for an output edge driven from",
-        "input A, less leakage and, for a rising output, less the load's",
-        "CV\\ :sup:`2`. A negative energy is charge that the input edge couples",
-        "back into the supply. The tie cell's levels are those of HI loaded by",
-        "10 uA to ground and LO by 10 uA from the supply, as fractions of VDD.",
-        "Area is that of the LEF.",
+        "name on the netlists of ``signoff extract``. An arc is the path from one",
+        "input pin to one output edge, and both cells of a pair have the same arcs.",
+        "Every delay is taken from 50% to 50% with 10 fF on the output, and every",
+        "ramp has a 50 ps slew (20% to 80%). Area is that of the LEF.",
+        "",
+        "Three delay figures are given at each corner. The worst delay is that of",
+        "the slowest arc of each cell, driven by the ramp, and its ratio compares",
+        "the slowest arcs of the two cells even where they are different arcs.",
+        "The worst arc is the arc with the greatest ratio of the Prelix delay to",
+        "the kit's under the same drive. The driven delay is the same per-arc",
+        "figure with each input driven by sky130_fd_sc_hd__inv_1 from the ramp,",
+        "measured from the driver's input. Two points are taken, named in the row:",
+        "fo4, with three more copies of the pin on the driver's output, and load,",
+        "with 10 fF more on it. The specification bounds the ratio of each of the",
+        "three figures.",
+        "",
+        "The input capacitance of a pin is the mean of the charge drawn into it on",
+        "its rising edge and returned on its falling edge at the fo4 point, divided",
+        "by VDD. Energy per cycle is the internal energy drawn from VPWR and VPB for",
+        "a rising and a falling output edge driven from input A, less leakage and",
+        "the load's CV\\ :sup:`2`, plus VDD times the charge that input A draws on",
+        "its rising edge at the fo4 point. The two edges are not given apart,",
+        "because the input edge couples charge back into the supply and makes the",
+        "falling edge of an inverter negative in both cells. The tie cell's levels",
+        "are those of HI loaded by 10 uA to ground and LO by 10 uA from the",
+        "supply, as fractions of VDD.",
         "",
         "The table below gives each figure for both cells and the ratio of the",
         "Prelix figure to the kit's.",
@@ -307,14 +444,15 @@ def rst(table, corners, date, out, found=()):
         lines.append(f"   * - {line[0]}")
         lines += [f"     - {value}" for value in line[1:]]
     if found:
-        lines += ["", "The cells whose delay ratio lies above the specification's bound are",
-                  "listed below.", "", ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Cell", "     - Corner", "     - Ratio", "     - Bound"]
-        for cell, corner, value, bound in found:
-            lines += [f"   * - {cell}", f"     - {corner}", f"     - {value:.3f}",
-                      f"     - {bound:g}"]
-    run = (f"Made by ``{COMMAND} --out {out}`` on {date}, from the delay and internal-energy "
-           f"benches at {corner_words(corners)}.")
+        lines += ["", "The delay figures that lie above the specification's bound are listed",
+                  "below.", "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Cell", "     - Figure", "     - Corner", "     - Ratio",
+                  "     - Bound"]
+        for cell, name, corner, value, bound in found:
+            lines += [f"   * - {cell}", f"     - {name}", f"     - {corner}",
+                      f"     - {value:.3f}", f"     - {bound:g}"]
+    run = (f"Made by ``{COMMAND} --out {out}`` on {date}, from the delay, driven, "
+           f"internal-energy and tie benches at {corner_words(corners)}.")
     lines += ["", *textwrap.wrap(run, 76, break_long_words=False, break_on_hyphens=False), ""]
     return "\n".join(lines)
 
@@ -323,39 +461,53 @@ def rst(table, corners, date, out, found=()):
 # Over-bound list
 # ------------------------------------------------------------------------------
 
-def delay_bounds(limits, cells=CELLS):
-    """The specification's bound on delay.CELL_ratio, by cell."""
-    bounds = {}
+def bounds(limits, cells=CELLS):
+    """The specification's bound on each delay figure of every cell, by
+    figure name (delay.CELL_ratio, delay.CELL_arc_ratio, driven.CELL_ratio)."""
+    wanted = [pattern.format(cell=cell) for cell in cells for pattern in BOUNDED]
+    found = {}
     for row in limits.get("spec", []):
-        figure_name = row.get("figure", "")
-        for cell in cells:
-            if figure_name == f"delay.{cell}_ratio":
-                if "max" not in row:
-                    raise CompareError(f"specification row {row.get('name')} has no max")
-                bounds[cell] = row["max"]
-    missing = [cell for cell in cells if cell not in bounds]
+        name = row.get("figure", "")
+        if name not in wanted:
+            continue
+        bound = row.get("max")
+        if (isinstance(bound, bool) or not isinstance(bound, (int, float))
+                or not math.isfinite(bound)):
+            raise CompareError(f"specification row {row.get('name')} has no max")
+        if name in found and found[name] != bound:
+            raise CompareError(f"specification bounds {name} twice")
+        found[name] = bound
+    missing = [name for name in wanted if name not in found]
     if missing:
-        raise CompareError(f"no specification row bounds delay of {', '.join(missing)}")
-    return bounds
+        raise CompareError(f"no specification row bounds {', '.join(missing)}")
+    return found
 
 
-def over_bound(delay, bounds, cells=CELLS, corners=CORNERS):
-    """(cell, corner, ratio, bound) for every ratio above its bound."""
+def over_bound(results, limit, cells=CELLS, corners=CORNERS):
+    """(cell, figure, corner, ratio, bound) for every ratio above its bound.
+
+    RESULTS holds the figures of the delay and driven benches, by bench and
+    corner, and LIMIT the bounds by figure name."""
     found = []
     for cell in cells:
-        for corner in corners:
-            value = figure(delay[corner], f"{cell}_ratio", f"delay at {corner}")
-            if value > bounds[cell]:
-                found.append((cell, corner, value, bounds[cell]))
+        for pattern in BOUNDED:
+            name = pattern.format(cell=cell)
+            bench, printed = name.split(".", 1)
+            for corner in corners:
+                value = figure(results[bench][corner], printed, f"{bench} at {corner}")
+                if value > limit[name]:
+                    found.append((cell, name, corner, value, limit[name]))
     return found
 
 
 def over_bound_text(found):
     if not found:
-        return "Over the delay bound: none"
-    lines = ["Over the delay bound (specification rows delay.CELL_ratio):"]
-    lines += [f"  {cell:<8} {corner}  ratio {value:.3f}, at most {bound:g}"
-              for cell, corner, value, bound in found]
+        return "Over the delay bounds: none"
+    width = max(len(name) for _, name, _, _, _ in found)
+    lines = ["Over the delay bounds (specification rows "
+             + ", ".join(pattern.format(cell="CELL") for pattern in BOUNDED) + "):"]
+    lines += [f"  {cell:<8} {name:<{width}}  {corner}  ratio {value:.3f}, at most {bound:g}"
+              for cell, name, corner, value, bound in found]
     return "\n".join(lines)
 
 
@@ -385,6 +537,23 @@ def check_reduction(delay, cells, corner):
         if not _close(printed, worst[""] / worst["_kit"], REDUCTION_AGREEMENT):
             problems.append(f"{source}: {cell}_ratio is {printed:.4g}, "
                             f"the arcs give {worst[''] / worst['_kit']:.4g}")
+    return problems
+
+
+def check_worst_arc(table, cells, corner, bench="delay"):
+    """The bench's printed per-arc worst of each cell against its own arcs.
+
+    BENCH is delay (CELL_arc_ratio) or driven (CELL_ratio over both points)."""
+    problems = []
+    source = f"{bench} at {corner}"
+    pattern, points = WORST_ARC[bench]
+    for cell, pins in cells.items():
+        name = pattern.format(cell=cell)
+        printed = figure(table, name, source)
+        share, arc, _, _ = worst_of(table, cell, pins, source, points)
+        if not _close(printed, share, REDUCTION_AGREEMENT):
+            problems.append(f"{source}: {name} is {printed:.4g}, "
+                            f"the arcs give {share:.4g} ({arc_text(arc)})")
     return problems
 
 
@@ -423,6 +592,64 @@ def check_energy(energy, vdd, corner, cells=("inv_1", "inv_1_kit"), load=ENERGY_
             if abs(internal - (supply - load_share)) > ENERGY_ARITHMETIC_FJ:
                 problems.append(f"{source}: {cell}_{edge}_fj is {internal:.4g}, "
                                 f"supply less load is {supply - load_share:.4g} fJ")
+    return problems
+
+
+def check_cap_fixture(cap, vdd, corner):
+    """Charge of the driven fixture's plain capacitor on each edge against
+    its value."""
+    problems = []
+    source = f"driven_cap at {corner}"
+    for name in ("cap_qrise_fc", "cap_qfall_fc"):
+        value = figure(cap, name, source) / vdd
+        if not _close(value, CAP_FIXTURE_FF, CAP_AGREEMENT):
+            problems.append(f"{source}: {name} / VDD is {value:.4g} fF, "
+                            f"the capacitor is {CAP_FIXTURE_FF:g} fF")
+    return problems
+
+
+def liberty_capacitance(path, cell="prelix__inv_1", pin="A"):
+    """Pin capacitance of CELL in a Liberty file, in fF."""
+    try:
+        library = liberty.read_liberty(path)
+    except liberty.LibertyError as error:
+        raise CompareError(str(error)) from None
+    try:
+        units = library.complex.get("capacitive_load_unit", [])
+        if len(units) != 1 or len(units[0]) != 2:
+            raise CompareError(f"{path}: no capacitive_load_unit")
+        scale, unit = units[0]
+        if unit.lower() not in LIBERTY_UNITS:
+            raise CompareError(f"{path}: capacitive_load_unit in {unit!r}")
+        text = library.one("cell", cell).one("pin", pin).attribute("capacitance")
+        value = float(text) * float(scale) * LIBERTY_UNITS[unit.lower()]
+    except liberty.LibertyError as error:
+        raise CompareError(f"{path}: {error}") from None
+    except ValueError:
+        raise CompareError(f"{path}: cannot read the capacitance of {cell} pin {pin}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise CompareError(f"{path}: capacitance of {cell} pin {pin} is {value:g} fF")
+    return value
+
+
+def check_capacitance(driven, library_ff, vdd, corner, cell="inv_1", pin="A"):
+    """Input capacitance from the driven bench against the Liberty's."""
+    value = input_capacitance(driven, cell, pin, vdd, corner)
+    if _close(value, library_ff, LIBERTY_AGREEMENT):
+        return []
+    return [f"driven at {corner}: {cell} pin {pin} is {value:.4g} fF, "
+            f"the Liberty gives {library_ff:.4g} fF"]
+
+
+def check_cycle(energy, driven, second, vdd, corner, cell="inv_1"):
+    """Energy per cycle of CELL and its twin against the second deck's."""
+    problems = []
+    for name in (cell, f"{cell}_kit"):
+        value = cycle_energy(energy, driven, name, vdd, corner)
+        reference = figure(second, f"check_{name}_cycle_fj", f"energy_check at {corner}")
+        if not _close(value, reference, CYCLE_AGREEMENT):
+            problems.append(f"{name} energy per cycle at {corner} is {value:.4g} fJ, "
+                            f"the check deck gives {reference:.4g} fJ")
     return problems
 
 
@@ -480,20 +707,23 @@ def corners(path=LIMITS):
 
 
 def compare(out=None, jobs=PARALLEL):
+    settings = corners()
+    vdd = {corner["name"]: corner["vdd"] for corner in settings}
+    benches = ("delay", "driven", "internal", "tie")
     runs = {(bench, corner): Run(CONFIG, bench, corner)
-            for bench in ("delay", "internal", "tie") for corner in CORNERS}
+            for bench in benches for corner in CORNERS}
     results = execute(list(runs.values()), jobs)
-    delay = {corner: results[runs["delay", corner]] for corner in CORNERS}
-    energy = {corner: results[runs["internal", corner]] for corner in CORNERS}
-    tie = {corner: results[runs["tie", corner]] for corner in CORNERS}
-    table = rows(areas(), delay, energy) + tie_rows(areas(TIE_CELLS), tie)
-    found = over_bound(delay, delay_bounds(_toml(LIMITS)))
+    found = {bench: {corner: results[runs[bench, corner]] for corner in CORNERS}
+             for bench in benches}
+    table = (rows(areas(), found["delay"], found["driven"], found["internal"], vdd)
+             + tie_rows(areas(TIE_CELLS), found["tie"]))
+    listed = over_bound(found, bounds(_toml(LIMITS)))
     print(text_table(table))
-    print(over_bound_text(found))
+    print(over_bound_text(listed))
     if out:
         out = pathlib.Path(out)
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(rst(table, corners(), datetime.date.today().isoformat(), out, found))
+        out.write_text(rst(table, settings, datetime.date.today().isoformat(), out, listed))
         print(f"wrote {out}")
 
 
@@ -515,20 +745,32 @@ def check(report=REPORT, jobs=PARALLEL):
         except OSError as error:
             raise CompareError(f"cannot read {path}: {error}") from error
     problems += check_area(report_data, sizes, str(report))
+    library_ff = {corner: liberty_capacitance(OUR_LIBERTY[corner]) for corner in CORNERS}
 
     runs = {}
     for corner in CORNERS:
         runs["delay", corner] = Run(CONFIG, "delay", corner)
         runs["delay_check", corner] = Run(CHECKS, "delay_check", corner)
-        runs["internal", corner] = Run(CONFIG, "internal", corner, f"cload={ENERGY_LOAD * 1e15:g}f")
+        runs["energy", corner] = Run(CONFIG, "internal", corner, f"cload={ENERGY_LOAD * 1e15:g}f")
+        runs["internal", corner] = Run(CONFIG, "internal", corner)
+        runs["driven", corner] = Run(CONFIG, "driven", corner)
+        runs["driven_cap", corner] = Run(CHECKS, "driven_cap", corner)
+        runs["energy_check", corner] = Run(CHECKS, "energy_check", corner)
     results = execute(list(runs.values()), jobs)
 
-    pins = {cell: logic.cell(f"prelix__{cell}").inputs for cell in CELLS}
+    pins = {cell: inputs(cell) for cell in CELLS}
     for corner in CORNERS:
-        delay = results[runs["delay", corner]]
+        found = {kind: results[runs[kind, corner]] for kind, at in runs if at == corner}
+        delay, driven = found["delay"], found["driven"]
         problems += check_reduction(delay, pins, corner)
-        problems += check_delay(delay, results[runs["delay_check", corner]], corner)
-        problems += check_energy(results[runs["internal", corner]], vdd[corner], corner)
+        problems += check_worst_arc(delay, pins, corner, "delay")
+        problems += check_worst_arc(driven, pins, corner, "driven")
+        problems += check_delay(delay, found["delay_check"], corner)
+        problems += check_energy(found["energy"], vdd[corner], corner)
+        problems += check_cap_fixture(found["driven_cap"], vdd[corner], corner)
+        problems += check_capacitance(driven, library_ff[corner], vdd[corner], corner)
+        problems += check_cycle(found["internal"], driven, found["energy_check"], vdd[corner],
+                                corner)
 
     for problem in problems:
         print(f"MISMATCH {problem}")
@@ -542,7 +784,7 @@ def main(argv=None):
                                      description="Prelix cells against their kit twins")
     parser.add_argument("--out", help="reStructuredText page to write")
     parser.add_argument("--check", action="store_true",
-                        help="cross-check the delay, energy and area figures instead")
+                        help="cross-check the delay, capacitance, energy and area figures instead")
     parser.add_argument("--report", default=str(REPORT),
                         help="report.json of a signoff run holding the area figures")
     parser.add_argument("-j", "--jobs", type=int, default=PARALLEL,
