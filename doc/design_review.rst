@@ -426,3 +426,45 @@ The following cases held:
 * The conflict sets hold by hand on li1, met1 and mcon, wires included.
 * No bridge fill leaves an li1 or met1 neck under li.1 or m1.1 in the six drawn cells.
 * No drawn cell has a gate net on columns that are not neighbours, so poly routing would gain nothing in them.
+
+8. Review of the Delay Bound Against the Kit's Cells
+====================================================
+
+After release 1 was characterised, the plan's delay bound gained a per-arc
+ratio and a bench with a driven input (Prelix Architecture, section 9). One
+fresh reviewer worked concrete cases through that change with the project's
+and the kit's extracted netlists, as the Design Review of the Prelix
+Architecture records in its section 5. Its four findings, with the fix in
+the plan and the cover of each, are listed in the following table. The
+figures in the last column are from ``signoff run`` and
+``python -m prelix.compare`` on 2026-12-20 at commit 3ff445b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 7 24 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1. A ratio of worst arcs pairs unlike arcs
+     - inv_2 passes the worst-arc row at 0.94 (tt) while its falling output is 1.31 times its twin's, because the twin's worst arc is its rise.
+     - High
+     - Every delay figure against a twin is the worst of per-arc ratios (``delay.CELL_arc_ratio`` and ``driven.CELL_ratio``).
+     - Built. The ``delay`` bench prints ``CELL_arc_ratio``, ``prelix.compare --check`` reduces it again from the arcs, and ``tests/test_compare.py`` holds the inv_2 case from a run's log. inv_2 measures 1.31 (tt) and 1.45 (ss), pending row ``prelix:spec:inv_2_arc_delay``.
+   * - D2. One driver, one fanout and a fast edge
+     - The driven bench's input edges were no slower than the ramp, and buf_2 moved from 1.084 to 0.994 between the two driven points.
+     - High
+     - Two driven points, fanout four of the same pin and a driver loaded by 10 fF more, with the worst per-arc ratio over both.
+     - Built. ``benches/driven.sp``, written by ``prelix.driven`` and entered as a ``[[bench]]``. Every cell with a twin misses ``driven.CELL_ratio`` (1.06 to 1.58), pending rows ``prelix:spec:CELL_driven_delay``.
+   * - D3. The input capacitance compared mixes sources
+     - The kit's Liberty gives 2.30 fF for inv_1 where the same bench measures 2.42 fF.
+     - Low
+     - Both cells' input charge is measured in the ``driven`` bench of the same run, and the driver energy of energy per cycle comes from it.
+     - Built. ``prelix.compare`` prints input capacitance and energy per cycle from the driven bench. The kit's inv_1 reads 2.42 fF. The capacitor fixture reads 5.00 fF (limit 2%), inv_1 agrees with its own Liberty within 0.2% (limit 5%), and energy per cycle agrees with a whole-cycle deck within 0.1% (limit 5%).
+   * - D4. The loop's constraints leave out rows that its cells must meet
+     - A clock gate's latch lies on no delay arc, so the loop would shrink it freely.
+     - Low
+     - A sequential cell's glitch row and setup, hold and clock-gating arcs are constraints of the loop.
+     - Not built yet, pending rows ``plan:loop`` and ``plan:cell:prelix__dlclkp_1``

@@ -866,3 +866,40 @@ def test_tie_rows_missing_level_fails():
                   "conb_1_low_frac": 0.01}}
     with pytest.raises(compare.CompareError, match="conb_1_kit_low_frac"):
         compare.tie_rows({"conb_1": (3.75, 3.75)}, tie, corners=("tt",))
+
+
+# ------------------------------------------------------------------------------
+# Logs of real runs
+# ------------------------------------------------------------------------------
+
+def _run(bench, corner):
+    return _case(f"compare_run_{bench}_{corner}.txt")
+
+
+@pytest.mark.parametrize("corner", sorted(VDD))
+def test_real_run_reductions_agree(corner):
+    pins = {cell: compare.inputs(cell) for cell in compare.CELLS}
+    delay, driven = _run("delay", corner), _run("driven", corner)
+    assert compare.check_reduction(delay, pins, corner) == []
+    assert compare.check_worst_arc(delay, pins, corner, "delay") == []
+    assert compare.check_worst_arc(driven, pins, corner, "driven") == []
+
+
+@pytest.mark.parametrize("corner", sorted(VDD))
+def test_real_run_second_simulations_agree(corner):
+    driven = _run("driven", corner)
+    assert compare.check_cap_fixture(_run("driven_cap", corner), VDD[corner], corner) == []
+    assert compare.check_cycle(_run("internal", corner), driven, _run("energy_check", corner),
+                               VDD[corner], corner) == []
+
+
+def test_real_run_inv_2_passes_worst_arc_and_fails_per_arc():
+    results = {bench: {corner: _run(bench, corner) for corner in VDD}
+               for bench in ("delay", "driven")}
+    limits = tomllib.loads((ROOT / "signoff" / "prelix.limits.toml").read_text())
+    listed = {(cell, name, corner) for cell, name, corner, _, _ in
+              compare.over_bound(results, compare.bounds(limits), corners=tuple(VDD))}
+    for corner in VDD:
+        assert ("inv_2", "delay.inv_2_arc_ratio", corner) in listed
+        assert ("inv_2", "delay.inv_2_ratio", corner) not in listed
+        assert ("inv_1", "delay.inv_1_arc_ratio", corner) not in listed

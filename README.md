@@ -19,10 +19,11 @@ Both create two Python environments first: `.venv` (numpy, scipy, gdstk,
 pytest) for the flow and `.venv-hdl21` (Hdl21 with sky130-hdl21) for the
 netlist generators. Other targets are `make cells` (schematics, GDS, LEF and
 PNG pictures into `build/`), `make lib` (characterisation, Liberty and
-Verilog), `make views` (copies the rebuilt schematics, LEF, Liberty and
-Verilog over the committed ones), `make block` (the routed block of
-section 6), `make signoff` and `make compare` (area, delay and energy against
-the kit's cells).
+Verilog), `make benches` (the driven bench of section 5), `make views`
+(copies the rebuilt schematics, LEF, Liberty, Verilog and driven bench over
+the committed ones), `make block` (the routed block of section 6),
+`make signoff` and `make compare` (area, delay and energy against the kit's
+cells).
 
 ## 2. Tools
 
@@ -55,9 +56,10 @@ built yet, so it is empty only when the library is complete.
 | `prelix/char/`     | Characteriser: one ngspice session a cell and corner, on the `signoff extract` netlist |
 | `prelix/views/`    | LEF, Liberty and Verilog writers                             |
 | `prelix/compare.py` | Comparison with the kit's cells and its cross-checks        |
+| `prelix/driven.py` | Writer of the driven bench and its capacitor fixture         |
 | `prelix/block.py`  | Block input, platform and function checks                    |
 | `block/`           | Block netlist, constraints and flow settings; `block/platform/` is the flow platform |
-| `benches/`         | Benches `delay`, `tie` and `internal` (internal energy)      |
+| `benches/`         | Benches `delay`, `driven` (generated), `tie` and `internal` (internal energy) |
 | `cells/`           | Committed schematics (generated) and `sizes.toml`, the chosen widths |
 | `lef/`, `lib/`, `verilog/` | Committed views (generated)                          |
 | `signoff/`         | `prelix.toml`, the locked `prelix.limits.toml`, `cases.toml` (test cases), `checks.toml` (second simulations), `pending` |
@@ -108,24 +110,76 @@ Verilog model takes its `specify` delays from the tt Liberty at 50 ps and
 10 fF. `python -m prelix.char.crosscheck` compares one table point of inv_1
 with a separate deck.
 
-The specification bounds each cell's worst delay by that of its kit twin,
-measured by the bench `delay` in the same run (ratio at most 1.00).
-`make compare` prints area, worst delay and internal energy against the kit's
-cells, with the list of cells over the bound, and writes
-`doc/compare.rst`. The ratios of the last run, `make compare` on
-2026-12-20, are given in the following table.
+The specification bounds three delay figures of each cell with a kit twin,
+each at most 1.00 at tt and ss. Every one is a ratio to the twin measured by
+the same bench in the same run, from 50% to 50% with 10 fF on the output.
+They are given in the following table.
 
-| Cell    | Area ratio | Delay ratio tt | Delay ratio ss |
-|---------|------------|----------------|----------------|
-| inv_1   | 0.75       | 0.93           | 0.99           |
-| inv_2   | 1.25       | 0.94           | 0.98           |
-| buf_2   | 0.94       | 0.83           | 0.86           |
-| nand2_1 | 0.75       | 1.53           | 1.66           |
-| nor2_1  | 0.75       | 1.61           | 1.70           |
-| nor3_1  | 0.94       | 1.60           | 1.67           |
+| Figure                | Bench    | Conditions                                                   |
+|-----------------------|----------|--------------------------------------------------------------|
+| `delay.CELL_ratio`    | `delay`  | Input ramp of 50 ps (20% to 80%); worst arc over worst arc    |
+| `delay.CELL_arc_ratio`| `delay`  | The same point; worst of the ratios of like arcs (same pin, same output edge) |
+| `driven.CELL_ratio`   | `driven` | Each pin driven by sky130_fd_sc_hd__inv_1 from the ramp, at fanout four of the pin (`fo4`) and with 10 fF more on the driver (`load`); worst per-arc ratio over both points |
 
-nand2_1, nor2_1 and nor3_1 have one finger a device and stay over the bound
-until the sizing loop widens them, so their rows are in `signoff/pending`.
+The driven bench (`benches/driven.sp`) is written by `python -m prelix.driven`
+(`make benches`) from the cells' functions, and the sign-off's `rebuilt`
+check compares it with the one just written. Side inputs sit at their
+non-controlling level. A zero-volt source between the driver and the pin at
+the fo4 point gives the input charge on both edges, and the input
+capacitance is their mean over VDD. The same fixture loaded by a plain 5 fF
+capacitor (`tests/cases/driven_cap.sp`) reads 5.00 fF at tt and ss.
+
+`make compare` runs the benches `delay`, `driven`, `internal` and `tie` at
+both corners, prints area, the three delay figures, each pin's input
+capacitance and energy per cycle of every cell against its twin, with the
+list of figures over their bound, and writes `doc/compare.rst`. Energy per
+cycle is the internal energy of a rising and a falling output added, plus
+VDD times the charge that input A draws on its rising edge. The energy of
+one edge is not compared, because the falling internal energy of an
+inverter is negative for both cells. The delay ratios of the last run,
+`python -m prelix.compare` on 2026-12-20 at commit 3ff445b, are given in the
+following table.
+
+| Cell    | Area | Worst arc tt | Worst arc ss | Per arc tt | Per arc ss | Driven tt | Driven ss |
+|---------|------|--------------|--------------|------------|------------|-----------|-----------|
+| inv_1   | 0.75 | 0.93         | 0.99         | 0.93       | 0.99       | 1.06      | 1.08      |
+| inv_2   | 1.25 | 0.94         | 0.98         | 1.31       | 1.45       | 1.10      | 1.14      |
+| buf_2   | 0.94 | 0.83         | 0.86         | 1.03       | 1.03       | 1.17      | 1.17      |
+| nand2_1 | 0.75 | 1.53         | 1.66         | 1.55       | 1.69       | 1.32      | 1.36      |
+| nor2_1  | 0.75 | 1.61         | 1.70         | 1.65       | 1.74       | 1.47      | 1.52      |
+| nor3_1  | 0.94 | 1.60         | 1.67         | 1.65       | 1.72       | 1.53      | 1.58      |
+
+The input capacitance and energy per cycle of the same run at tt are given
+in the following table, with the twin's figure after the slash.
+
+| Cell    | Input capacitance (fF)                         | Energy per cycle (fJ) |
+|---------|------------------------------------------------|-----------------------|
+| inv_1   | A 3.02 / 2.42                                  | 15.85 / 14.31         |
+| inv_2   | A 4.53 / 4.70                                  | 23.82 / 24.68         |
+| buf_2   | A 3.11 / 1.92                                  | 32.21 / 35.87         |
+| nand2_1 | A 1.63 / 2.48, B 1.60 / 2.40                   | 10.38 / 16.05         |
+| nor2_1  | A 1.59 / 2.45, B 1.66 / 2.50                   | 12.08 / 18.96         |
+| nor3_1  | A 1.60 / 2.60, B 1.65 / 2.72, C 1.63 / 2.51    | 16.41 / 25.77         |
+
+inv_2 passes the worst-arc row and misses the per-arc row, because its
+falling output is 1.31 (tt) and 1.45 (ss) times its twin's while the twin's
+worst arc is its rise. inv_1 and buf_2 pass both rows at the ramp and miss
+the driven row, because they put 1.25 and 1.62 times their twins' input
+capacitance on the driver. Every missed row is in `signoff/pending` with its
+figures at both corners, and the cells stay as drawn until the sizing loop,
+which takes all three rows as its constraints, sizes them.
+
+`make compare-check` cross-checks these figures. The per-arc figures the
+benches print are reduced again from their arcs, the capacitor fixture must
+read within 2% of 5 fF, inv_1's input capacitance from the driven bench must
+lie within 5% of its Liberty pin capacitance (3.02 against 3.02 fF at tt),
+and inv_1's energy per cycle, for both cells, must lie within 5% of a second
+deck that integrates the supply charge over one whole cycle
+(`tests/cases/energy_check_inv_1.sp`, 15.85 against 15.85 fJ at tt).
+
+nand2_1, nor2_1 and nor3_1 have one finger a device and miss all three rows
+by 32% to 74%.
+
 conb_1 holds HI at 0.977 VDD (tt) and 0.964 VDD (ss) and LO at 0.013 and
 0.025 VDD under the tie bench's 10 uA loads.
 
