@@ -9,10 +9,9 @@ import sys
 from prelix import logic
 from prelix.char import CharError
 from prelix.char import netlist
+from prelix.compare import CELLS, KIT_PREFIX
 from prelix.tools import ToolError, kit_root
 
-CELLS = ("inv_1", "inv_2", "buf_2", "nand2_1", "nor2_1", "nor3_1")
-KIT_PREFIX = "sky130_fd_sc_hd__"
 DRIVER = KIT_PREFIX + "inv_1"
 KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SCHEMATIC = "cells/prelix__{cell}.spice"
