@@ -137,7 +137,7 @@ cycle is the internal energy of a rising and a falling output added, plus
 VDD times the charge that input A draws on its rising edge. The energy of
 one edge is not compared, because the falling internal energy of an
 inverter is negative for both cells. The delay ratios of the last run,
-`python -m prelix.compare` on 2026-12-20 at commit 3ff445b, are given in the
+`make compare` in the CI run of section 7 (commit 45d7ae1), are given in the
 following table.
 
 | Cell    | Area | Worst arc tt | Worst arc ss | Per arc tt | Per arc ss | Driven tt | Driven ss |
@@ -257,7 +257,7 @@ flip. The open target is listed in `signoff/pending`.
 
 In `signoff run` the `routed` check finds every row cell in the block as now
 drawn, and Magic, KLayout and Netgen find the block's GDS clean in DRC and
-LVS. The block's timing is not signed off here. The flow itself took 61.5 s
+LVS. The block's timing is not signed off here. The flow itself took 59.2 s
 on two cores in the CI run of section 7.
 
 ## 7. CI step times
@@ -266,27 +266,31 @@ CI runs `.ci/run`, which installs the two environments and calls `make test`.
 Each step of `make test` writes its time to `build/steps.txt`. The times
 below were measured by one run of `.ci/run` on a clean clone, with an empty
 HOME, held to two cores of the development machine by `taskset -c 0,1`
-(2026-12-20). The layout and cases steps are the stick step, whose router
-runs on one core; the characterisation steps run one ngspice worker a core,
-and the block flow runs OpenROAD on both cores.
+(2026-12-20, commit 45d7ae1). The layout and cases steps are the stick step,
+whose router runs on one core; the characterisation steps run one ngspice
+worker a core, and the block flow runs OpenROAD on both cores.
 
 | Step                                   | Time   |
 |----------------------------------------|--------|
-| Python environments (pip), make        | 82 s   |
-| pytest (597 tests)                     | 65.6 s |
+| Python environments (pip), make        | 68 s   |
+| pytest (753 tests)                     | 59.5 s |
 | schematics (Hdl21)                     | 2.2 s  |
-| layout (GDS and LEF)                   | 24.5 s |
-| png (KLayout)                          | 42.4 s |
-| cases (domino node drawn)              | 124.7 s |
-| signoff run on the case                | 9.7 s  |
-| extract (`signoff extract`)            | 5.5 s  |
-| char-tt, char-ss (characterisation)    | 31.4 s, 29.0 s |
-| char-check (second deck)               | 3.6 s  |
-| liberty, verilog                       | 0.2 s  |
+| layout (GDS and LEF)                   | 26.8 s |
+| png (KLayout)                          | 38.5 s |
+| benches (driven bench written)         | 0.3 s  |
+| cases (domino node drawn)              | 106.4 s |
+| signoff run on the case                | 8.5 s  |
+| extract (`signoff extract`)            | 4.3 s  |
+| char-tt, char-ss (characterisation)    | 28.2 s, 33.6 s |
+| char-check (second deck)               | 2.9 s  |
+| liberty, verilog                       | 0.4 s  |
 | block-inputs, block-platform, block-function | 0.4 s |
-| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 61.5 s |
-| block-pairs, block-png                 | 3.7 s  |
-| signoff run                            | 44.7 s |
-| compare (delay, internal, tie benches) | 36.1 s |
-| compare-check (second simulations)     | 42.4 s |
-| Whole `.ci/run`                        | 610 s  |
+| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 59.2 s |
+| block-pairs, block-png                 | 4.7 s  |
+| signoff run                            | 111.2 s |
+| compare (delay, driven, internal, tie benches) | 128.4 s |
+| compare-check (second simulations)     | 161.6 s |
+| Whole `.ci/run`                        | 845 s  |
+
+The driven bench takes 96 to 118 s a corner on one thread in this run, and
+it runs at both corners in each of signoff run, compare and compare-check.
