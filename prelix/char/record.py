@@ -206,11 +206,10 @@ def check(record):
 
 def validate(record):
     """Raise RecordError unless RECORD is sound and on the library grid."""
-    check_header(record)
+    check(record)
     cell = record["cell"]
     if list(record["slews_ns"]) != list(SLEWS_NS) or list(record["loads_pf"]) != list(LOADS_PF):
         raise RecordError(f"{cell}: grid differs from the library grid")
-    check_body(record)
 
     # A transition of exactly zero comes from a failed measure, so none is written.
     for arc in record["arcs"]:
