@@ -19,9 +19,9 @@ STEP        := $(PYTHON) -m prelix.step
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all venv schematics cells benches cases lib block views test pytest signoff compare \
-        compare-check pending clean
+        compare-check size size-check agree over-bound pending clean
 
-all: lib benches block signoff pending
+all: lib benches block signoff over-bound pending
 
 # ------------------------------------------------------------------------------
 # Environments
@@ -32,7 +32,7 @@ venv: $(VENV)/.done $(VENV_HDL21)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check \
-	    numpy==2.4.6 scipy==1.17.1 gdstk==1.0.2 pytest==9.2.0
+	    numpy==2.4.6 scipy==1.17.1 gdstk==1.0.2 pytest==9.2.0 matplotlib==3.10.8
 	touch $@
 
 $(VENV_HDL21)/.done:
@@ -115,6 +115,34 @@ views: lib benches
 	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------------------
+# Sizing loop
+# ------------------------------------------------------------------------------
+
+CELL        ?=
+COUNT       ?=
+SIZE_WRITE  ?= cells/sizes.toml
+SIZE_CELL   := prelix__inv_1
+
+# least area under the delay bounds: make size [CELL=NAME] [COUNT=N]
+size: venv
+	$(STEP) size -- $(PYTHON) -m prelix.size $(CELL) $(if $(COUNT),--count $(COUNT)) \
+	    --jobs $(JOBS) --write $(SIZE_WRITE)
+
+# the loop's chosen candidate extracted and simulated again
+agree: venv
+	$(STEP) agree -- $(PYTHON) -m prelix.agree $(or $(CELL),$(SIZE_CELL)) --jobs $(JOBS)
+
+# CI: the loop on inv_1 from the committed widths, then its agreement
+size-check: venv
+	$(MAKE) --no-print-directory size CELL=$(SIZE_CELL) COUNT=8 SIZE_WRITE=build/size/sizes.toml
+	$(MAKE) --no-print-directory agree CELL=$(SIZE_CELL)
+	$(STEP) over-bound-pending -- $(PYTHON) -m prelix.size --check-pending
+
+over-bound:
+	@echo "---- build/over_bound.txt ----"
+	@cat build/over_bound.txt 2>/dev/null || echo "no sizing run yet"
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -136,7 +164,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: pytest cells benches cases lib block signoff compare compare-check pending
+test: pytest cells benches cases lib block size-check signoff compare compare-check over-bound pending
 
 clean:
 	rm -rf build

@@ -153,11 +153,33 @@ def test_buffer_two_stages(tmp_path):
     assert [f.drain for f in second] == ["X", "VGND", "X"]
 
 
+def test_nand2_fingers_share_the_stack_nodes(tmp_path):
+    schematic = _cell(tmp_path, 'family = "nand"\ninputs = ["A", "B"]\nwn = 0.40\nwp = 0.55\n'
+                                'fingers_n = 2\nfingers_p = 3')
+    n_band = _band(schematic, "n")
+    assert [f.name for f in n_band] == ["mna_f0", "mna_f1", "mnb_f0", "mnb_f1"]
+    assert all({f.drain, f.source} == {"Y", "n1"} for f in n_band if f.gate == "A")
+    assert all({f.drain, f.source} == {"n1", "VGND"} for f in n_band if f.gate == "B")
+    assert len(_band(schematic, "p")) == 6
+
+
+def test_buffer_stage_nfet_fingers(tmp_path):
+    schematic = _cell(tmp_path, 'family = "buffer"\nwn1 = 0.42\nwp1 = 0.55\nwn2 = 0.42\n'
+                                'wp2 = 0.55\nfingers1 = 2\nfingers1_n = 1\nfingers2 = 3\n'
+                                'fingers2_n = 2')
+    assert [f.device for f in schematic.fingers] == (
+        ["mn1"] + ["mp1"] * 2 + ["mn2"] * 2 + ["mp2"] * 3)
+
+
 @pytest.mark.parametrize("entry, message", [
     ('family = "nand"\ninputs = []\nwn = 0.42\nwp = 0.55', "has no inputs"),
     ('family = "buffer"\nwn1 = 0.42\nwp1 = 0.55\nwn2 = 0.42\nwp2 = 0.55\nfingers2 = 0',
      "finger count 0 must be at least 1"),
     ('family = "nand"\ninputs = ["A", "B"]\nwn = 0.42\nwp = 0.56', "exceeds the P band"),
+    ('family = "nor"\ninputs = ["A", "B"]\nwn = 0.42\nwp = 0.55\nfingers_p = 0',
+     "pfet finger count 0 must be at least 1"),
+    ('family = "nor"\ninputs = ["A", "B"]\nwn = 0.42\nwp = 0.55\nfingers_n = 1.5',
+     "nfet finger count 1.5 is not a whole number"),
 ])
 def test_gate_refused(tmp_path, entry, message):
     result = _generate(tmp_path, f"[x]\n{entry}\n")

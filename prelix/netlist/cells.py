@@ -54,9 +54,7 @@ def _add_fingers(module, device, model, fingers, width, length, d, g, s, b):
 def inverter(name, wn, wp, fingers, fingers_n=None):
     """Y = !A with FINGERS fingers of WN and WP um, or FINGERS_N in the N band."""
     fingers_n = fingers if fingers_n is None else fingers_n
-    for band, count in (("pfet", fingers), ("nfet", fingers_n)):
-        if count < 1:
-            raise rules.DeviceError(f"{name}: {band} finger count {count} must be at least 1")
+    _check_fingers(name, fingers_n, fingers)
     module = _module(name, ("A", "Y"))
     _add_fingers(module, "mn", rules.nfet_model(wn), fingers_n, wn, t.GATE_LENGTH,
                  module.Y, module.A, module.VGND, module.VNB)
@@ -80,65 +78,80 @@ def _check_inputs(name, inputs):
         taken.add(pin)
 
 
+def _check_fingers(name, fingers_n, fingers_p):
+    for band, count in (("nfet", fingers_n), ("pfet", fingers_p)):
+        if not isinstance(count, int) or isinstance(count, bool):
+            raise rules.DeviceError(f"{name}: {band} finger count {count!r} is not a whole number")
+        if count < 1:
+            raise rules.DeviceError(f"{name}: {band} finger count {count} must be at least 1")
+
+
 def _stack(module, prefix, count):
     """Internal nets of a series stack, named PREFIX1 upwards."""
     return [module.add(h.Signal(name=f"{prefix}{index}")) for index in range(1, count)]
 
 
-def nand(name, inputs, wn, wp):
+def nand(name, inputs, wn, wp, fingers_n=1, fingers_p=1):
     """Y = !(A & B ...), the first input nearest Y in the N stack."""
     _check_inputs(name, inputs)
+    _check_fingers(name, fingers_n, fingers_p)
     module = _module(name, (*inputs, "Y"))
     nmodel, pmodel = rules.nfet_model(wn), rules.pfet_model(wp)
 
     # N stack, Y down to VGND
     nets = [module.Y, *_stack(module, "n", len(inputs)), module.VGND]
     for index, pin in enumerate(inputs):
-        _add_fingers(module, f"mn{pin.lower()}", nmodel, 1, wn, t.GATE_LENGTH,
+        _add_fingers(module, f"mn{pin.lower()}", nmodel, fingers_n, wn, t.GATE_LENGTH,
                      nets[index], module.get(pin), nets[index + 1], module.VNB)
 
     # P network, parallel
     for pin in inputs:
-        _add_fingers(module, f"mp{pin.lower()}", pmodel, 1, wp, t.GATE_LENGTH,
+        _add_fingers(module, f"mp{pin.lower()}", pmodel, fingers_p, wp, t.GATE_LENGTH,
                      module.Y, module.get(pin), module.VPWR, module.VPB)
     return module
 
 
-def nor(name, inputs, wn, wp):
+def nor(name, inputs, wn, wp, fingers_n=1, fingers_p=1):
     """Y = !(A | B ...), the first input nearest VPWR in the P stack."""
     _check_inputs(name, inputs)
+    _check_fingers(name, fingers_n, fingers_p)
     module = _module(name, (*inputs, "Y"))
     nmodel, pmodel = rules.nfet_model(wn), rules.pfet_model(wp)
 
     # N network, parallel
     for pin in inputs:
-        _add_fingers(module, f"mn{pin.lower()}", nmodel, 1, wn, t.GATE_LENGTH,
+        _add_fingers(module, f"mn{pin.lower()}", nmodel, fingers_n, wn, t.GATE_LENGTH,
                      module.Y, module.get(pin), module.VGND, module.VNB)
 
     # P stack, VPWR down to Y, drains toward Y
     nets = [module.VPWR, *_stack(module, "p", len(inputs)), module.Y]
     for index, pin in enumerate(inputs):
-        _add_fingers(module, f"mp{pin.lower()}", pmodel, 1, wp, t.GATE_LENGTH,
+        _add_fingers(module, f"mp{pin.lower()}", pmodel, fingers_p, wp, t.GATE_LENGTH,
                      nets[index + 1], module.get(pin), nets[index], module.VPB)
     return module
 
 
-def buffer(name, wn1, wp1, wn2, wp2, fingers2, fingers1=1):
-    """X = A through two inverters of FINGERS1 and FINGERS2 fingers."""
-    for stage, count in (("first", fingers1), ("second", fingers2)):
-        if count < 1:
-            raise rules.DeviceError(f"{name}: {stage}-stage finger count {count} must be at least 1")
+def buffer(name, wn1, wp1, wn2, wp2, fingers2, fingers1=1, fingers1_n=None, fingers2_n=None):
+    """X = A through two inverters of FINGERS1 and FINGERS2 pfet fingers.
+
+    FINGERS1_N and FINGERS2_N set the nfet fingers of each stage; by default
+    each stage has as many as pfet fingers.
+    """
+    fingers1_n = fingers1 if fingers1_n is None else fingers1_n
+    fingers2_n = fingers2 if fingers2_n is None else fingers2_n
+    _check_fingers(name, fingers1_n, fingers1)
+    _check_fingers(name, fingers2_n, fingers2)
     module = _module(name, ("A", "X"))
     middle = module.add(h.Signal(name="an"))
 
     # first stage
-    _add_fingers(module, "mn1", rules.nfet_model(wn1), fingers1, wn1, t.GATE_LENGTH,
+    _add_fingers(module, "mn1", rules.nfet_model(wn1), fingers1_n, wn1, t.GATE_LENGTH,
                  middle, module.A, module.VGND, module.VNB)
     _add_fingers(module, "mp1", rules.pfet_model(wp1), fingers1, wp1, t.GATE_LENGTH,
                  middle, module.A, module.VPWR, module.VPB)
 
     # second stage
-    _add_fingers(module, "mn2", rules.nfet_model(wn2), fingers2, wn2, t.GATE_LENGTH,
+    _add_fingers(module, "mn2", rules.nfet_model(wn2), fingers2_n, wn2, t.GATE_LENGTH,
                  module.X, middle, module.VGND, module.VNB)
     _add_fingers(module, "mp2", rules.pfet_model(wp2), fingers2, wp2, t.GATE_LENGTH,
                  module.X, middle, module.VPWR, module.VPB)
