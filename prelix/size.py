@@ -713,11 +713,19 @@ class Loop:
             self._record(candidate, lambda c=candidate: self.evaluate_size(c.number, c.size))
 
         chosen = best(self.candidates)
+        done = converged(self.entry, self.candidates, chosen)
+        if done:
+            stop = "converged"
+        elif len(self.candidates) >= self.count:
+            stop = "stopped on the count"
+        else:
+            stop = "stopped with no untried candidate"
         return {
             "cell": self.cell,
             "count": self.count,
             "evaluated": len(self.candidates),
-            "converged": converged(self.entry, self.candidates, chosen),
+            "converged": done,
+            "stop": stop,
             "chosen": None if chosen is None else chosen.number,
             "candidates": [dataclasses.asdict(c) for c in self.candidates],
         }
@@ -857,7 +865,7 @@ def plot(report, path):
     top.plot(numbers, [c["area"] for c in measured], "o-")
     top.set_ylabel("area (um2)")
     top.set_title(f"{report['cell']}: {report['evaluated']} candidates, "
-                  f"{'converged' if report['converged'] else 'stopped on the count'}")
+                  f"{report['stop']}")
     for corner in CORNERS:
         values = [c["figures"][corner]["worst_ps"] for c in measured if corner in c["figures"]]
         if values:
@@ -944,7 +952,7 @@ def main(argv=None):
             if chosen is None:
                 raise SizeError(f"{cell}: no candidate of {report['evaluated']} was measured")
             candidate = report["candidates"][chosen]
-            state = "converged" if report["converged"] else "stopped on the count"
+            state = report["stop"]
             print(f"{COMMAND}: {cell}: chose candidate {chosen + 1} of {report['evaluated']} "
                   f"({state}): {size_text(sizes[cell], candidate['size'])}, area "
                   f"{candidate['area']:.4f} um2, figure {candidate['excess']:.3f} of bound",

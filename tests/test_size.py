@@ -266,6 +266,7 @@ def test_loop_finds_a_point_under_the_bound():
     chosen = loop.candidates[report["chosen"]]
     assert chosen.meets
     assert report["evaluated"] <= 10
+    assert report["stop"] in ("converged", "stopped on the count", "stopped with no untried candidate")
     assert all(c.area >= chosen.area for c in loop.candidates if c.meets)
 
 
@@ -276,6 +277,7 @@ def test_unmet_bound_ends_on_the_count_and_is_listed(tmp_path):
     report = loop.run()
     assert report["evaluated"] == 6
     assert report["converged"] is False
+    assert report["stop"] == "stopped on the count"
     assert report["chosen"] == 0
     lines = size.write_over_bound(tmp_path / "over.txt", [report], LIMIT)
     assert len(lines) == 3
@@ -429,3 +431,38 @@ def test_garbled_over_bound_line_fails(line, message):
     limits = tomllib.loads((ROOT / "signoff" / "prelix.limits.toml").read_text())
     with pytest.raises(size.SizeError, match=message):
         size.pending_misses(line + "\n", "", limits)
+
+
+# ------------------------------------------------------------------------------
+# Fault patch
+# ------------------------------------------------------------------------------
+
+def test_fault_patch_turns_the_worst_into_the_least(tmp_path):
+    import importlib.util
+    import subprocess
+
+    patch = ROOT / "tests" / "faults" / "loop_keeps_minimum.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    (tmp_path / "prelix").mkdir()
+    (tmp_path / "prelix" / "size.py").write_text((ROOT / "prelix" / "size.py").read_text())
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    spec = importlib.util.spec_from_file_location("patched_size", tmp_path / "prelix" / "size.py")
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    assert patched.worst([3.0, 1.0, 2.0]) == 1.0
+    assert size.worst([3.0, 1.0, 2.0]) == 3.0
+
+
+def test_loop_that_runs_out_of_candidates_says_so():
+    # one finger a band at the least widths: every design point snaps to few sizes
+    entry = {"family": "inverter", "wn": 0.36, "wp": 0.42, "fingers": 1}
+
+    def evaluate(number, chosen):
+        return 1.0, _figures(1.5)
+    loop = size.Loop("prelix__inv_1", entry, LIMIT, evaluate, count=500, say=lambda _: None)
+    report = loop.run()
+    assert report["evaluated"] < 500
+    assert report["stop"] == "stopped with no untried candidate"
+    assert report["converged"] is False
