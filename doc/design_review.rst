@@ -102,12 +102,12 @@ the cover of each, are listed in the following table.
      - High
      - One ngspice session for each cell and corner holds every point and bisection step, constraint tables are 3 by 3 as in the kit, CI runs the loop on inv_1 from the committed widths with a count of 8, and the README keeps the measured
        step times (Prelix Architecture, sections 4 and 8).
-     - Partly by the CI step times in ``README.md``, section 5, which ``prelix/step.py`` records in ``build/steps.txt``. Characterisation not built yet, pending rows ``plan:views:liberty`` and ``plan:loop``.
+     - By the CI step times in ``README.md``, section 8, which ``prelix/step.py`` records in ``build/steps.txt``. CI runs the loop on inv_1 from the committed widths with a count of 8 (``make size-check``). Constraint tables are not built yet.
    * - B3. Twenty iterations cannot size a comparator unit
      - A unit has about 50 widths, 14 after tying, and a linear delay model needs 15 candidates to fit.
      - Medium
      - The budget is counted in candidates from the free variables (2n + 2, plus one finger sweep of 2n), widths are tied by symmetry, and the loop records whether it converged or stopped on the count (Prelix Architecture, section 4).
-     - Not built yet, pending row ``plan:loop``
+     - By ``prelix/size.py`` (``make size``). The inverter and gate families have two free widths and buf_2 four, each a total width of tied fingers. Every run records whether it converged, stopped on the count or ran out of untried candidates, tested in ``tests/test_size.py``. The comparator units are not sized yet.
    * - B4. The 200 MHz argument does not close
      - Four units at 400 ps, the stop-judge at 313 ps and a latch setup of 423 ps leave 164 ps of the 2.5 ns phase. One clock gate on about 60 fF of GCLK loses 126 ps of high phase, and the slow PRE edge adds 107 ps to each unit.
      - Medium

@@ -139,16 +139,21 @@ class _Band:
         return 0 if net is None or net == self.supply else 1
 
 
-def _search(band_n, band_p, fixed=None, fixed_net=None):
-    """Best token sequence: fewest strips, then fewest ends off the supply."""
+def _search(band_n, band_p, fixed=None, fixed_net=None, grouped=False):
+    """Best token sequence: fewest strips, then fewest ends off the supply.
+
+    GROUPED puts the fewest runs of one gate net, so the fewest poly heads,
+    between the two.
+    """
     memo = {}
 
     def close(end_n, end_p):
         return band_n.end_cost(end_n) + band_p.end_cost(end_p)
 
     def place(state, gate, move_n, move_p):
-        mask_n, mask_p, end_n, end_p, is_open, _ = state
+        mask_n, mask_p, end_n, end_p, is_open, _, last = state
         strips = 0 if is_open else 1
+        runs = int(grouped and (not is_open or gate != last))
         penalty = 0
         closing = False
         token = [0, gate]
@@ -183,25 +188,26 @@ def _search(band_n, band_p, fixed=None, fixed_net=None):
             move_p[2] if move_p else end_p,
             True,
             closing,
+            gate if grouped else None,
         ))
-        return (strips + rest[0], penalty + rest[1], (tuple(token + names),) + rest[2])
+        return (strips + rest[0], runs + rest[1], penalty + rest[2], (tuple(token + names),) + rest[3])
 
     def best(state):
         if state in memo:
             return memo[state]
-        mask_n, mask_p, end_n, end_p, is_open, closing = state
+        mask_n, mask_p, end_n, end_p, is_open, closing, _ = state
 
         # all placed
         if not mask_n and not mask_p:
-            memo[state] = (0, close(end_n, end_p), ())
+            memo[state] = (0, 0, close(end_n, end_p), ())
             return memo[state]
 
         options = []
 
         # diffusion break
         if is_open:
-            strips, penalty, tokens = best((mask_n, mask_p, None, None, False, False))
-            options.append((strips, penalty + close(end_n, end_p), (_BREAK,) + tokens))
+            strips, runs, penalty, tokens = best((mask_n, mask_p, None, None, False, False, None))
+            options.append((strips, runs, penalty + close(end_n, end_p), (_BREAK,) + tokens))
 
         if not closing:
             for gate in sorted(band_n.gates(mask_n) | band_p.gates(mask_p)):
@@ -225,7 +231,7 @@ def _search(band_n, band_p, fixed=None, fixed_net=None):
         memo[state] = min(options)
         return memo[state]
 
-    return best((band_n.full, band_p.full, None, None, False, False))[2]
+    return best((band_n.full, band_p.full, None, None, False, False, None))[3]
 
 
 def _strips(tokens, band_n, band_p):
@@ -256,7 +262,7 @@ def _strips(tokens, band_n, band_p):
 # ------------------------------------------------------------------------------
 
 
-def order_gates(n_devices, p_devices):
+def order_gates(n_devices, p_devices, grouped=False):
     """Order the gate columns of a CMOS gate into the fewest diffusion strips.
 
     Devices are given as Device or (name, gate, a, b) and the list order has
@@ -271,6 +277,10 @@ def order_gates(n_devices, p_devices):
     lexicographically smallest column sequence, where each column is compared
     by gate net, then its nets from N left to P right, then its device names,
     and a diffusion break ranks after any column.
+
+    With GROUPED, the fewest runs of neighbouring columns on one gate net come
+    before the supply ends. Each run needs one poly head, and every further
+    run of the same net needs a wire across the cell.
     """
     network_n = _network(n_devices, "N network")
     network_p = _network(p_devices, "P network")
@@ -278,16 +288,16 @@ def order_gates(n_devices, p_devices):
 
     band_n = _Band(network_n, SUPPLY_N)
     band_p = _Band(network_p, SUPPLY_P)
-    return _strips(_search(band_n, band_p), band_n, band_p)
+    return _strips(_search(band_n, band_p, grouped=grouped), band_n, band_p)
 
 
-def order_single(devices, fixed=None, fixed_net=None):
+def order_single(devices, fixed=None, fixed_net=None, grouped=False):
     """Order one network alone (a domino pull-down stack) into strips.
 
     The devices are placed on the N side of every column and the P side is
     None. When FIXED names a device, that device is placed first or last in
     its strip with its outer net equal to FIXED_NET (the dynamic node). The
-    tie rule is the one of order_gates.
+    tie rule and GROUPED are those of order_gates.
     """
     network = _network(devices, "network")
     _check_names(network)
@@ -303,4 +313,4 @@ def order_single(devices, fixed=None, fixed_net=None):
 
     band_n = _Band(network, SUPPLY_N, fixed)
     band_p = _Band([], SUPPLY_P)
-    return _strips(_search(band_n, band_p, fixed, fixed_net), band_n, band_p)
+    return _strips(_search(band_n, band_p, fixed, fixed_net, grouped), band_n, band_p)

@@ -104,15 +104,15 @@ def _gate_key(finger):
     return f"{finger.gate}@{finger.length:g}"
 
 
-def _order(fingers):
+def _order(fingers, grouped=False):
     devices = {"n": [], "p": []}
     for finger in fingers:
         devices[finger.kind].append(order.Device(finger.name, _gate_key(finger),
                                                  finger.drain, finger.source))
     if devices["n"] and devices["p"]:
-        return order.order_gates(devices["n"], devices["p"])
+        return order.order_gates(devices["n"], devices["p"], grouped)
     band = "n" if devices["n"] else "p"
-    strips = order.order_single(devices[band])
+    strips = order.order_single(devices[band], grouped=grouped)
     if band == "n":
         return strips
     return [[order.Column(c.gate, None, c.n, None, None, c.n_left, c.n_right) for c in strip]
@@ -129,10 +129,26 @@ def _signature(strips):
                        for c in strip) for strip in strips)
 
 
+def _runs(strips):
+    """Runs of neighbouring columns on one gate net, one poly head each."""
+    return sum(1 for strip in strips for index, column in enumerate(strip)
+               if index == 0 or column.gate != strip[index - 1].gate)
+
+
 def orderings(schematic):
-    """Candidate column orders as (label, strips), best first."""
+    """Candidate column orders as (label, strips), best first.
+
+    The order with the fewest head runs goes first, so that multi-finger
+    devices keep their fingers under one head. Ties keep the whole order
+    ahead of the grouped one.
+    """
     whole = _order(schematic.fingers)
+    grouped = _order(schematic.fingers, grouped=True)
     candidates = [("whole", whole), ("whole mirrored", _mirrored(whole))]
+    if _runs(grouped) < _runs(whole):
+        candidates = [("grouped", grouped), ("grouped mirrored", _mirrored(grouped))] + candidates
+    else:
+        candidates += [("grouped", grouped), ("grouped mirrored", _mirrored(grouped))]
     parts = [_order(fingers) for fingers in grouping.groups(schematic.fingers)]
     if len(parts) > 1:
         joined = [strip for part in parts for strip in part]
@@ -437,6 +453,11 @@ def attempts(schematic, extra_sites=(0, 1), candidates=None):
     CANDIDATES are (label, strips) orderings, by default those of orderings().
     Ties in width keep the order of the candidates.
     """
+    return [item[1:] for item in sized_attempts(schematic, extra_sites, candidates)]
+
+
+def sized_attempts(schematic, extra_sites=(0, 1), candidates=None):
+    """The placements of attempts() as (width, label, extra, shift, strips)."""
     result, refused = [], []
     for rank, (label, strips) in enumerate(candidates or orderings(schematic)):
         try:
@@ -447,10 +468,10 @@ def attempts(schematic, extra_sites=(0, 1), candidates=None):
         modes = list(SHIFTS) + [f"gap{k}" for k in range(len(base.groups) - 1)] + ["spread"]
         for extra in extra_sites:
             for order_of_mode, shift in enumerate(modes):
-                result.append((base.width + extra * t.SITE_WIDTH, extra, rank, order_of_mode,
+                result.append((t.snap(base.width + extra * t.SITE_WIDTH), extra, rank, order_of_mode,
                                shift, label, strips))
     # at one width the best ordering with a spare site goes before a worse ordering
     if not result:
         raise PlaceError(f"no ordering can be placed: {'; '.join(refused)}")
     result.sort(key=lambda item: (round(item[0], 6), item[2], item[1], item[3]))
-    return [(label, extra, shift, strips) for _, extra, _, _, shift, label, strips in result]
+    return [(width, label, extra, shift, strips) for width, extra, _, _, shift, label, strips in result]

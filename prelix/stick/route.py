@@ -10,11 +10,13 @@ with its met1 pad, a poly head or an input or output pin. Each vertex carries
 the set of vertices that another net may not use beside it, found from the
 drawn shapes and the spacing rules, and use is charged over that set. Nets
 are routed one at a time and ripped up for a fixed count of passes, with a
-history cost on every vertex that two nets shared (PathFinder).
+history cost on every vertex that two nets shared (PathFinder). A run stops
+early once the count of shared places has not fallen for STALL_PASSES passes.
 
 Lengths inside this module are integer nanometres.
 """
 
+import bisect
 import heapq
 from dataclasses import dataclass, field
 
@@ -43,6 +45,7 @@ HEAD_COST    = 0.5         # per um of jog from the group's lines
 PIN_COST     = 0.2
 VERTEX_COST  = 0.01
 PASSES       = 40
+STALL_PASSES = 12          # passes without a new least overuse before giving up
 HISTORY_STEP = 0.5
 PRESENT_BASE = 1.0
 PRESENT_RATE = 2.0
@@ -173,11 +176,43 @@ class Graph:
 
         self.conflicts = [set() for _ in self.vertices]
         self.self_conflicts = [set() for _ in self.vertices]
-        order = sorted(range(len(self.vertices)), key=lambda number: self.vertices[number].x)
+
+        # vertices in bands of equal height, so far bands are never compared
+        spacing = max(SPACING.values())
+        bands = {}
+        for number, vertex in enumerate(self.vertices):
+            rects = [rect for rects in vertex.shapes.values() for rect in rects]
+            low, high = min(rect[1] for rect in rects), max(rect[3] for rect in rects)
+            half = max(max(vertex.x - rect[0], rect[2] - vertex.x) for rect in rects)
+            layers = frozenset(vertex.shapes)
+            if vertex.keepout is not None:
+                layers |= {"met1", "mcon"}
+            band = bands.setdefault((low, high, vertex.keepout is not None, layers), [[], 0])
+            band[0].append((vertex.x, number))
+            band[1] = max(band[1], half)
+        keys = sorted(bands)
+        for band in bands.values():
+            band[0].sort()
+
         reach = 700                  # widest shape plus spacing, and the pin keepout
-        for position, a in enumerate(order):
-            for b in order[position + 1:]:
-                if self.vertices[b].x - self.vertices[a].x > reach:
+        for index, first in enumerate(keys):
+            for second in keys[index:]:
+                keepout = first[2] or second[2]
+                if first[3].isdisjoint(second[3]):
+                    continue
+                if not keepout and (second[0] - first[1] >= spacing or first[0] - second[1] >= spacing):
+                    continue
+                (ours, our_half), (theirs, their_half) = bands[first], bands[second]
+                window = reach if keepout else our_half + their_half + spacing
+                self._sweep(ours, theirs, window, first == second)
+
+    def _sweep(self, ours, theirs, window, same):
+        """Pair every vertex of OURS with those of THEIRS within WINDOW in x."""
+        xs = [x for x, _ in theirs]
+        for position, (x, a) in enumerate(ours):
+            start = position + 1 if same else bisect.bisect_left(xs, x - window)
+            for other_x, b in theirs[start:]:
+                if other_x - x > window:
                     break
                 self._pair(a, b)
 
@@ -227,10 +262,16 @@ class Routing:
 
 
 class Router:
-    def __init__(self, graph, terminals, passes=PASSES):
+    def __init__(self, graph, terminals, passes=PASSES, stall=STALL_PASSES):
         self.graph = graph
         self.terminals = terminals   # net -> list of alternative lists
         self.passes = passes
+        self.stall = stall
+        self.routes = {}
+        self.bad = set()
+        self.number = 0
+        self.least, self.least_pass = None, 0
+        self.stalled = False
         self.history = [0.0] * len(graph.vertices)
         self.usage = {}              # vertex -> set of nets
         self.crowd = {}              # vertex -> {net: uses within its conflict set}
@@ -290,8 +331,8 @@ class Router:
                     continue
                 if not self._usable(neighbour, net) or not self._edge_usable(edge, net):
                     continue
-                if any(other in route.vertices for other in graph.self_conflicts[neighbour]
-                       if other != neighbour) and neighbour not in route.vertices:
+                if neighbour not in route.vertices \
+                        and not graph.self_conflicts[neighbour].isdisjoint(route.vertices):
                     continue
                 step = cost + self._cost(neighbour, net, graph.edges[edge].cost)
                 if step < best.get(neighbour, float("inf")):
@@ -347,10 +388,18 @@ class Router:
                         bad.update((vertex, other))
         return bad
 
-    def run(self):
+    def run(self, passes=None):
+        """Route until no place is shared; return (routes, passes used).
+
+        PASSES stops the run early, and a later call goes on from there.
+        The count runs from the first call and never past the router's own.
+        """
+        last = self.passes if passes is None else min(passes, self.passes)
         order = sorted(self.terminals, key=lambda net: (-len(self.terminals[net]), net))
-        routes = {}
-        for number in range(1, self.passes + 1):
+        routes = self.routes
+        bad = self.bad
+        while self.number < last and not self.stalled:
+            self.number += 1
             for net in order:
                 if net in routes:
                     for vertex in routes[net].vertices:
@@ -360,9 +409,14 @@ class Router:
                 for vertex in routes[net].vertices:
                     self.usage.setdefault(vertex, set()).add(net)
                 self._take(net, routes[net].vertices, +1)
-            bad = self._overused(routes)
+            bad = self.bad = self._overused(routes)
             if not bad:
-                return routes, number
+                return routes, self.number
+            if self.least is None or len(bad) < self.least:
+                self.least, self.least_pass = len(bad), self.number
+            elif self.number - self.least_pass >= self.stall:
+                self.stalled = True
+                break
             for vertex in bad:
                 self.history[vertex] += HISTORY_STEP
             self.present *= PRESENT_RATE
@@ -370,9 +424,15 @@ class Router:
         nets = {net for vertex in bad for net in self.usage.get(vertex, ())}
         places = sorted(self.graph.vertices[vertex].describe() for vertex in bad)
         error = RouteError(f"nets {', '.join(sorted(nets))} still share {len(bad)} places after "
-                           f"{self.passes} passes: {'; '.join(places[:6])}", nets, places)
+                           f"{self.number} passes: {'; '.join(places[:6])}", nets, places)
         error.routes = routes
+        error.least = self.least
         raise error
+
+    @property
+    def finished(self):
+        """True once no further pass can be run."""
+        return self.stalled or self.number >= self.passes
 
 # ------------------------------------------------------------------------------
 # Contacts on the template
@@ -567,13 +627,23 @@ def build(placement):
     return graph, terminals, head_vertices
 
 
-def route(placement, passes=PASSES):
-    """Route every net of PLACEMENT; return a Routing or raise RouteError."""
+def start(placement, passes=PASSES):
+    """Router and head vertices of PLACEMENT, for routing in steps."""
     graph, terminals, head_vertices = build(placement)
-    routes, used = Router(graph, terminals, passes).run()
+    return Router(graph, terminals, passes), head_vertices
+
+
+def finish(router, head_vertices, passes=None):
+    """Run ROUTER up to PASSES; return a Routing or raise RouteError."""
+    routes, used = router.run(passes)
     heads = {}
     for net_route in routes.values():
         for vertex in net_route.vertices:
             if vertex in head_vertices:
-                heads[head_vertices[vertex].name] = graph.vertices[vertex].x
-    return Routing(routes, heads, used, graph)
+                heads[head_vertices[vertex].name] = router.graph.vertices[vertex].x
+    return Routing(routes, heads, used, router.graph)
+
+
+def route(placement, passes=PASSES):
+    """Route every net of PLACEMENT; return a Routing or raise RouteError."""
+    return finish(*start(placement, passes))
