@@ -171,7 +171,8 @@ Stage       Work
 read        Fingers with width, length, model and the net on each terminal
 group       Channel-connected groups, joined through nets other than the supplies
 order       Columns along common Euler paths, fewest strips first, then most strip
-            ends on a supply, for the whole cell, its mirror and the groups one by one
+            ends on a supply, for the whole cell, its mirror and the groups one by
+            one, and an order with the fingers of each input side by side
 place       Column centres at the contacted (0.42 um) or shared (0.36 um) pitch,
             diffusion contacts, head groups and their windows, the cell width in sites
 route       The grid graph below, joined by negotiated congestion
@@ -194,17 +195,22 @@ that face each other across less than the spacing are bridged when drawn.
 
 Each gate group is a terminal that any one of its candidate heads meets, so
 the router chooses the heads. Nets are routed one at a time and ripped up for
-40 passes, with a history cost of 0.5 added to every vertex that was overused
+up to 40 passes, stopping after 12 passes without fewer shared places, with a
+history cost of 0.5 added to every vertex that was overused
 and a present cost that doubles each pass. Wiring costs 1.0 a um in li1, 2.5 a
 um in met1 and 0.6 a via, so met1 is used where li1 does not close. A route is
 accepted only with no overused vertex. The drawn wiring is then checked once
 more against the spacing rules and m1.6, and a failure rejects the attempt.
 
-The placer tries, narrowest first, every ordering with 0, 1 or 2 extra sites
+The placer tries, narrowest first, every ordering with 0 to 3 extra sites
 and each use of the slack: most signal contacts on grid lines, centred, left,
 right, all slack in front of one head group, or shared among the gaps between
-head groups. It stops after 64 attempts with the nets and places still shared
-in the last one. The build prints the attempt, the ordering, the slack mode
+head groups. The order with each input's fingers side by side goes first when
+it needs fewer heads, because an input with two heads needs a wire across the
+cell. Up to 14 placements of one width get 10 router passes each, and when
+none routes, the three with the fewest shared places run on to 40 before a
+wider width is tried. The build stops after 64 placements with the nets and
+places still shared in the last one. The build prints the attempt, the ordering, the slack mode
 and the router passes of every cell.
 
 Every input and output pin is an li1 shape over one site grid line and two

@@ -16,12 +16,13 @@ Two commands do the whole set-up on a fresh machine, from the repository root:
 | `make test` | Runs the tests and the sign-off that CI runs (`.ci/run` calls it)   |
 
 Both create two Python environments first: `.venv` (numpy, scipy, gdstk,
-pytest) for the flow and `.venv-hdl21` (Hdl21 with sky130-hdl21) for the
-netlist generators. Other targets are `make cells` (schematics, GDS, LEF and
-PNG pictures into `build/`), `make lib` (characterisation, Liberty and
-Verilog), `make benches` (the driven bench of section 5), `make views`
+matplotlib, pytest) for the flow and `.venv-hdl21` (Hdl21 with sky130-hdl21)
+for the netlist generators. Other targets are `make cells` (schematics, GDS,
+LEF and PNG pictures into `build/`), `make lib` (characterisation, Liberty
+and Verilog), `make benches` (the driven bench of section 5), `make size`
+and `make agree` (the sizing loop and its check, section 6), `make views`
 (copies the rebuilt schematics, LEF, Liberty, Verilog and driven bench over
-the committed ones), `make block` (the routed block of section 6),
+the committed ones), `make block` (the routed block of section 7),
 `make signoff` and `make compare` (area, delay and energy against the kit's
 cells).
 
@@ -57,13 +58,15 @@ built yet, so it is empty only when the library is complete.
 | `prelix/views/`    | LEF, Liberty and Verilog writers                             |
 | `prelix/compare.py` | Comparison with the kit's cells and its cross-checks        |
 | `prelix/driven.py` | Writer of the driven bench and its capacitor fixture         |
+| `prelix/size.py`   | Sizing loop: candidates, delay model, chosen widths, over-bound list |
+| `prelix/agree.py`  | Agreement check of the loop's chosen candidate               |
 | `prelix/block.py`  | Block input, platform and function checks                    |
 | `block/`           | Block netlist, constraints and flow settings; `block/platform/` is the flow platform |
 | `benches/`         | Benches `delay`, `driven` (generated), `tie` and `internal` (internal energy) |
 | `cells/`           | Committed schematics (generated) and `sizes.toml`, the chosen widths |
 | `lef/`, `lib/`, `verilog/` | Committed views (generated)                          |
 | `signoff/`         | `prelix.toml`, the locked `prelix.limits.toml`, `cases.toml` (test cases), `checks.toml` (second simulations), `pending` |
-| `tests/`           | pytest suites, `tests/cases/` (own inputs)                   |
+| `tests/`           | pytest suites, `tests/cases/` (own inputs), `tests/faults/` (deliberate test bugs) |
 | `doc/`             | Template datasheet, design review table, kit comparison      |
 
 The committed schematics, LEF, Liberty and Verilog files are generated;
@@ -137,7 +140,7 @@ cycle is the internal energy of a rising and a falling output added, plus
 VDD times the charge that input A draws on its rising edge. The energy of
 one edge is not compared, because the falling internal energy of an
 inverter is negative for both cells. The delay ratios of the last run,
-`make compare` in the CI run of section 7 (commit 45d7ae1), are given in the
+`make compare` in the CI run of section 8 (commit 45d7ae1), are given in the
 following table.
 
 | Cell    | Area | Worst arc tt | Worst arc ss | Per arc tt | Per arc ss | Driven tt | Driven ss |
@@ -183,7 +186,7 @@ by 32% to 74%.
 conb_1 holds HI at 0.977 VDD (tt) and 0.964 VDD (ss) and LO at 0.013 and
 0.025 VDD under the tie bench's 10 uA loads.
 
-## 6. Routed block
+## 7. Routed block
 
 The block `prelix_block` is a 4-bit magnitude comparator written as a
 structural netlist of the row cells (`block/prelix_block.v`). Each bit pair
@@ -258,9 +261,9 @@ flip. The open target is listed in `signoff/pending`.
 In `signoff run` the `routed` check finds every row cell in the block as now
 drawn, and Magic, KLayout and Netgen find the block's GDS clean in DRC and
 LVS. The block's timing is not signed off here. The flow itself took 59.2 s
-on two cores in the CI run of section 7.
+on two cores in the CI run of section 8.
 
-## 7. CI step times
+## 8. CI step times
 
 CI runs `.ci/run`, which installs the two environments and calls `make test`.
 Each step of `make test` writes its time to `build/steps.txt`. The times
