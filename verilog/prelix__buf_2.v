@@ -20,7 +20,7 @@ module prelix__buf_2 (
     buf buffer (X, A);
 
     specify
-        (A => X) = (0.126, 0.110);
+        (A => X) = (0.091, 0.128);
     endspecify
 
 endmodule

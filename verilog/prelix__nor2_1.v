@@ -21,8 +21,8 @@ module prelix__nor2_1 (
     nor nor2 (Y, A, B);
 
     specify
-        (A => Y) = (0.364, 0.085);
-        (B => Y) = (0.350, 0.081);
+        (A => Y) = (0.208, 0.046);
+        (B => Y) = (0.191, 0.044);
     endspecify
 
 endmodule
