@@ -82,12 +82,12 @@ logic, liberty and arcs in `signoff run`.
 | Cell              | Function             | Size (um)   | Devices                                        |
 |-------------------|----------------------|-------------|------------------------------------------------|
 | `prelix__inv_1`   | Y = !A               | 1.38 x 2.04 | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55     |
-| `prelix__inv_2`   | Y = !A               | 2.30 x 2.04 | 2 x nfet_01v8 0.42, 4 x pfet_01v8_hvt 0.55     |
-| `prelix__buf_2`   | X = A                | 2.30 x 2.04 | 4 x nfet_01v8 0.42, 4 x pfet_01v8_hvt 0.55 (two a stage) |
+| `prelix__inv_2`   | Y = !A               | 2.30 x 2.04 | 3 x nfet_01v8 0.42, 4 x pfet_01v8_hvt 0.55     |
+| `prelix__buf_2`   | X = A                | 3.22 x 2.04 | 2 x special_nfet_01v8 0.36 and 2 x pfet_01v8_hvt 0.49 (first stage), 2 x special_nfet_01v8 0.36 and 4 x pfet_01v8_hvt 0.51 (second) |
 | `prelix__conb_1`  | HI = 1, LO = 0       | 1.84 x 2.04 | 2 x nfet_01v8 0.42, 3 x pfet_01v8_hvt 0.55     |
-| `prelix__nand2_1` | Y = !(A & B)         | 1.38 x 2.04 | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55     |
-| `prelix__nor2_1`  | Y = !(A \| B)        | 1.38 x 2.04 | 2 x nfet_01v8 0.42, 2 x pfet_01v8_hvt 0.55     |
-| `prelix__nor3_1`  | Y = !(A \| B \| C)   | 2.30 x 2.04 | 3 x nfet_01v8 0.42, 3 x pfet_01v8_hvt 0.55     |
+| `prelix__nand2_1` | Y = !(A & B)         | 3.68 x 2.04 | 6 x special_nfet_01v8 0.36, 6 x pfet_01v8_hvt 0.42 (three a device) |
+| `prelix__nor2_1`  | Y = !(A \| B)        | 3.68 x 2.04 | 6 x special_nfet_01v8 0.36, 6 x pfet_01v8_hvt 0.42 (three a device) |
+| `prelix__nor3_1`  | Y = !(A \| B \| C)   | 2.30 x 2.04 | 3 x special_nfet_01v8 0.36, 3 x pfet_01v8_hvt 0.55 |
 | `prelix__tap_1`   | Well ties            | 0.92 x 2.04 | none                                           |
 | `prelix__fill_1`  | Filler               | 0.46 x 2.04 | none                                           |
 
@@ -140,17 +140,17 @@ cycle is the internal energy of a rising and a falling output added, plus
 VDD times the charge that input A draws on its rising edge. The energy of
 one edge is not compared, because the falling internal energy of an
 inverter is negative for both cells. The delay ratios of the last run,
-`make compare` in the CI run of section 8 (commit 45d7ae1), are given in the
-following table.
+`make compare` at commit 8265797 on 2026-12-20 with the widths of section 6,
+are given in the following table with the area ratio.
 
 | Cell    | Area | Worst arc tt | Worst arc ss | Per arc tt | Per arc ss | Driven tt | Driven ss |
 |---------|------|--------------|--------------|------------|------------|-----------|-----------|
 | inv_1   | 0.75 | 0.93         | 0.99         | 0.93       | 0.99       | 1.06      | 1.08      |
-| inv_2   | 1.25 | 0.94         | 0.98         | 1.31       | 1.45       | 1.10      | 1.14      |
-| buf_2   | 0.94 | 0.83         | 0.86         | 1.03       | 1.03       | 1.17      | 1.17      |
-| nand2_1 | 0.75 | 1.53         | 1.66         | 1.55       | 1.69       | 1.32      | 1.36      |
-| nor2_1  | 0.75 | 1.61         | 1.70         | 1.65       | 1.74       | 1.47      | 1.52      |
-| nor3_1  | 0.94 | 1.60         | 1.67         | 1.65       | 1.72       | 1.53      | 1.58      |
+| inv_2   | 1.25 | 0.97         | 1.02         | 1.05       | 1.13       | 1.10      | 1.12      |
+| buf_2   | 1.31 | 0.85         | 0.96         | 0.85       | 0.96       | 0.99      | 1.06      |
+| nand2_1 | 2.00 | 0.97         | 1.08         | 0.97       | 1.08       | 1.14      | 1.22      |
+| nor2_1  | 2.00 | 0.92         | 1.05         | 0.92       | 1.05       | 1.12      | 1.23      |
+| nor3_1  | 0.94 | 1.58         | 1.64         | 1.63       | 1.69       | 1.50      | 1.55      |
 
 The input capacitance and energy per cycle of the same run at tt are given
 in the following table, with the twin's figure after the slash.
@@ -158,19 +158,19 @@ in the following table, with the twin's figure after the slash.
 | Cell    | Input capacitance (fF)                         | Energy per cycle (fJ) |
 |---------|------------------------------------------------|-----------------------|
 | inv_1   | A 3.02 / 2.42                                  | 15.85 / 14.31         |
-| inv_2   | A 4.53 / 4.70                                  | 23.82 / 24.68         |
-| buf_2   | A 3.11 / 1.92                                  | 32.21 / 35.87         |
-| nand2_1 | A 1.63 / 2.48, B 1.60 / 2.40                   | 10.38 / 16.05         |
-| nor2_1  | A 1.59 / 2.45, B 1.66 / 2.50                   | 12.08 / 18.96         |
-| nor3_1  | A 1.60 / 2.60, B 1.65 / 2.72, C 1.63 / 2.51    | 16.41 / 25.77         |
+| inv_2   | A 5.23 / 4.70                                  | 27.53 / 24.68         |
+| buf_2   | A 2.83 / 1.92                                  | 36.51 / 35.87         |
+| nand2_1 | A 3.93 / 2.48, B 3.84 / 2.40                   | 26.18 / 16.05         |
+| nor2_1  | A 3.78 / 2.45, B 3.94 / 2.50                   | 28.56 / 18.96         |
+| nor3_1  | A 1.52 / 2.60, B 1.57 / 2.72, C 1.55 / 2.51    | 15.72 / 25.77         |
 
-inv_2 passes the worst-arc row and misses the per-arc row, because its
-falling output is 1.31 (tt) and 1.45 (ss) times its twin's while the twin's
-worst arc is its rise. inv_1 and buf_2 pass both rows at the ramp and miss
-the driven row, because they put 1.25 and 1.62 times their twins' input
-capacitance on the driver. Every missed row is in `signoff/pending` with its
-figures at both corners, and the cells stay as drawn until the sizing loop,
-which takes all three rows as its constraints, sizes them.
+Every cell misses its driven row at ss. The chosen widths put 1.11 to 1.59
+times the twin's input capacitance on the driver in every cell but nor3_1,
+whose single fingers are too slow for every row.
+inv_2 misses the per-arc row on its falling output, 1.05 (tt) and 1.13 (ss)
+times its twin's. nand2_1 and nor2_1 pass the ramp rows at tt and miss them
+at ss by 8% and 5%, at twice their twins' area. Every missed row is in
+`signoff/pending` with its figures at both corners.
 
 `make compare-check` cross-checks these figures. The per-arc figures the
 benches print are reduced again from their arcs, the capacitor fixture must
@@ -180,11 +180,101 @@ and inv_1's energy per cycle, for both cells, must lie within 5% of a second
 deck that integrates the supply charge over one whole cycle
 (`tests/cases/energy_check_inv_1.sp`, 15.85 against 15.85 fJ at tt).
 
-nand2_1, nor2_1 and nor3_1 have one finger a device and miss all three rows
-by 32% to 74%.
-
 conb_1 holds HI at 0.977 VDD (tt) and 0.964 VDD (ss) and LO at 0.013 and
 0.025 VDD under the tie bench's 10 uA loads.
+
+## 6. Sizing loop
+
+`make size` runs the sizing loop (`python -m prelix.size`) on every cell with
+a kit twin, and `make size CELL=NAME COUNT=N` on one cell with a fixed count.
+For each candidate the loop writes the sizes entry, generates the schematic
+with Hdl21, draws it with the stick step, extracts it with `signoff extract`
+on a configuration of the candidate's own run folder
+(`build/runs/CELL/N/`), and simulates it at tt and ss in one ngspice session
+a corner. Each session holds every fixture of the three delay rows of
+section 5: the 50 ps ramp on each pin, and each pin driven by the kit's inv_1
+at the fo4 and load points. The twin is measured once a run by the same deck
+in `build/runs/CELL/kit/`. Delays are read from the waveforms at 50%, and
+the loop reduces them to the three ratios at each corner.
+
+The free variables are the total widths of tied devices, as listed in the
+following table. A total becomes whole fingers of at most 0.42 um (nfet) or
+0.55 um (pfet), each on the 0.01 um grid with halves rounded up. A total a
+step past a whole number of full fingers becomes one finger more, each at
+the band's least width (0.36 um nfet, 0.42 um pfet), and a total under one
+finger of that width or needing more than six fingers is refused. nfet
+fingers under 0.42 um are special_nfet_01v8.
+
+| Family   | Free variables                                   | Count (4n + 2) |
+|----------|--------------------------------------------------|----------------|
+| inverter | nfet total, pfet total                           | 10             |
+| nand, nor | nfet total of each stack device, pfet total of each | 10          |
+| buffer   | nfet and pfet total of each stage                | 18             |
+
+The count is 2n + 2 candidates to fit the delay model and 2n more. The first
+2n + 2 are the entry's own widths, each total 1.5 times and 0.7 times
+larger in turn, and every total 1.5 times larger; these run in parallel, one
+worker a run folder. Each later candidate comes from a log-linear model of
+every ratio at every corner in the log totals, fitted by least squares to
+all measured candidates. SLSQP finds the least gate width under the modelled
+bounds within a factor of 1.5 of the best candidate's totals, or, where the
+model has no such point, the least modelled excess. A proposal already tried
+gives way to the best candidate with one finger fewer, then one more, on
+each variable. A candidate meets the bounds when every ratio is at most 0.995,
+so that the difference between the loop's deck and the sign-off benches
+cannot push a chosen cell over. The best candidate is the least area from
+the LEF of those that meet the bounds, with ties broken by total gate
+width, or else the one nearest its bounds. The run converged when the best
+candidate meets the bounds and every candidate with one finger fewer on one
+variable was tried and does not.
+
+Each candidate prints a progress line with its widths, area, worst ramp
+delay at tt and ss and its worst figure over the bound. A candidate whose
+drawing, extraction or measurement fails is marked failed with the error and
+is never chosen. The loop writes `build/runs/CELL/size.json`, a plot of area,
+worst delay and worst figure against candidate number in
+`build/size/CELL.png`, the chosen widths into `cells/sizes.toml`, and
+`build/over_bound.txt` with every figure of a chosen candidate over its
+bound. `make` prints that file, and `python -m prelix.size --check-pending`
+fails when one of its figures has no row in `signoff/pending`.
+
+`python -m prelix.agree` (`make agree`) is the loop's independent check. It
+draws the chosen candidate again in `build/agree/CELL/`, lets `signoff sim`
+extract it and run two decks of its own: one measures the ramp arcs of the
+cell and its twin with `meas` statements, and the other is the driven bench
+of section 5 written for that cell alone. It reduces the printed arcs to the
+same five figures at each corner (worst delay of the cell and of the twin,
+and the three ratios) and fails when one differs from the loop's by more
+than 5%, or by more than 2 ps for a delay, or when the area differs. CI runs
+the loop on inv_1 from the committed widths with a count of 8, then this
+check (`make size-check`). The fault `loop_keeps_minimum` of
+`signoff/prelix.toml` patches the loop's reduction to keep the least delay,
+runs the loop on inv_1 with one candidate, and must make the check fail.
+
+The loop's last run on every cell with a twin (`make size` on 2026-12-20,
+at commit 4db0668 from the widths of commit b2612b7, two workers a cell) gave
+the results in the following table. Area is the LEF area of the chosen
+candidate, the figure is its worst ratio over the three rows and both
+corners, and the fingers are given as count x width in um.
+
+| Cell    | Chosen fingers                               | Area (um2) | Worst delay tt/ss (ps) | Twin tt/ss (ps) | Figure | Candidates | Stop |
+|---------|----------------------------------------------|------------|------------------------|-----------------|--------|------------|------|
+| inv_1   | n 2x0.42, p 2x0.55                           | 2.8152     | 106.7 / 151.5          | 114.3 / 152.7   | 1.084  | 10         | count |
+| inv_2   | n 3x0.42, p 4x0.55                           | 4.6920     | 71.0 / 97.6            | 73.5 / 96.0     | 1.134  | 10         | count |
+| buf_2   | n1 2x0.36, p1 2x0.49, n2 2x0.36, p2 4x0.51   | 6.5688     | 128.2 / 211.0          | 150.6 / 220.0   | 1.060  | 18         | count |
+| nand2_1 | n 3x0.36, p 3x0.42                           | 7.5072     | 122.6 / 184.1          | 126.9 / 169.9   | 1.218  | 10         | count |
+| nor2_1  | n 3x0.36, p 3x0.42                           | 7.5072     | 206.8 / 337.6          | 225.2 / 322.6   | 1.234  | 10         | count |
+| nor3_1  | n 1x0.36, p 1x0.55                           | 4.6920     | 580.4 / 889.0          | 367.4 / 540.7   | 1.694  | 8          | no untried candidate |
+
+No cell meets all three rows, so none converged, and each keeps the
+candidate nearest its bounds. The driven row is over its bound in every
+cell. inv_1's committed widths were the nearest of its ten candidates, and
+its narrower candidates (n 2x0.36 or p 2x0.42) were further over at ss.
+nor3_1 ran out
+of candidates after four of its multi-finger candidates failed to draw,
+because the stick step finds no route for two pfet fingers on its
+three-high stack. The agreement check on inv_1 after the CI loop gave every
+figure within 0.01% of the loop's (section 8).
 
 ## 7. Routed block
 
@@ -234,29 +324,29 @@ Taps go 14 um apart rather than 15 um, because Magic measures the latch-up
 distance (LU.2, LU.3) from the tap contact. tapcell places no tap at all in a
 core narrower than that distance, so `tapcell.tcl` stops the flow when no
 `prelix__tap_1` was placed. This is why the block keeps a core utilisation
-of 40%, which gives a core 37 sites wide. The met4 strap pitch of 6.9 um
-leaves room for straps in a core of that width. The figures of the routed block
-from `make block` on 2026-12-20 are given in the following table.
+of 40%, which gives a core 52 sites wide with the sized cells. The met4
+strap pitch of 6.9 um leaves room for straps in a core of that width. The
+figures of the routed block from `make block` at commit 8265797 on
+2026-12-20 are given in the following table.
 
 | Figure                         | Value                                     |
 |--------------------------------|-------------------------------------------|
 | Logic instances                | 40 (12 inv_1, 1 inv_2, 4 nand2_1, 18 nor2_1, 1 nor3_1, 3 buf_2, 1 conb_1) |
-| Tap and fill instances         | 5 tap_1, 155 fill_1                       |
-| Core area                      | 17.02 x 16.32 um (37 sites by 8 rows), 277.8 um2 |
-| Die area                       | 25.53 x 25.53 um, 651.8 um2               |
-| Utilisation                    | 44.3% logic, 47.6% with taps              |
+| Tap and fill instances         | 6 tap_1, 313 fill_1                       |
+| Core area                      | 23.92 x 22.44 um (52 sites by 11 rows), 536.8 um2 |
+| Die area                       | 32.07 x 32.07 um, 1028.5 um2              |
+| Utilisation                    | 43.2% logic, 45.3% with taps              |
 | Detailed-route violations      | 0                                         |
-| Cell pairs side by side        | 17 of 45                                  |
+| Cell pairs side by side        | 19 of 45                                  |
 
-The core area is 37 x 0.46 um by 8 x 2.04 um, and the logic area of 122.9
-um2 is the sum of the LEF areas above (34 cells of 2.815 um2, 5 of 4.692 um2
-and one of 3.754 um2), both as the flow reports them. The pair count is that
-of `python -m prelix.block pairs`, which `make block` runs on the routed DEF.
-A separate script written for this comparison over the same DEF found the
-same 17 pairs. The placer leaves 28 pairs of row cells apart, among them
-conb_1 with every cell but fill_1, so those junctions are only tested by the
-sign-off's `abutment` check, which joins every pair of row cells in every
-flip. The open target is listed in `signoff/pending`.
+The logic area of 231.8 um2 is the sum of the LEF areas of section 4 (12
+cells of 2.815 um2, 2 of 4.692 um2, 22 of 7.507 um2, 3 of 6.569 um2 and one
+of 3.754 um2), and the flow reports 243 um2 with the taps. The pair count is
+that of `python -m prelix.block pairs`, which `make block` runs on the
+routed DEF. The placer leaves 26 pairs of row cells apart, so those
+junctions are only tested by the sign-off's `abutment` check, which joins
+every pair of row cells in every flip. The open target is listed in
+`signoff/pending`.
 
 In `signoff run` the `routed` check finds every row cell in the block as now
 drawn, and Magic, KLayout and Netgen find the block's GDS clean in DRC and
