@@ -484,6 +484,7 @@ def test_pair_command_on_a_missing_def_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_core_narrower_than_the_tap_distance_stops_the_flow(tmp_path):
+    # A core four times as high as wide keeps the sized cells under 14 um across
     flow = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     if not (flow / "Makefile").is_file() or shutil.which("openroad") is None:
         pytest.fail("the tap guard needs OpenROAD-flow-scripts and openroad")
@@ -497,7 +498,7 @@ def test_core_narrower_than_the_tap_distance_stops_the_flow(tmp_path):
          f"PRELIX_BUILD={views}", f"PRELIX_CELLS={' '.join(BLOCK_CELLS)}",
          f"WORK_HOME={work}", f"RESULTS_DIR={work}",
          f"LOG_DIR={work}/logs", f"REPORTS_DIR={work}/reports", f"OBJECTS_DIR={work}/objects",
-         "NUM_CORES=1", "CORE_UTILIZATION=65", "floorplan"],
+         "NUM_CORES=1", "CORE_UTILIZATION=65", "CORE_ASPECT_RATIO=4", "floorplan"],
         capture_output=True, text=True, env=env, timeout=600)
     assert result.returncode != 0
     assert "no prelix__tap_1 placed" in result.stdout + result.stderr
