@@ -273,8 +273,9 @@ its narrower candidates (n 2x0.36 or p 2x0.42) were further over at ss.
 nor3_1 ran out
 of candidates after four of its multi-finger candidates failed to draw,
 because the stick step finds no route for two pfet fingers on its
-three-high stack. The agreement check on inv_1 after the CI loop gave every
-figure within 0.01% of the loop's (section 8).
+three-high stack. In the two-core CI run at commit 76a3e2b, the agreement
+check on inv_1 gave every figure equal to the loop's to the four digits
+printed.
 
 ## 7. Routed block
 
@@ -387,3 +388,10 @@ worker a core, and the block flow runs OpenROAD on both cores.
 
 The driven bench takes 96 to 118 s a corner on one thread in this run, and
 it runs at both corners in each of signoff run, compare and compare-check.
+
+The sizing steps came later and are not in the table above. In the same kind
+of two-core run at commit 76a3e2b, `make size-check` took 51.6 s for the
+loop on inv_1 (8 candidates, two workers), 7.6 s for the agreement check and
+1.2 s for the over-bound check. The fault `loop_keeps_minimum` runs the loop
+with one candidate and the agreement check inside `signoff run`, where it
+took 52 s on eight cores at commit 8265797.
