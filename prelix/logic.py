@@ -74,7 +74,19 @@ def _family(name, entry):
         return Cell(name, [], {}, supplies=("VGND", "VPWR"))
     if family == "fill":
         return Cell(name, [], {})
+    if family == "domino":
+        network = entry.get("network", "")
+        pins = _domino_pins(name, network)
+        return Cell(name, pins, {entry.get("output"): f"PRE&({network})"})
     raise LogicError(f"{name}: no function for family {family!r}")
+
+
+def _domino_pins(name, network):
+    from prelix import domino
+    try:
+        return [*domino.cell_pins(network), domino.TOP, "PRE"]
+    except domino.NetworkError as error:
+        raise LogicError(f"{name}: {error}") from error
 
 
 def cells(path=SIZES):

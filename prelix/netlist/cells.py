@@ -9,6 +9,7 @@ the fingers of one device under one contact head.
 
 import hdl21 as h
 
+from prelix import domino as networks
 from prelix import template as t
 from prelix.netlist import rules
 
@@ -181,6 +182,57 @@ def tie(name, wn, wp, fingers_hi):
     return module
 
 
+def domino(name, output, network, wn, wp_pre, wn_keep, wp_keep, l_keep, wn_out, wp_out,
+           fingers_n=1, fingers_pre=1, fingers_out_n=1, fingers_out_p=1):
+    """Footless domino node: OUTPUT = PRE & NETWORK, EQIN the top device.
+
+    The keeper is a weak inverter from OUTPUT back to the node, both devices
+    L_KEEP long, and the static output inverter drives OUTPUT.
+    """
+    try:
+        tree = networks.parse(network)
+        stack = networks.devices(tree)
+        data = networks.cell_pins(network)
+    except networks.NetworkError as error:
+        raise rules.DeviceError(f"{name}: {error}") from error
+    _check_inputs(name, [*data, networks.TOP, "PRE"])
+    if not (isinstance(output, str) and output.isidentifier() and output.isupper()) or output in data:
+        raise rules.DeviceError(f"{name}: output {output!r} is not a free upper-case pin name")
+    for band, count in (("precharge", fingers_pre), ("output nfet", fingers_out_n),
+                        ("output pfet", fingers_out_p)):
+        _check_fingers(f"{name} {band}", count, 1)
+    _check_fingers(name, fingers_n, 1)
+    module = _module(name, (*data, networks.TOP, "PRE", output))
+    node = module.add(h.Signal(name=networks.DYNAMIC))
+    nets = {networks.DYNAMIC: node, networks.GROUND: module.VGND}
+    for net in networks.internal_nets(stack):
+        nets[net] = module.add(h.Signal(name=net))
+    out = module.get(output)
+
+    # precharge
+    _add_fingers(module, "mpre", rules.pfet_model(wp_pre), fingers_pre, wp_pre, t.GATE_LENGTH,
+                 node, module.PRE, module.VPWR, module.VPB)
+
+    # evaluation stack, EQIN on top
+    nmodel = rules.nfet_model(wn)
+    for device in stack:
+        _add_fingers(module, device.name, nmodel, fingers_n, wn, t.GATE_LENGTH,
+                     nets[device.upper], module.get(device.pin), nets[device.lower], module.VNB)
+
+    # keeper
+    _add_fingers(module, "mkp", rules.pfet_model(wp_keep), 1, wp_keep, l_keep,
+                 node, out, module.VPWR, module.VPB)
+    _add_fingers(module, "mkn", rules.nfet_model(wn_keep), 1, wn_keep, l_keep,
+                 node, out, module.VGND, module.VNB)
+
+    # output inverter
+    _add_fingers(module, "mon", rules.nfet_model(wn_out), fingers_out_n, wn_out, t.GATE_LENGTH,
+                 out, node, module.VGND, module.VNB)
+    _add_fingers(module, "mop", rules.pfet_model(wp_out), fingers_out_p, wp_out, t.GATE_LENGTH,
+                 out, node, module.VPWR, module.VPB)
+    return module
+
+
 def tap(name):
     """Well ties only: the n+ tap and p+ tap are wires to the rails."""
     module = h.Module(name=name)
@@ -200,6 +252,7 @@ GENERATORS = {
     "nor": nor,
     "buffer": buffer,
     "tie": tie,
+    "domino": domino,
     "tap": tap,
     "fill": fill,
 }
