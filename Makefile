@@ -12,13 +12,14 @@ FLOW_HOME   ?= /opt/orfs/flow
 CELLS       := prelix__inv_1 prelix__inv_2 prelix__nand2_1 prelix__nor2_1 prelix__nor3_1 prelix__buf_2 prelix__conb_1 \
                prelix__tap_1 prelix__fill_1
 CHAR_CELLS  := $(filter-out prelix__tap_1 prelix__fill_1,$(CELLS))
+DYNAMIC     := prelix__prestop2_gt_1 prelix__prestop2_lt_1 prelix__cmp2_eq_1
 CASES       := domino_node
 JOBS        ?= $(shell nproc)
 STEP        := $(PYTHON) -m prelix.step
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv schematics cells benches cases lib block views test pytest signoff compare \
+.PHONY: all venv schematics cells benches cases lib models block views test pytest signoff compare \
         compare-check size size-check agree over-bound pending clean
 
 all: lib benches block signoff over-bound pending
@@ -45,16 +46,21 @@ $(VENV_HDL21)/.done:
 # ------------------------------------------------------------------------------
 
 schematics: venv
-	$(STEP) schematics -- $(HDL21) -m prelix.netlist --out build/cells $(CELLS)
+	$(STEP) schematics -- $(HDL21) -m prelix.netlist --out build/cells $(CELLS) $(DYNAMIC)
+	$(STEP) unit -- $(PYTHON) -m prelix.prestop --schematics build/cells
 
 cells: schematics
 	$(STEP) layout -- $(PYTHON) -m prelix.stick.build --site --schematics build/cells --out build $(CELLS)
 	$(STEP) png -- $(PYTHON) -m prelix.stick.picture --out build/png $(CELLS)
 
-# driven bench and its capacitor fixture, in the cells' port order
+# driven bench and its capacitor fixture, in the cells' port order; the
+# pre-stop unit's benches
 benches: schematics
 	$(STEP) benches -- $(PYTHON) -m prelix.driven --schematics build/cells \
 	    --bench build/benches/driven.sp --capacitor build/benches/driven_cap.sp
+	$(STEP) keeper-bench -- $(PYTHON) -m prelix.keeper --schematics build/cells --deck build/benches/keeper.sp
+	$(STEP) logic-bench -- $(PYTHON) -m prelix.unitlogic --deck build/benches/logic.sp
+	$(STEP) leakage-bench -- $(PYTHON) -m prelix.leakage --schematics build/cells --deck build/benches/leakage.sp
 
 # stick-step test cases, drawn from their own schematics
 cases: cells
@@ -78,6 +84,11 @@ lib: cells
 	    --out build/lib
 	$(STEP) verilog -- $(PYTHON) -m prelix.views.verilog --lib build/lib/prelix__tt_025C_1v80.lib \
 	    --out build/verilog
+	$(MAKE) --no-print-directory models
+
+# behavioural models of the dynamic cells and the pre-stop unit
+models: venv
+	$(STEP) models -- $(PYTHON) -m prelix.views.domino --out build/verilog
 
 # ------------------------------------------------------------------------------
 # Routed block
@@ -106,8 +117,9 @@ block: venv
 
 # copy rebuilt views over the committed ones
 views: lib benches
-	cp build/cells/*.spice cells/
-	cp build/benches/driven.sp benches/
+	cp build/cells/*.spice build/cells/*.v cells/
+	cp build/benches/driven.sp build/benches/prestop2_1_delay.sp build/benches/keeper.sp \
+	    build/benches/logic.sp build/benches/leakage.sp benches/
 	cp build/benches/driven_cap.sp tests/cases/
 	cp build/lef/*.lef lef/
 	mkdir -p lib

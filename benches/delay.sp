@@ -244,4 +244,7 @@ print inv_1_arc_ratio inv_2_arc_ratio buf_2_arc_ratio
 print nand2_1_arc_ratio nor2_1_arc_ratio nor3_1_arc_ratio
 .endc
 
+* pre-stop unit arcs, measured on this transient
+.include prestop2_1_delay.sp
+
 .end

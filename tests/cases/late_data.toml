@@ -1,0 +1,27 @@
+# ------------------------------------------------------------------------------
+# late_data.toml     Late-data test on the pre-stop schematics
+# ------------------------------------------------------------------------------
+
+include = "signoff/prelix.limits.toml"
+
+[library]
+cells     = ["prelix__inv_1", "prelix__prestop2_gt_1", "prelix__prestop2_lt_1", "prelix__cmp2_eq_1"]
+# committed schematics only, so the tests need no build
+layout    = ""
+schematic = "cells/{cell}.spice"
+
+[[cell]]
+name   = "prelix__prestop2_gt_1"
+layout = ""
+
+[[cell]]
+name   = "prelix__prestop2_lt_1"
+layout = ""
+
+[[cell]]
+name   = "prelix__cmp2_eq_1"
+layout = ""
+
+[[bench]]
+name = "late_data"
+deck = "tests/cases/late_data.sp"
