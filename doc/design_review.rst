@@ -12,11 +12,13 @@ Prelix Design Review
 Before any design work began, the plan was worked through case by case for
 failures in ordinary operation, in limits and mode changes, and in budgets.
 Each finding is tracked here with the test or sign-off check that covers it.
-Only the row template, the site LEF, the netlist generators, the stick step
-and the cells ``prelix__inv_1``, ``prelix__nand2_1``, ``prelix__nor2_1``,
-``prelix__nor3_1``, ``prelix__buf_2``, ``prelix__tap_1`` and
-``prelix__fill_1`` are built, so a finding whose part does not exist yet
-names its row in ``signoff/pending``.
+Only the row template, the site LEF, the netlist generators, the stick step,
+the sizing loop, the cells ``prelix__inv_1``, ``prelix__inv_2``,
+``prelix__nand2_1``, ``prelix__nor2_1``, ``prelix__nor3_1``,
+``prelix__buf_2``, ``prelix__conb_1``, ``prelix__tap_1`` and
+``prelix__fill_1``, and the pre-stop cells and unit on their schematics with
+their benches are built, so a finding whose part does not exist yet names
+its row in ``signoff/pending``.
 
 2. First Review
 ===============
@@ -47,7 +49,7 @@ the cover of each, are listed in the following table.
      - With only !B0 off, a stick order that puts !B0 next to the dynamic node leaves the node at 0.998 VDD without a keeper, so a deleted keeper passes every keeper row.
      - Medium
      - The keeper bench reads the drawn order of the longest stack from the extracted netlist and builds its vector from it, and L3 then moved EQIN to the top of the stack (Prelix Architecture, sections 5.1 and 5.3).
-     - Not built yet, pending row ``plan:bench:keeper``
+     - The ``keeper`` bench runs every vector that leaves each node high, after discharges chosen to ground its nets in every series order below EQIN (``prelix.domino.keeper_plan``), so no drawn order hides the sharing. It runs on the schematics now and on the extracted cells once they are drawn (rows ``prestop2_1_keeper_*`` in ``signoff/pending``).
    * - O4. A gate pitch of 0.46 um costs a site on fingered cells
      - licon.11 for standard-cell gates is 0.05 um, and the kit's nand2_1 places contacted gates 0.42 um apart. A two-finger inverter needs 1.44 um (four sites) at 0.46 um and 1.36 um (three sites) at 0.42 um.
      - Medium
@@ -65,7 +67,7 @@ the cover of each, are listed in the following table.
      - High
      - Keeper devices are long-channel (L up to 1.0 um) in a column of their own, and keeper length is a loop variable. The bench adds a precharge-after-discharge vector, and the contention row has its own time, twice the bound to 0.9 VDD
        (Prelix Architecture, sections 2, 5.1 and 5.3).
-     - Length range by ``KEEPER_LENGTH_MAX`` in ``prelix/template.py`` and ``tests/test_rules.py::test_keeper_length_limit``. Keeper bench not built yet, pending row ``plan:bench:keeper``.
+     - Length range by ``KEEPER_LENGTH_MAX`` in ``prelix/template.py`` and ``tests/test_rules.py::test_keeper_length_limit``. The ``keeper`` bench's contention and precharge-after-discharge rows (``prestop2_1_contention_*``, ``prestop2_1_precharge_*``) are met on the schematics with a 0.42/1.0 um keeper: 367 and 655 ps, 203 and 302 ps at tt and ss.
    * - L2. nfet_01v8 below 0.42 um cannot be simulated and fails LVS
      - Every nfet_01v8 bin at L = 0.15 um starts at W = 0.42 um, and ngspice stops with "could not find a valid modelname" at 0.36, 0.40 and 0.419 um. Magic extracts a narrower nfet as special_nfet_01v8, which netgen keeps as its own class.
      - High
@@ -76,7 +78,7 @@ the cover of each, are listed in the following table.
        fell to 0.927 VDD (ss) and 0.915 VDD (tt) with the keeper and to 0.448 VDD without.
      - High
      - EQIN is the top device of every stack. The vector sets data during precharge with the lowest data device off, the bench runs at tt and ss, and a deleted keeper fails the 0.75 VDD floor (Prelix Architecture, sections 5.1 and 5.3).
-     - Ordering by ``tests/test_euler.py::test_fixed_device_next_to_node`` (``order_single`` keeps EQIN next to the dynamic node). Bench not built yet, pending rows ``plan:bench:keeper`` and ``plan:fault:keeper_deleted``.
+     - Ordering by ``tests/test_euler.py::test_fixed_device_next_to_node`` (``order_single`` keeps EQIN next to the dynamic node). The ``keeper`` bench gives a floor of 0.80 VDD at tt and 0.83 at ss on the schematics, and the ``keeper_deleted`` fault of ``signoff run`` (the GT cell without its keeper) is caught at 0.59 VDD.
    * - L4. One gate-contact row cannot contact neighbouring gates at 0.42 or 0.36 um
      - A poly contact head is 0.27 um wide, so heads at 0.46 um pitch are 0.19 um apart, under poly.2 (0.21 um), and licon.14 to both diffusion bands leaves room for one row. Every series stack with different inputs fails.
      - High
@@ -95,14 +97,14 @@ the cover of each, are listed in the following table.
      - High
      - The floor is 0.75 VDD with a restore to 0.95 VDD within 10 ns, and the loop takes the keeper bench as a constraint beside the delay. Where no sizing meets both, the node below EQIN gets a precharge pfet, now with a PRE foot (case 1)
        (Prelix Architecture, sections 4, 5.1 and 5.3).
-     - Not built yet, pending rows ``plan:bench:keeper`` and ``prelix:spec:prestop2_1_keeper_floor``
+     - Confirmed on the schematics. With one 0.42 um finger a stack device the floor is met (0.80 VDD at tt, 0.83 at ss) and the delay is not (298 ps at tt, 548 at ss); two fingers met the delay near 300 ps at ss but left the floor near 0.5 VDD. No pfet is placed below EQIN (case 1), so the delay rows stay in ``signoff/pending`` with these figures (Prelix Pre-Stop Comparator datasheet, section 3).
    * - B2. CI does not close in 60 minutes on 2 cores
      - Loading the models costs 9.4 s per ngspice session. 5 by 5 constraint tables at two corners are 5,600 to 8,800 transients (23 to 36 minutes), delay tables about 3,500 (5 to 12 minutes), and two loop runs on inv_1 at least 6 minutes,
        before extraction, routing and sign-off.
      - High
      - One ngspice session for each cell and corner holds every point and bisection step, constraint tables are 3 by 3 as in the kit, CI runs the loop on inv_1 from the committed widths with a count of 8, and the README keeps the measured
        step times (Prelix Architecture, sections 4 and 8).
-     - By the CI step times in ``README.md``, section 8, which ``prelix/step.py`` records in ``build/steps.txt``. CI runs the loop on inv_1 from the committed widths with a count of 8 (``make size-check``). Constraint tables are not built yet.
+     - By the CI step times in ``README.md``, section 9, which ``prelix/step.py`` records in ``build/steps.txt``. CI runs the loop on inv_1 from the committed widths with a count of 8 (``make size-check``). Constraint tables are not built yet.
    * - B3. Twenty iterations cannot size a comparator unit
      - A unit has about 50 widths, 14 after tying, and a linear delay model needs 15 candidates to fit.
      - Medium
@@ -133,20 +135,20 @@ and specification without simulation, are listed in the following table.
      - Failing case
      - Status
      - Rule now in force
-     - Pending row
+     - Covered by
    * - 1
      - The precharge pfet below EQIN, the remedy of finding B1, shorts VPWR to VGND in every precharge. With PRE low and A=10, B=00 current flows through the new pfet, A1 and !B1 to VGND, and one of the GT, LT and EQ networks conducts for
        any input (Prelix Architecture, section 5.1).
-     - Not built yet
+     - Covered
      - Where the pfet below EQIN is used, a PRE foot nfet sits between the data networks and VGND. A bench with PRE low applies all 16 data vectors with EQIN low and high, and the settled supply current (last ns of each step, or an .op per
        vector) must stay below 100 times that with the networks cut, per vector and corner. The PRE-rise arc of unit 1 is characterised from the state the pfet leaves, and the idle energy run uses data that turns on a full path.
-     - ``plan:case:precharge_static_current``
+     - The cells have no pfet below EQIN. The ``leakage`` bench (operating point a vector, EQIN and PRE low) gives 1.09 of the cut unit at tt in ``signoff run``, row ``prestop2_1_leakage/schematic``. ``tests/test_leakage.py::test_precharge_pfet_below_eqin_is_caught`` plants such a pfet (ratio 1.6e6 at tt).
    * - 2
      - The plan holds data stable until PRE falls, but the Liberty view checks hold against PRE rising (Prelix Architecture, section 5.1). With a 5 ns evaluation phase and A=01, B=01, A1 rising at 3 ns discharges GT while EQOUT is high.
-     - Not built yet
+     - Partly covered
      - Setup is against PRE rising and hold against PRE falling (``non_seq_hold_falling``), clamped at zero or more and characterised with EQIN falling at its bound after PRE. The test moves data at PRE fall plus the hold, which must pass,
        and earlier, which must fail. The block's SDC adds a -min input delay against GCLK falling.
-     - ``plan:case:hold_against_pre_falling``
+     - The hazard is shown on the schematics by ``tests/test_late_data.py`` (GT rises while EQOUT is high, at tt and ss). The hold arc waits for the unit's Liberty view, pending row ``plan:case:hold_against_pre_falling``.
    * - 3
      - DONE can be high while the outputs it marks are not. DONE made from the final outputs falls a gate after LT when GCLK falls, and DONE made in parallel can rise before a heavily loaded LT (Prelix Architecture, section 7).
      - Not built yet
@@ -156,11 +158,11 @@ and specification without simulation, are listed in the following table.
    * - 4
      - GT has two five-high stacks, through A1 B1 and !A1 !B1. A=11, B=11 connects five internal nodes against four for A=01, B=01, and a 0.75 VDD floor becomes about 0.71 VDD, so a bench of one stack can miss the worst (Prelix
        Architecture, section 5.3).
-     - Not built yet
+     - Covered
      - Before each data vector the stack is discharged by a GT-true vector chosen for it (A=11, B=10 before A=11, B=11), and every connected node must be below 0.1 VDD when EQIN rises. The bench applies every vector that should leave the
        node high and reports the worst floor, output and restore. The sharing vector is defined over the lowest data device and must leave the node high. On a node with the pfet below EQIN the deleted keeper must still fail, by a method
        still open (fault 2).
-     - ``plan:case:keeper_every_vector``
+     - The ``keeper`` bench (``prelix/keeper.py``) runs every vector that leaves each node high after discharges chosen to ground its nets in every series order, and fails a run where such a net is above 0.1 VDD. Floor 0.80 VDD at tt and 0.83 at ss in ``signoff run``, row ``prestop2_1_keeper_floor/schematic``. ``tests/test_keeper.py`` counts the vectors (10, 10, 12). No pfet is placed below EQIN, so fault 2 does not arise.
 
 4. Review of the Amendments
 ===========================
@@ -195,14 +197,13 @@ the following table.
      - Unit 1 has EQIN tied to PRE, and data turns the full GT path on during precharge, so the pfet charges the node below EQIN to VDD and the lower nodes to about 1.33 V (tt), which the stack must discharge when PRE rises. PRE rise takes
        194, 214 and 297 ps at tt (no foot, foot, foot and pfet), about 318 ps scaled against 250 ps, and 304, 340 and 499 ps at ss, about 555 ps scaled against 400 ps. At 3x width (2.52 um) it is 234 and 383 ps scaled.
      - High
-     - The PRE-rise arc of unit 1 is characterised from the state the pfet leaves. The choice of 3x stack width or dropping the pfet (floor met by node capacitance or keeper sizing) is open, pending row
-       ``plan:case:precharge_static_current``.
+     - The PRE-rise arc of unit 1 is characterised from the state the pfet leaves. The pfet was dropped: the floor is met by the node's own capacitance and keeper (Prelix Architecture, section 5.1), and the cells have no pfet below EQIN and no foot.
    * - 2
      - A with D
      - Every node that can reach the dynamic node was tied to the pfet's node during precharge, so sharing is only subthreshold. With the keeper the floor is 1.00 VDD and the output 0.001 VDD, without it 1.07 VDD and 0.000 VDD, at tt and
        ss, so a deleted keeper passes every keeper row.
      - High
-     - Open, pending row ``plan:case:keeper_every_vector``. Candidates are a keeper-presence vector (a current pulse to about 0.6 VDD in evaluation, back at 0.95 VDD within 10 ns) and a bench copy with the pfet gate on VPWR.
+     - Does not arise, because no pfet is placed below EQIN. The ``keeper`` bench leaves the nets of each vector near 0 V when EQIN rises, and the ``keeper_deleted`` fault is caught at 0.59 VDD (``signoff run``).
    * - 3
      - A
      - The footed network leaks 21 pA against 5 pA with the networks cut at tt and 45 against 11 pA at ss (about 4x), and without the foot the crowbar draws 54 uA (tt) and 30 uA (ss). A bound of 5x or less fails good designs, and reading
@@ -364,12 +365,12 @@ cover of each, are listed in the following table.
      - At ss with EQIN high and PRE low the node sat at 0.51 V with 63 uA flowing.
      - Medium
      - The leakage bench runs with EQIN low, and the precharge arcs and energy runs use EQIN as the chain drives it (section 5.1).
-     - Not built yet, pending rows ``plan:case:precharge_static_current`` and ``plan:bench:energy_per_compare``
+     - The ``leakage`` bench and row ``prestop2_1_leakage`` (EQIN low). The precharge arc of the ``delay`` bench and the precharge-after-discharge rows of the ``keeper`` bench run with EQIN falling late (unit 4 of a chain, and 1 ns after PRE). Energy runs: pending row ``plan:bench:energy_per_compare``.
    * - R5. One discharge cannot ground both branches of the EQOUT xnor
      - Every vector that makes EQOUT true has A1 = B1 and leaves one branch floating.
      - Low
      - EQOUT gets two discharges before each vector (section 5.3).
-     - Not built yet, pending row ``plan:case:keeper_every_vector``
+     - ``prelix.domino.keeper_plan`` finds two discharges for each EQOUT vector over every series order, and one for GT and LT. ``tests/test_keeper.py::test_eqout_gets_two_discharges``.
    * - R6. The router was scheduled a release late
      - buf_2 of release 1 has two channel-connected groups joined by an internal net.
      - Low

@@ -19,10 +19,11 @@ Both create two Python environments first: `.venv` (numpy, scipy, gdstk,
 matplotlib, pytest) for the flow and `.venv-hdl21` (Hdl21 with sky130-hdl21)
 for the netlist generators. Other targets are `make cells` (schematics, GDS,
 LEF and PNG pictures into `build/`), `make lib` (characterisation, Liberty
-and Verilog), `make benches` (the driven bench of section 5), `make size`
+and Verilog), `make benches` (the driven bench of section 5 and the pre-stop
+unit's benches of section 7), `make models` (the pre-stop models), `make size`
 and `make agree` (the sizing loop and its check, section 6), `make views`
-(copies the rebuilt schematics, LEF, Liberty, Verilog and driven bench over
-the committed ones), `make block` (the routed block of section 7),
+(copies the rebuilt schematics, LEF, Liberty, Verilog and generated benches
+over the committed ones), `make block` (the routed block of section 8),
 `make signoff` and `make compare` (area, delay and energy against the kit's
 cells).
 
@@ -53,16 +54,19 @@ built yet, so it is empty only when the library is complete.
 | `prelix/template.py` | Row template, the only place holding layer numbers and template coordinates |
 | `prelix/logic.py`  | Pins and Boolean function of every cell                      |
 | `prelix/netlist/`  | Hdl21 cell generators, writing `build/cells/NAME.spice`      |
+| `prelix/domino.py` | Networks of the dynamic cells: parsing, devices, switch-level vectors |
+| `prelix/prestop.py` | Pre-stop unit netlist (SPICE and Verilog) and its delay bench part |
+| `prelix/keeper.py`, `prelix/unitlogic.py`, `prelix/leakage.py` | Writers and measures of the keeper, logic and leakage benches |
 | `prelix/stick/`   | Stick step in stages: read, group, order, place, route, write; `build.py` drives them |
 | `prelix/char/`     | Characteriser: one ngspice session a cell and corner, on the `signoff extract` netlist |
-| `prelix/views/`    | LEF, Liberty and Verilog writers                             |
+| `prelix/views/`    | LEF, Liberty and Verilog writers; `domino.py` writes the pre-stop models |
 | `prelix/compare.py` | Comparison with the kit's cells and its cross-checks        |
 | `prelix/driven.py` | Writer of the driven bench and its capacitor fixture         |
 | `prelix/size.py`   | Sizing loop: candidates, delay model, chosen widths, over-bound list |
 | `prelix/agree.py`  | Agreement check of the loop's chosen candidate               |
 | `prelix/block.py`  | Block input, platform and function checks                    |
 | `block/`           | Block netlist, constraints and flow settings; `block/platform/` is the flow platform |
-| `benches/`         | Benches `delay`, `driven` (generated), `tie` and `internal` (internal energy) |
+| `benches/`         | Benches `delay`, `driven` (generated), `tie`, `internal` (internal energy), and the pre-stop unit's `prestop2_1_delay.sp`, `keeper`, `logic` and `leakage` (generated) |
 | `cells/`           | Committed schematics (generated) and `sizes.toml`, the chosen widths |
 | `lef/`, `lib/`, `verilog/` | Committed views (generated)                          |
 | `signoff/`         | `prelix.toml`, the locked `prelix.limits.toml`, `cases.toml` (test cases), `checks.toml` (second simulations), `pending` |
@@ -77,7 +81,8 @@ check).
 
 The cells built so far are listed below with their sizes from the LEF written
 by `make cells`. Every one passes drc, abutment, lvs, pex, lef, original,
-logic, liberty and arcs in `signoff run`.
+logic, liberty and arcs in `signoff run`. The three dynamic cells of the
+pre-stop unit (section 7) exist only as schematics yet and are not listed.
 
 | Cell              | Function             | Size (um)   | Devices                                        |
 |-------------------|----------------------|-------------|------------------------------------------------|
@@ -277,7 +282,27 @@ three-high stack. In the two-core CI run at commit 76a3e2b, the agreement
 check on inv_1 gave every figure equal to the loop's to the four digits
 printed.
 
-## 7. Routed block
+## 7. Pre-stop unit
+
+The pre-stop comparator unit `prelix__prestop2_1` is built on its schematics:
+three footless domino cells (`prelix__prestop2_gt_1`, `prelix__prestop2_lt_1`
+and `prelix__cmp2_eq_1`) generated from network expressions in
+`cells/sizes.toml`, and the unit as a SPICE subcircuit and structural Verilog
+of those cells and four `prelix__inv_1` (`cells/prelix__prestop2_1.*`). The
+cells are not drawn yet. Their behavioural models are in `verilog/`. Four
+benches run in `signoff run`: the unit's delay arcs inside the `delay` bench,
+`keeper` (charge-sharing floor, output, restore, contention and precharge
+after a discharge), `logic` (32 vectors against the unit's model) and
+`leakage` (PRE and EQIN low). The sign-off judges the unit's rows on the
+schematics in the items `ROW/schematic`. The keeper rows and the project's
+own rows are met there, and the delay rows miss their bound (298 ps at tt and
+548 ps at ss against 250 and 400 ps), because one finger a stack device is
+needed to keep the keeper floor. The figures, with the run that made them,
+are in the Prelix Pre-Stop Comparator datasheet (`doc/prestop.rst`). The
+fault `keeper_deleted` generates the GT cell without its keeper, and
+`signoff run` finds the floor row failing (0.59 VDD at tt).
+
+## 8. Routed block
 
 The block `prelix_block` is a 4-bit magnitude comparator written as a
 structural netlist of the row cells (`block/prelix_block.v`). Each bit pair
@@ -352,9 +377,9 @@ every pair of row cells in every flip. The open target is listed in
 In `signoff run` the `routed` check finds every row cell in the block as now
 drawn, and Magic, KLayout and Netgen find the block's GDS clean in DRC and
 LVS. The block's timing is not signed off here. The flow itself took 59.2 s
-on two cores in the CI run of section 8.
+on two cores in the CI run of section 9.
 
-## 8. CI step times
+## 9. CI step times
 
 CI runs `.ci/run`, which installs the two environments and calls `make test`.
 Each step of `make test` writes its time to `build/steps.txt`. The times
