@@ -298,7 +298,7 @@ are the specification's, the last four rows are the project's own.
 
 The worst delay is the EQOUT cell's PRE-rising arc through its five-high
 stack (548 ps at ss). The GT and LT arcs through their five-high paths take
-490 to 498 ps at ss, and through the three-high side branch 342 ps. The
+490 to 498 ps at ss, and through the three-high side branch 326 to 342 ps. The
 floor is lowest in the EQOUT cell (vector A = 11, B = 10). With the GT
 cell's keeper removed (the ``keeper_deleted`` fault of ``signoff run``) its
 floor falls to 0.59 VDD at tt.
