@@ -171,6 +171,9 @@ CHAIN_DATA = {"A1": 1, "A0": 1, "B1": 1, "B0": 1}
 
 def unit_line(name, nets, supply):
     """An instance of the unit; NETS maps its signal ports to nodes."""
+    missing = [port for port in PORTS if port not in nets and port not in SUPPLIES]
+    if missing:
+        raise UnitError(f"{UNIT}: no node for ports {missing}")
     ports = [nets.get(port, supply if port in ("VPB", "VPWR") else "0") for port in PORTS]
     return f"X{name} {' '.join(ports)} {UNIT}"
 
