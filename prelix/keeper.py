@@ -86,7 +86,7 @@ def stop_ns(cycles_by_output):
 # Deck
 # ------------------------------------------------------------------------------
 
-def _pwl(edges, name):
+def _pwl(edges):
     """PWL text from [(time ns, level 0 or 1)], starting low."""
     points, level = ["0 0"], 0
     for time, new in edges:
@@ -164,7 +164,7 @@ def deck_text(schematics, sizes=prestop.SIZES):
         for pin, edges in waves(output, cycles).items():
             node = f"{pin.lower()}_{short}"
             nets[pin] = node
-            lines.append(f"V{pin.lower()}_{short} {node} 0 {_pwl(edges, pin)}")
+            lines.append(f"V{pin.lower()}_{short} {node} 0 {_pwl(edges)}")
         nets[output] = f"out_{short}"
         lines.append(prestop.cell_line(short, cell, ports, nets, supply))
         lines += [f"Cload_{short} out_{short} 0 {LOAD}", ""]
