@@ -229,7 +229,7 @@ unit netlist, with the ``signoff extract`` netlist of ``prelix__inv_1``) by
 ``signoff sim signoff/prelix.toml delay keeper logic leakage`` at the widths
 of commit 7be37f4. The per-arc and per-cell figures come from the run logs
 of the same benches. The bounds in the first rows
-are the specification's, the last four rows are the project's own.
+are the specification's, and the last three rows are the project's own.
 
 .. list-table::
    :header-rows: 1

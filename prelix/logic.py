@@ -75,9 +75,10 @@ def _family(name, entry):
     if family == "fill":
         return Cell(name, [], {})
     if family == "domino":
-        network = entry.get("network", "")
-        pins = _domino_pins(name, network)
-        return Cell(name, pins, {entry.get("output"): f"PRE&({network})"})
+        network, output = entry.get("network", ""), entry.get("output")
+        if not isinstance(output, str) or not output:
+            raise LogicError(f"{name}: a domino cell needs its output pin")
+        return Cell(name, _domino_pins(name, network), {output: f"PRE&({network})"})
     raise LogicError(f"{name}: no function for family {family!r}")
 
 

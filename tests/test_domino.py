@@ -131,3 +131,27 @@ def test_one_discharge_cannot_clear_both_xnor_branches():
     for data in true:
         assert not all(domino._clears(network, [data], test, domino.connected(network, state))
                        for network in networks)
+
+
+# ------------------------------------------------------------------------------
+# Cell functions
+# ------------------------------------------------------------------------------
+
+def test_logic_gives_the_gated_function(tmp_path):
+    from prelix import logic
+    path = tmp_path / "sizes.toml"
+    path.write_text(f'[cell]\nfamily = "domino"\noutput = "GT"\nnetwork = "{GT}"\n')
+    cell = logic.cells(path)["cell"]
+    assert cell.inputs == ["A1", "A1_N", "A0", "B1", "B1_N", "B0_N", "EQIN", "PRE"]
+    state = {**domino.rails({"A1": 1, "A0": 0, "B1": 0, "B0": 0}), "EQIN": 1}
+    assert cell.value("GT", {**state, "PRE": 1}) == 1
+    assert cell.value("GT", {**state, "PRE": 0}) == 0
+
+
+@pytest.mark.parametrize("entry", ['output = "GT"\nnetwork = "EQIN&(A1"', 'network = "EQIN&A1"'])
+def test_logic_refuses_a_garbled_domino_entry(tmp_path, entry):
+    from prelix import logic
+    path = tmp_path / "sizes.toml"
+    path.write_text(f'[cell]\nfamily = "domino"\n{entry}\n')
+    with pytest.raises(logic.LogicError):
+        logic.cells(path)
