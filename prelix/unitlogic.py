@@ -300,13 +300,10 @@ def model_levels(model, folder, sequence=None):
     image.unlink(missing_ok=True)
     try:
         compiled = subprocess.run([iverilog, "-g2012", "-o", str(image), str(bench), str(model)],
-                                  capture_output=True, text=True, timeout=120)
+                                  capture_output=True, text=True)
         if compiled.returncode != 0 or not image.is_file():
             raise LogicError(f"iverilog failed on {model}: {_first_line(compiled)}")
-        result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True,
-                                timeout=120)
-    except subprocess.TimeoutExpired as error:
-        raise LogicError(f"{error.cmd[0]} ran over {error.timeout} s") from None
+        result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True)
     except OSError as error:
         raise LogicError(f"cannot run iverilog: {error}") from None
     if result.returncode != 0:
