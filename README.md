@@ -385,38 +385,36 @@ CI runs `.ci/run`, which installs the two environments and calls `make test`.
 Each step of `make test` writes its time to `build/steps.txt`. The times
 below were measured by one run of `.ci/run` on a clean clone, with an empty
 HOME, held to two cores of the development machine by `taskset -c 0,1`
-(2026-12-20, commit 45d7ae1). The layout and cases steps are the stick step,
+(2026-12-20, commit 04a7744). The layout and cases steps are the stick step,
 whose router runs on one core; the characterisation steps run one ngspice
 worker a core, and the block flow runs OpenROAD on both cores.
 
 | Step                                   | Time   |
 |----------------------------------------|--------|
-| Python environments (pip), make        | 68 s   |
-| pytest (753 tests)                     | 59.5 s |
-| schematics (Hdl21)                     | 2.2 s  |
-| layout (GDS and LEF)                   | 26.8 s |
-| png (KLayout)                          | 38.5 s |
-| benches (driven bench written)         | 0.3 s  |
-| cases (domino node drawn)              | 106.4 s |
-| signoff run on the case                | 8.5 s  |
-| extract (`signoff extract`)            | 4.3 s  |
-| char-tt, char-ss (characterisation)    | 28.2 s, 33.6 s |
-| char-check (second deck)               | 2.9 s  |
-| liberty, verilog                       | 0.4 s  |
+| Python environments (pip), make        | 75 s   |
+| pytest (1138 tests, 2 expected failures) | 160.5 s |
+| schematics (Hdl21), unit netlist       | 1.8 s  |
+| layout (GDS and LEF)                   | 58.9 s |
+| png (KLayout)                          | 34.3 s |
+| benches (driven, keeper, logic and leakage benches written) | 1.3 s |
+| cases (domino node drawn)              | 24.3 s |
+| signoff run on the case                | 9.7 s  |
+| extract (`signoff extract`)            | 4.8 s  |
+| char-tt, char-ss (characterisation)    | 44.0 s, 44.8 s |
+| char-check (second deck)               | 4.7 s  |
+| liberty, verilog, models               | 0.4 s  |
 | block-inputs, block-platform, block-function | 0.4 s |
-| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 59.2 s |
-| block-pairs, block-png                 | 4.7 s  |
-| signoff run                            | 111.2 s |
-| compare (delay, driven, internal, tie benches) | 128.4 s |
-| compare-check (second simulations)     | 161.6 s |
-| Whole `.ci/run`                        | 845 s  |
+| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 57.1 s |
+| block-pairs, block-png                 | 3.3 s  |
+| size, agree, over-bound-pending (`make size-check`) | 49.8 s |
+| signoff run                            | 308.6 s |
+| compare (delay, driven, internal, tie benches) | 271.8 s |
+| compare-check (second simulations)     | 298.8 s |
+| Whole `.ci/run`                        | 1455 s |
 
-The driven bench takes 96 to 118 s a corner on one thread in this run, and
-it runs at both corners in each of signoff run, compare and compare-check.
-
-The sizing steps came later and are not in the table above. In the same kind
-of two-core run at commit 76a3e2b, `make size-check` took 51.6 s for the
-loop on inv_1 (8 candidates, two workers), 7.6 s for the agreement check and
-1.2 s for the over-bound check. The fault `loop_keeps_minimum` runs the loop
-with one candidate and the agreement check inside `signoff run`, where it
-took 52 s on eight cores at commit 8265797.
+The driven bench and the delay bench each run at both corners in signoff
+run, compare and compare-check. The delay bench holds 52 fixtures of the
+pre-stop unit besides those of the row cells. Inside `signoff run` the spec check took 252 s and
+the two faults 55 s (`loop_keeps_minimum` reruns the loop with one candidate
+and the agreement check; `keeper_deleted` regenerates the schematics and
+runs the keeper bench).
