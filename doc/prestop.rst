@@ -224,8 +224,8 @@ node is low: set during precharge, its edges coupled the floating nets up by
 
 The figures below were measured on the schematics (the three cells and the
 unit netlist, with the ``signoff extract`` netlist of ``prelix__inv_1``) by
-``signoff run`` in a run of ``.ci/run`` on a clean clone at commit ccd0d0a
-(2026-12-20), which gave the same figures as an earlier
+``signoff run`` in the run of ``.ci/run`` on a clean clone at commit
+04a7744 (2026-12-20), which gave the same figures as an earlier
 ``signoff sim signoff/prelix.toml delay keeper logic leakage`` at the widths
 of commit 7be37f4. The per-arc and per-cell figures come from the run logs
 of the same benches. The bounds in the first rows
