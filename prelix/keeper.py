@@ -9,6 +9,7 @@ import pathlib
 import sys
 
 from prelix import domino, prestop
+from prelix.char import CharError, wave
 
 COMMAND = "python -m prelix.keeper"
 RAMP_NS = 0.083333
@@ -187,22 +188,12 @@ def deck_text(schematics, sizes=prestop.SIZES):
 # ------------------------------------------------------------------------------
 
 def read_waves(path):
-    """Columns of a wrdata file by vector name, as lists of floats."""
-    path = pathlib.Path(path)
+    """Columns of a wrdata file by vector name."""
     try:
-        rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    except OSError as error:
-        raise KeeperError(f"cannot read {path}: {error}") from error
-    if len(rows) < 3:
-        raise KeeperError(f"{path} holds no waveform")
-    names = rows[0]
-    try:
-        data = [[float(word) for word in row] for row in rows[1:]]
-    except ValueError as error:
-        raise KeeperError(f"{path}: a line is not numbers: {error}") from error
-    if any(len(row) != len(names) for row in data):
-        raise KeeperError(f"{path}: a line has another count of columns than the header")
-    return {name: [row[index] for row in data] for index, name in enumerate(names)}
+        waves = wave.read_wrdata(path, least_rows=2)
+    except CharError as error:
+        raise KeeperError(str(error)) from None
+    return {name: waves[name] for name in waves.names}
 
 
 def _column(columns, name):
@@ -213,34 +204,29 @@ def _column(columns, name):
 
 def value_at(time, values, at):
     """Linear interpolation of VALUES at time AT."""
-    if not time or at < time[0] or at > time[-1]:
-        raise KeeperError(f"time {at * 1e9:.3f} ns is outside the run")
-    for index in range(1, len(time)):
-        if time[index] >= at:
-            span = time[index] - time[index - 1]
-            share = (at - time[index - 1]) / span if span else 0.0
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
+    try:
+        return wave.value_at(time, values, at)
+    except CharError as error:
+        raise KeeperError(str(error)) from None
+
+
+class NoCrossing(KeeperError):
+    """An edge that did not come within its window."""
 
 
 def crossing(time, values, level, rising, start, end, last=False):
     """First (or last) crossing of LEVEL in [START, END]; fails if there is none."""
-    found = None
-    for index in range(1, len(time)):
-        if time[index] < start or time[index - 1] > end:
-            continue
-        low, high = values[index - 1], values[index]
-        if (rising and low < level <= high) or (not rising and low > level >= high):
-            share = (level - low) / (high - low)
-            at = time[index - 1] + share * (time[index] - time[index - 1])
-            if start <= at <= end:
-                found = at
-                if not last:
-                    return found
-    if found is None:
-        edge = "rise" if rising else "fall"
-        raise KeeperError(f"no {edge} through {level:.3f} V between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
-    return found
+    edge = "rise" if rising else "fall"
+    if last:
+        # the last crossing is the first one after the last sample on the near side
+        near = [at for at, value in zip(time, values)
+                if start <= at <= end and (value < level if rising else value > level)]
+        start = max(near, default=start)
+    try:
+        return wave.crossing(time, values, level, edge, start, end)
+    except CharError as error:
+        raise NoCrossing(f"no {edge} through {level:.3f} V between {start * 1e9:.3f} and "
+                         f"{end * 1e9:.3f} ns: {error}") from None
 
 
 def extreme(time, values, start, end, greatest):
@@ -299,10 +285,8 @@ def _late(measure):
     """
     try:
         return measure()
-    except KeeperError as error:
-        if str(error).startswith("no "):
-            return math.nan
-        raise
+    except NoCrossing:
+        return math.nan
 
 
 def worst(values, greatest):
