@@ -87,14 +87,16 @@ def parse(text):
     return tree
 
 
-def text(tree):
-    """Expression of TREE, bracketed where needed."""
+def text(tree, series="&", parallel="|"):
+    """Expression of TREE, bracketed where needed, with these operators."""
     kind, body = tree
     if kind == "pin":
         return body
+    parts = [text(part, series, parallel) for part in body]
     if kind == "series":
-        return "&".join(f"({text(part)})" if part[0] == "parallel" else text(part) for part in body)
-    return "|".join(text(part) for part in body)
+        return series.join(f"({part})" if node[0] == "parallel" else part
+                           for part, node in zip(parts, body))
+    return parallel.join(parts)
 
 
 def value(tree, state):

@@ -105,13 +105,7 @@ def cells(sizes=SIZES):
 
 def expression(tree):
     """Verilog expression of a network tree: & for series, | for parallel."""
-    kind, body = tree
-    if kind == "pin":
-        return body
-    if kind == "series":
-        return " & ".join(f"({expression(part)})" if part[0] == "parallel" else expression(part)
-                          for part in body)
-    return " | ".join(expression(part) for part in body)
+    return domino.text(tree, " & ", " | ")
 
 
 def _banner(name, what, sizes):
