@@ -171,11 +171,7 @@ CHAIN_DATA = {"A1": 1, "A0": 1, "B1": 1, "B0": 1}
 
 def unit_line(name, nets, supply):
     """An instance of the unit; NETS maps its signal ports to nodes."""
-    missing = [port for port in PORTS if port not in nets and port not in SUPPLIES]
-    if missing:
-        raise UnitError(f"{UNIT}: no node for ports {missing}")
-    ports = [nets.get(port, supply if port in ("VPB", "VPWR") else "0") for port in PORTS]
-    return f"X{name} {' '.join(ports)} {UNIT}"
+    return cell_line(name, UNIT, PORTS, nets, supply)
 
 
 def data_nets(data, high):
@@ -189,7 +185,7 @@ def function(output, data):
 
 
 def cell_line(name, cell, ports, nets, supply):
-    """An instance of a dynamic cell; NETS maps its signal pins to nodes."""
+    """An instance of CELL; NETS maps its signal pins to nodes, supplies to the rails."""
     missing = [port for port in ports if port not in nets and port not in SUPPLIES]
     if missing:
         raise UnitError(f"{cell}: no node for pins {missing}")
