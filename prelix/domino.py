@@ -4,9 +4,9 @@
 """Series-parallel nfet networks written as Liberty-style expressions.
 
 In a network expression & is series and | is parallel, and the factors of
-a series read from the dynamic node down to VGND. The first factor of every
-network is EQIN. Only the standard library is used, so the Hdl21 venv can
-import this module too.
+a series read from the dynamic node down to VGND. The last factor of every
+network is EQIN, the foot of the stack. Only the standard library is used,
+so the Hdl21 venv can import this module too.
 """
 
 import itertools
@@ -14,7 +14,7 @@ import re
 
 DYNAMIC = "x"
 GROUND = "VGND"
-TOP = "EQIN"
+FOOT = "EQIN"
 DATA = ("A1", "A0", "B1", "B0")
 
 
@@ -142,10 +142,11 @@ def devices(tree):
     Internal nets are n1, n2 ... in the order the devices meet them, and each
     device is mn, its pin in lower case, _ and a count from 1.
     """
-    if tree[0] != "series" or tree[1][0] != ("pin", TOP):
-        raise NetworkError(f"the network must start with {TOP} in series, not {text(tree)!r}")
-    if TOP in pins(("series", tree[1][1:])):
-        raise NetworkError(f"{TOP} may gate only the top device")
+    if tree[0] != "series" or tree[1][-1] != ("pin", FOOT):
+        raise NetworkError(f"the network must end with {FOOT} in series, at the foot, "
+                           f"not {text(tree)!r}")
+    if FOOT in pins(("series", tree[1][:-1])):
+        raise NetworkError(f"{FOOT} may gate only the foot device, in {text(tree)!r}")
     found, counts, nets = [], {}, itertools.count(1)
 
     def walk(node, upper, lower):
@@ -246,7 +247,7 @@ def cell_pins(network_text):
     """Data pins of a cell, in the order of the unit's dual-rail names."""
     used = pins(parse(network_text))
     order = [name for base in DATA for name in (base, base + "_N")]
-    extra = [name for name in used if name not in order and name != TOP]
+    extra = [name for name in used if name not in order and name != FOOT]
     if extra:
         raise NetworkError(f"pins {extra} are not dual-rail data pins")
     return [name for name in order if name in used]
@@ -272,7 +273,7 @@ def label(data):
 
 
 def orders(tree):
-    """Every tree with the same function, series factors in any order below EQIN."""
+    """Every tree with the same function, series factors in any order above EQIN."""
     kind, body = tree
     if kind == "pin":
         yield tree
@@ -281,48 +282,65 @@ def orders(tree):
         for parts in itertools.product(*(list(orders(part)) for part in body)):
             yield ("parallel", list(parts))
         return
-    fixed = [body[0]] if body[0] == ("pin", TOP) else []
-    rest = body[len(fixed):]
+    fixed = [body[-1]] if body[-1] == ("pin", FOOT) else []
+    rest = body[:len(body) - len(fixed)]
     for permutation in itertools.permutations(rest):
         for parts in itertools.product(*(list(orders(part)) for part in permutation)):
-            yield ("series", fixed + list(parts))
+            yield ("series", list(parts) + fixed)
 
 
 def keeper_plan(network_text):
-    """[(test vector, [discharge vectors])] for every vector that leaves the node high.
+    """[(test vector, [set-up vectors])] for every vector that leaves the node high.
 
-    Each test vector comes after the fewest evaluations, with vectors that
-    make the function true, that leave every net it joins to the dynamic
-    node low when EQIN rises, in every series order that the stick step may
-    draw. EQIN is low while data moves.
+    The set-up vectors make the function false too. Evaluated with EQIN high
+    and held through the next precharge, they ground through the foot every
+    net that the test vector joins to the dynamic node, so those nets are low
+    when the test vector arrives. The network is taken in the series order
+    written, which the stick step draws and LVS holds it to. The fewest
+    set-up vectors are taken, and of those the first in the order of
+    data_vectors.
     """
     tree = parse(network_text)
-    networks = [devices(one) for one in orders(tree)]
-    every = list(data_vectors())
-    true = [data for data in every if value(tree, {**rails(data), TOP: 1})]
+    network = devices(tree)
+    false = [data for data in data_vectors() if not value(tree, {**rails(data), FOOT: 1})]
     plan = []
-    for data in every:
-        state = {**rails(data), TOP: 1}
-        if value(tree, state):
-            continue
+    for data in false:
         for count in (1, 2, 3):
-            chosen = next((sequence for sequence in itertools.product(true, repeat=count)
-                           if all(_clears(network, sequence, data, connected(network, state))
-                                  for network in networks)), None)
+            chosen = next((sequence for sequence in itertools.product(false, repeat=count)
+                           if clears(network, sequence, data)), None)
             if chosen is not None:
                 break
         else:
-            raise NetworkError(f"no discharge of three vectors or fewer clears {label(data)}")
+            raise NetworkError(f"no three false vectors or fewer ground the nets "
+                               f"{joined(network, data)} that {label(data)} joins to the node "
+                               f"in {text(tree)!r}")
         plan.append((data, list(chosen)))
     return plan
 
 
-def _clears(network, sequence, data, wanted):
+def joined(network, data):
+    """Internal nets that DATA joins to the dynamic node, EQIN high."""
+    return connected(network, {**rails(data), FOOT: 1})
+
+
+def levels_before(network, sequence):
+    """Net levels after SEQUENCE, just before the next vector is applied.
+
+    Each vector is set under precharge with EQIN low, evaluates with EQIN
+    high, and is held through the next precharge with EQIN still high (as
+    in units 2 to 4 of the chain) until EQIN falls.
+    """
     levels = {}
-    for discharge in sequence:
-        # data moves under precharge with EQIN low, then evaluates with EQIN high
-        levels = after(network, levels, {**rails(discharge), TOP: 0}, evaluate=False)
-        levels = after(network, levels, {**rails(discharge), TOP: 1}, evaluate=True)
-        levels = after(network, levels, {**rails(discharge), TOP: 0}, evaluate=False)
-    levels = after(network, levels, {**rails(data), TOP: 0}, evaluate=False)
-    return all(levels[net] == 0 for net in wanted)
+    for data in sequence:
+        state = rails(data)
+        levels = after(network, levels, {**state, FOOT: 0}, evaluate=False)
+        levels = after(network, levels, {**state, FOOT: 1}, evaluate=True)
+        levels = after(network, levels, {**state, FOOT: 1}, evaluate=False)
+        levels = after(network, levels, {**state, FOOT: 0}, evaluate=False)
+    return levels
+
+
+def clears(network, sequence, data):
+    """Whether SEQUENCE leaves low every net that DATA joins to the node."""
+    levels = levels_before(network, sequence)
+    return all(levels.get(net, 1) == 0 for net in joined(network, data))

@@ -73,7 +73,7 @@ def schedule(network):
         cycles.append(Cycle("test", start, test, TEST))
         start += TEST["length"]
     for data in domino.data_vectors():
-        if domino.value(tree, {**domino.rails(data), domino.TOP: 1}):
+        if domino.value(tree, {**domino.rails(data), domino.FOOT: 1}):
             cycles.append(Cycle("contention", start, data, CONTENTION))
             start += CONTENTION["length"]
     return cycles
@@ -249,7 +249,7 @@ def measure_cell(columns, output, network, vdd):
     for cycle in schedule(network):
         rise = cycle.middle("eqin_rise") * ns
         if cycle.kind == "test":
-            state = {**domino.rails(cycle.data), domino.TOP: 1}
+            state = {**domino.rails(cycle.data), domino.FOOT: 1}
             for net in domino.connected(network_devices, state):
                 level = value_at(time, inner[net], cycle.at("eqin_rise") * ns)
                 if level > CLEAR_FRAC * vdd:

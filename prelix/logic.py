@@ -85,7 +85,7 @@ def _family(name, entry):
 def _domino_pins(name, network):
     from prelix import domino
     try:
-        return [*domino.cell_pins(network), domino.TOP, "PRE"]
+        return [*domino.cell_pins(network), domino.FOOT, "PRE"]
     except domino.NetworkError as error:
         raise LogicError(f"{name}: {error}") from error
 

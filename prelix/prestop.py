@@ -64,7 +64,7 @@ def cell_connections(output, network):
     """Pin to unit net of one cell: data rails, EQIN, PRE, its output, supplies."""
     pins = domino.cell_pins(network)
     connections = {pin: pin for pin in pins}
-    connections.update({domino.TOP: "EQIN", "PRE": "PRE", output: output})
+    connections.update({domino.FOOT: "EQIN", "PRE": "PRE", output: output})
     connections.update({name: name for name in SUPPLIES})
     return connections
 

@@ -56,7 +56,7 @@ def test_last_discharge_carries_the_test_vector():
 def test_discharges_make_the_function_true():
     tree = domino.parse(NETWORKS["EQOUT"])
     for cycle in keeper.schedule(NETWORKS["EQOUT"]):
-        state = {**domino.rails(cycle.data), domino.TOP: 1}
+        state = {**domino.rails(cycle.data), domino.FOOT: 1}
         assert domino.value(tree, state) == (cycle.kind != "test")
 
 

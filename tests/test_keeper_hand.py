@@ -121,7 +121,7 @@ def without_keeper(text):
 
 def shared_group(data, network=NETWORK):
     """The dynamic node and the internal nets that DATA joins to it with EQIN high."""
-    state = {**domino.rails(data), domino.TOP: 1}
+    state = {**domino.rails(data), domino.FOOT: 1}
     return [domino.DYNAMIC, *domino.connected(domino.devices(domino.parse(network)), state)]
 
 
@@ -193,7 +193,7 @@ def bench_floor(out):
 def op_deck(text, data, group, level, header):
     """Deck that holds the shared group at LEVEL volts and prints every device capacitance."""
     ports, body = subckt(text)
-    levels = {**domino.rails(data), domino.TOP: 1, "PRE": 1}
+    levels = {**domino.rails(data), domino.FOOT: 1, "PRE": 1}
     fixed = {"VGND": "0", "VNB": "0", "VPWR": "pwr", "VPB": "pwr", "GT": "out"}
     nets = []
     for port in ports:
@@ -392,7 +392,7 @@ def test_floor_without_keeper_matches_charge_sharing(bench, hand):
 def test_bench_floor_is_at_a_vector_that_leaves_the_node_high(bench):
     floor, data = bench
     tree = domino.parse(NETWORK)
-    assert not domino.value(tree, {**domino.rails(data), domino.TOP: 1})
+    assert not domino.value(tree, {**domino.rails(data), domino.FOOT: 1})
     assert 0 < floor < 1
 
 

@@ -98,7 +98,7 @@ def test_function_by_hand(data, output):
 def test_cell_networks_give_the_unit_function():
     networks = prestop.networks(SIZES)
     for data in domino.data_vectors():
-        state = {**domino.rails(data), domino.TOP: 1}
+        state = {**domino.rails(data), domino.FOOT: 1}
         for output, network in networks.items():
             assert domino.value(domino.parse(network), state) == prestop.function(output, data)
 

@@ -183,8 +183,11 @@ def tie(name, wn, wp, fingers_hi):
 
 
 def domino(name, output, network, wn, wp_pre, wn_keep, wp_keep, l_keep, wn_out, wp_out,
-           fingers_n=1, fingers_pre=1, fingers_out_n=1, fingers_out_p=1):
-    """Footless domino node: OUTPUT = PRE & NETWORK, EQIN the top device.
+           fingers_n=1, fingers_pre=1, fingers_out_n=1, fingers_out_p=1, fingers_foot=None):
+    """Footless domino node: OUTPUT = PRE & NETWORK, EQIN the foot device.
+
+    Every data device has FINGERS_N fingers and the EQIN device, which
+    carries the current of every branch, FINGERS_FOOT (FINGERS_N if None).
 
     The keeper is a weak inverter from OUTPUT back to the node, both devices
     L_KEEP long, and the static output inverter drives OUTPUT.
@@ -195,14 +198,16 @@ def domino(name, output, network, wn, wp_pre, wn_keep, wp_keep, l_keep, wn_out, 
         data = networks.cell_pins(network)
     except networks.NetworkError as error:
         raise rules.DeviceError(f"{name}: {error}") from error
-    _check_inputs(name, [*data, networks.TOP, "PRE"])
+    _check_inputs(name, [*data, networks.FOOT, "PRE"])
     if not (isinstance(output, str) and output.isidentifier() and output.isupper()) or output in data:
         raise rules.DeviceError(f"{name}: output {output!r} is not a free upper-case pin name")
     for band, count in (("precharge", fingers_pre), ("output nfet", fingers_out_n),
                         ("output pfet", fingers_out_p)):
         _check_fingers(f"{name} {band}", count, 1)
+    fingers_foot = fingers_n if fingers_foot is None else fingers_foot
     _check_fingers(name, fingers_n, 1)
-    module = _module(name, (*data, networks.TOP, "PRE", output))
+    _check_fingers(f"{name} foot", fingers_foot, 1)
+    module = _module(name, (*data, networks.FOOT, "PRE", output))
     node = module.add(h.Signal(name=networks.DYNAMIC))
     nets = {networks.DYNAMIC: node, networks.GROUND: module.VGND}
     for net in networks.internal_nets(stack):
@@ -213,10 +218,11 @@ def domino(name, output, network, wn, wp_pre, wn_keep, wp_keep, l_keep, wn_out, 
     _add_fingers(module, "mpre", rules.pfet_model(wp_pre), fingers_pre, wp_pre, t.GATE_LENGTH,
                  node, module.PRE, module.VPWR, module.VPB)
 
-    # evaluation stack, EQIN on top
+    # evaluation stack, EQIN at the foot
     nmodel = rules.nfet_model(wn)
     for device in stack:
-        _add_fingers(module, device.name, nmodel, fingers_n, wn, t.GATE_LENGTH,
+        fingers = fingers_foot if device.pin == networks.FOOT else fingers_n
+        _add_fingers(module, device.name, nmodel, fingers, wn, t.GATE_LENGTH,
                      nets[device.upper], module.get(device.pin), nets[device.lower], module.VNB)
 
     # keeper

@@ -56,7 +56,7 @@ class Cell:
         self.tree = domino.parse(network)
         # checks that the network is a footless stack with EQIN on top
         domino.devices(self.tree)
-        self.pins = [domino.TOP] + domino.cell_pins(network)
+        self.pins = [domino.FOOT] + domino.cell_pins(network)
 
     @property
     def inputs(self):
@@ -192,7 +192,7 @@ def check_unit(table):
         if cell.output != output:
             raise ModelError(f"{cell_name} drives {cell.output}, the unit wires it to {output}")
         for data, eqin in itertools.product(domino.data_vectors(), (0, 1)):
-            got = domino.value(cell.tree, {**domino.rails(data), domino.TOP: eqin})
+            got = domino.value(cell.tree, {**domino.rails(data), domino.FOOT: eqin})
             wanted = eqin and prestop.function(output, data)
             if got != wanted:
                 raise ModelError(f"{cell_name} ({cell.network}) gives {output} = {got} for "
@@ -213,7 +213,7 @@ def unit_text(sizes=SIZES):
         "",
         "`celldefine",
         f"module {name} (",
-        *_ports([PRE, domino.TOP, *domino.DATA], list(prestop.OUTPUTS)),
+        *_ports([PRE, domino.FOOT, *domino.DATA], list(prestop.OUTPUTS)),
         ");",
         "",
         "    wire [1:0] a = {A1, A0};",
