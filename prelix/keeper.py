@@ -16,13 +16,28 @@ RAMP_NS = 0.083333
 LOAD = "10f"
 WAVES = "keeper.txt"
 
-# cycle times in ns from the start of each cycle
-DATA_NS = 0.1
-PRE_RISE_NS = 0.6
-EQIN_RISE_NS = 1.0
-DISCHARGE = {"next": 1.8, "eqin_fall": 2.6, "pre_fall": 2.9, "length": 3.4}
-TEST = {"eqin_fall": 13.0, "pre_fall": 13.3, "length": 14.0}
-CONTENTION = {"pre_fall": 3.0, "eqin_fall": 4.0, "length": 5.0}
+# Stated data setup time against PRE rising: the test vector arrives this
+# long before PRE rises, so the nets it joins to the node have only that
+# long to charge.
+SETUP_NS = 0.15
+
+# cycle times in ns from the start of each cycle; EQIN falls 1 ns after PRE,
+# later than in any unit of the chain
+SET_UP = {"data": 0.1, "pre_rise": 0.6, "eqin_rise": 1.0, "pre_fall": 2.4, "eqin_fall": 3.4,
+          "length": 3.6}
+TEST_PRE_RISE_NS = 1.6
+TEST = {"pre_rise": TEST_PRE_RISE_NS, "eqin_rise": 2.0, "pre_fall": 14.0, "eqin_fall": 15.0,
+        "length": 15.2}
+CONTENTION = {"data": 0.1, "pre_rise": 0.6, "eqin_rise": 1.0, "pre_fall": 3.0, "eqin_fall": 4.0,
+              "length": 5.0}
+NOISE = {"data": 0.1, "pre_rise": 0.6, "eqin_rise": 1.0, "pulse": 2.0, "pre_fall": 14.0,
+         "eqin_fall": 15.0, "length": 15.2}
+
+# Noise pulse on one data pin: trapezoid of NOISE_FRAC VDD, flat for
+# NOISE_WIDTH_NS between edges of NOISE_EDGE_NS
+NOISE_FRAC = 0.6
+NOISE_WIDTH_NS = 0.1
+NOISE_EDGE_NS = 0.02
 
 # limits of a valid run
 CLEAR_FRAC = 0.1
@@ -41,41 +56,96 @@ class KeeperError(Exception):
 class Cycle:
     """One precharge and evaluation of one cell."""
 
-    def __init__(self, kind, start, data, timing, following=None):
+    def __init__(self, kind, start, data, timing, pin=None):
         self.kind = kind
         self.start = start
         self.data = data
         self.timing = timing
-        self.following = following
+        self.pin = pin
 
     @property
     def length(self):
         return self.timing["length"]
 
     def at(self, event):
-        times = {"data": DATA_NS, "pre_rise": PRE_RISE_NS, "eqin_rise": EQIN_RISE_NS}
-        return self.start + times.get(event, self.timing.get(event, 0.0))
+        if event not in self.timing:
+            raise KeeperError(f"a {self.kind} cycle has no {event} time")
+        return self.start + self.timing[event]
 
     def middle(self, event):
         """Time the edge of EVENT crosses half the supply."""
         return self.at(event) + RAMP_NS / 2
 
 
-def schedule(network):
-    """Cycles of one cell: each test vector after its discharges, then every true vector."""
+def test_timing(setup=SETUP_NS):
+    """Times of a test cycle whose vector arrives SETUP ns before PRE rises."""
+    if not 0 <= setup <= TEST_PRE_RISE_NS - SET_UP["data"]:
+        raise KeeperError(f"setup time {setup} ns is outside 0 to "
+                          f"{TEST_PRE_RISE_NS - SET_UP['data']:.1f} ns")
+    return {**TEST, "data": TEST_PRE_RISE_NS - setup}
+
+
+def noise_vector(network):
+    """(data, pin): a vector that leaves the node high and the one dual-rail
+    pin whose pulse alone opens a path to VGND, the path as long as any.
+
+    The longest path is the weakest, so a pulse that takes the node below
+    the restore level there does so on every path of the same height.
+    """
+    tree = domino.parse(network)
+    devices = domino.devices(tree)
+    found = []
+    for data in domino.data_vectors():
+        state = {**domino.rails(data), domino.FOOT: 1}
+        if domino.value(tree, state):
+            continue
+        for pin in domino.cell_pins(network):
+            if not state[pin] and domino.value(tree, {**state, pin: 1}):
+                found.append((_path(devices, {**state, pin: 1}), data, pin))
+    if not found:
+        raise KeeperError(f"no single data pin opens a path in {network!r}")
+    height = max(length for length, _, _ in found)
+    return next((data, pin) for length, data, pin in found if length == height)
+
+
+def _path(devices, state):
+    """Devices on the shortest conducting path from the node to VGND."""
+    reached, frontier, steps = {domino.DYNAMIC}, {domino.DYNAMIC}, 0
+    while frontier:
+        if domino.GROUND in frontier:
+            return steps
+        steps += 1
+        frontier = {other for device in devices if state.get(device.pin)
+                    for net, other in ((device.upper, device.lower), (device.lower, device.upper))
+                    if net in frontier and other not in reached}
+        reached |= frontier
+    raise KeeperError("no conducting path to VGND")
+
+
+def schedule(network, setup=SETUP_NS, kinds=("test", "contention", "noise")):
+    """Cycles of one cell: each test vector after its set-up vectors, every
+    true vector against the keeper, then the noise pulse."""
     tree = domino.parse(network)
     cycles, start = [], 0.0
-    for test, discharges in domino.keeper_plan(network):
-        for index, data in enumerate(discharges):
-            following = test if index == len(discharges) - 1 else None
-            cycles.append(Cycle("discharge", start, data, DISCHARGE, following))
-            start += DISCHARGE["length"]
-        cycles.append(Cycle("test", start, test, TEST))
-        start += TEST["length"]
-    for data in domino.data_vectors():
-        if domino.value(tree, {**domino.rails(data), domino.FOOT: 1}):
-            cycles.append(Cycle("contention", start, data, CONTENTION))
-            start += CONTENTION["length"]
+    timing = test_timing(setup)
+
+    def add(kind, data, times, pin=None):
+        nonlocal start
+        cycles.append(Cycle(kind, start, data, times, pin))
+        start += times["length"]
+
+    if "test" in kinds:
+        for test, set_ups in domino.keeper_plan(network):
+            for data in set_ups:
+                add("set-up", data, SET_UP)
+            add("test", test, timing)
+    if "contention" in kinds:
+        for data in domino.data_vectors():
+            if domino.value(tree, {**domino.rails(data), domino.FOOT: 1}):
+                add("contention", data, CONTENTION)
+    if "noise" in kinds:
+        data, pin = noise_vector(network)
+        add("noise", data, NOISE, pin)
     return cycles
 
 
@@ -106,20 +176,26 @@ def waves(output, cycles):
     for cycle in cycles:
         for pin, level in domino.rails(cycle.data).items():
             pins[pin].append((cycle.at("data"), level))
-
-        # The test vector is set while the discharged node still evaluates,
-        # so the nets it joins to the node are held low through the node
-        # and the keeper. Set under precharge, the data edges would couple
-        # those floating nets up by about 0.13 VDD at tt.
-        if cycle.following is not None:
-            for pin, level in domino.rails(cycle.following).items():
-                pins[pin].append((cycle.at("next"), level))
-        pins["PRE"] += [(cycle.at("pre_rise"), 1)]
-        pins["EQIN"] += [(cycle.at("eqin_rise"), 1)]
-        falls = sorted((cycle.at(event), name) for event, name in (("pre_fall", "PRE"), ("eqin_fall", "EQIN")))
-        for time, name in falls:
-            pins[name].append((time, 0))
+        pins["PRE"] += [(cycle.at("pre_rise"), 1), (cycle.at("pre_fall"), 0)]
+        pins["EQIN"] += [(cycle.at("eqin_rise"), 1), (cycle.at("eqin_fall"), 0)]
     return pins
+
+
+def noise_source(cycles, vdd="vdd"):
+    """(pin, PWL text) of the noise pulses, added in series with the pin's own source."""
+    pulses = [cycle for cycle in cycles if cycle.kind == "noise"]
+    if not pulses:
+        return None
+    if len({cycle.pin for cycle in pulses}) != 1:
+        raise KeeperError("noise pulses on more than one pin")
+    points, high = ["0 0"], f"{{{NOISE_FRAC}*{vdd}}}"
+    for cycle in pulses:
+        begin = cycle.at("pulse")
+        for time, level in ((begin, "0"), (begin + NOISE_EDGE_NS, high),
+                            (begin + NOISE_EDGE_NS + NOISE_WIDTH_NS, high),
+                            (begin + 2 * NOISE_EDGE_NS + NOISE_WIDTH_NS, "0")):
+            points.append(f"{time:.6f}n {level}")
+    return pulses[0].pin, f"PWL({' '.join(points)})"
 
 
 def nodes(output):
@@ -138,18 +214,21 @@ def deck_text(schematics, sizes=prestop.SIZES):
     networks = prestop.networks(sizes)
     plans = {output: schedule(network) for output, network in networks.items()}
     lines = [
-        "* Prelix keeper bench: charge sharing, contention and precharge",
+        "* Prelix keeper bench: charge sharing, noise, contention and precharge",
         prestop.RULE,
-        "* keeper.sp     Keeper floor, restore, contention and precharge",
+        "* keeper.sp     Keeper floor, noise, contention and precharge",
         prestop.RULE,
         f"* Generated by {COMMAND}; edit the generator, not this file.",
         "* Each dynamic cell of the pre-stop unit runs alone, with its own",
         "* supply and sources and 10 fF on its output. Every data vector that",
-        "* leaves the node high follows the discharges that ground each net it",
-        "* joins to the node, in any series order of the stack. It is applied",
-        "* during the last discharge, once the node is low, and held through",
-        "* the precharge. Then each vector that discharges the node runs",
-        "* against a full keeper, and PRE falls 1 ns before EQIN.",
+        "* leaves the node high follows false set-up vectors that ground",
+        "* through the foot each net it joins to the node. They evaluate with",
+        "* EQIN high and are held through the precharge, and EQIN falls 1 ns",
+        f"* after PRE. The vector under test arrives {SETUP_NS * 1000:.0f} ps before PRE rises.",
+        "* Then each vector that discharges the node runs against a full",
+        "* keeper, and PRE falls 1 ns before EQIN. Last, with a vector that",
+        f"* leaves the node high, a pulse of {NOISE_FRAC} VDD, {NOISE_WIDTH_NS * 1000:.0f} ps flat between",
+        f"* {NOISE_EDGE_NS * 1000:.0f} ps edges, on one data pin opens a path to VGND.",
         "* The measures are made from the waveforms by the post step.",
         "",
     ]
@@ -162,9 +241,13 @@ def deck_text(schematics, sizes=prestop.SIZES):
         lines += [prestop.RULE, f"* {cell}", prestop.RULE, "",
                   f"Vpwr_{short} {supply} 0 {{vdd}}"]
         nets = {}
+        noise = noise_source(cycles)
         for pin, edges in waves(output, cycles).items():
             node = f"{pin.lower()}_{short}"
             nets[pin] = node
+            if noise and noise[0] == pin:
+                lines.append(f"Vnoise_{short} {node} {node}_base {noise[1]}")
+                node += "_base"
             lines.append(f"V{pin.lower()}_{short} {node} 0 {_pwl(edges)}")
         nets[output] = f"out_{short}"
         lines.append(prestop.cell_line(short, cell, ports, nets, supply))
@@ -237,43 +320,60 @@ def extreme(time, values, start, end, greatest):
 
 
 def measure_cell(columns, output, network, vdd):
-    """Figures of one cell: floor, output, restore, contention, precharge."""
+    """Figures of one cell: floor, output, restore, noise, contention, precharge."""
     time = _column(columns, "time")
     names = nodes(output)
     node, out = _column(columns, names["node"]), _column(columns, names["out"])
     inner = {net: _column(columns, name) for net, name in internal_nodes(output, network).items()}
-    tree = domino.parse(network)
-    network_devices = domino.devices(tree)
-    figures = {"floor": [], "output": [], "restore": [], "contention": [], "precharge": []}
+    network_devices = domino.devices(domino.parse(network))
+    figures = {kind: [] for kind in ("floor", "output", "restore", "noise_floor", "noise_restore",
+                                     "contention", "precharge")}
     ns = 1e-9
     for cycle in schedule(network):
-        rise = cycle.middle("eqin_rise") * ns
+        where = domino.label(cycle.data)
+        end = cycle.at("pre_fall") * ns
         if cycle.kind == "test":
-            state = {**domino.rails(cycle.data), domino.FOOT: 1}
-            for net in domino.connected(network_devices, state):
-                level = value_at(time, inner[net], cycle.at("eqin_rise") * ns)
+            start = cycle.at("data") * ns
+            for net in domino.joined(network_devices, cycle.data):
+                level = value_at(time, inner[net], start)
                 if level > CLEAR_FRAC * vdd:
-                    raise KeeperError(f"{output} {domino.label(cycle.data)}: net {net} is at "
-                                      f"{level / vdd:.3f} VDD when EQIN rises, above {CLEAR_FRAC}")
-            end = cycle.at("eqin_fall") * ns
-            lowest = extreme(time, node, rise, end, greatest=False)
-            figures["floor"].append((lowest / vdd, domino.label(cycle.data)))
-            figures["output"].append((extreme(time, out, rise, end, greatest=True) / vdd,
-                                      domino.label(cycle.data)))
-            restore = 0.0
-            if lowest < RESTORE_FRAC * vdd:
-                restore = _late(lambda: (crossing(time, node, RESTORE_FRAC * vdd, True, rise, end,
-                                                  last=True) - rise) / ns)
-            figures["restore"].append((restore, domino.label(cycle.data)))
+                    raise KeeperError(f"{output} {where}: net {net} is at {level / vdd:.3f} VDD "
+                                      f"when the vector arrives, above {CLEAR_FRAC}")
+            lowest = extreme(time, node, start, end, greatest=False)
+            figures["floor"].append((lowest / vdd, where))
+            figures["output"].append((extreme(time, out, start, end, greatest=True) / vdd, where))
+            figures["restore"].append((_restore(time, node, vdd, start, end, lowest), where))
+        elif cycle.kind == "noise":
+            start = cycle.at("pulse") * ns
+            lowest = extreme(time, node, start, end, greatest=False)
+            if lowest >= RESTORE_FRAC * vdd:
+                raise KeeperError(f"{output} {where}: the pulse on {cycle.pin} left the node at "
+                                  f"{lowest / vdd:.3f} VDD, not below {RESTORE_FRAC}")
+            where = f"{where} {cycle.pin}"
+            figures["noise_floor"].append((lowest / vdd, where))
+            figures["noise_restore"].append((_restore(time, node, vdd, start, end, lowest), where))
         elif cycle.kind == "contention":
+            rise = cycle.middle("eqin_rise") * ns
             fall = cycle.middle("pre_fall") * ns
             contention = _late(lambda: (crossing(time, out, CONTENTION_FRAC * vdd, True, rise,
-                                                 cycle.at("pre_fall") * ns) - rise) / 1e-12)
-            figures["contention"].append((contention, domino.label(cycle.data)))
+                                                 end) - rise) / 1e-12)
+            figures["contention"].append((contention, where))
             precharge = _late(lambda: (crossing(time, out, vdd / 2, False, fall,
                                                 (cycle.start + cycle.length) * ns) - fall) / 1e-12)
-            figures["precharge"].append((precharge, domino.label(cycle.data)))
+            figures["precharge"].append((precharge, where))
     return figures
+
+
+def _restore(time, node, vdd, start, end, lowest):
+    """ns from the node's first fall below RESTORE_FRAC VDD to its last rise back.
+
+    Zero when it never fell, NaN when it is not back by END.
+    """
+    level = RESTORE_FRAC * vdd
+    if lowest >= level:
+        return 0.0
+    fell = crossing(time, node, level, False, start, end)
+    return _late(lambda: (crossing(time, node, level, True, fell, end, last=True) - fell) / 1e-9)
 
 
 def _late(measure):
@@ -300,7 +400,8 @@ def worst(values, greatest):
 
 
 REDUCTIONS = {"floor": ("floor_frac", False), "output": ("output_frac", True),
-              "restore": ("restore_ns", True), "contention": ("contention_ps", True),
+              "restore": ("restore_ns", True), "noise_floor": ("noise_floor_frac", False),
+              "noise_restore": ("noise_restore_ns", True), "contention": ("contention_ps", True),
               "precharge": ("precharge_ps", True)}
 
 
