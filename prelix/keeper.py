@@ -339,10 +339,14 @@ def measure_cell(columns, output, network, vdd):
                 if level > CLEAR_FRAC * vdd:
                     raise KeeperError(f"{output} {where}: net {net} is at {level / vdd:.3f} VDD "
                                       f"when the vector arrives, above {CLEAR_FRAC}")
-            lowest = extreme(time, node, start, end, greatest=False)
+
+            # The precharge pfet refills the node while the vector arrives, so
+            # the floor is taken over evaluation and the output from arrival.
+            rise = cycle.middle("pre_rise") * ns
+            lowest = extreme(time, node, rise, end, greatest=False)
             figures["floor"].append((lowest / vdd, where))
             figures["output"].append((extreme(time, out, start, end, greatest=True) / vdd, where))
-            figures["restore"].append((_restore(time, node, vdd, start, end, lowest), where))
+            figures["restore"].append((_restore(time, node, vdd, rise, end, lowest), where))
         elif cycle.kind == "noise":
             start = cycle.at("pulse") * ns
             lowest = extreme(time, node, start, end, greatest=False)
