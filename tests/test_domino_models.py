@@ -327,14 +327,15 @@ def _sizes_with_network(tmp_path, cell, line):
 
 
 @pytest.mark.parametrize("change", [
-    ("garbled", 'network = "EQIN&(A1&B1_N|(A1&B1|A1_N&B1_N)&A0&B0_N"'),
-    ("operator", 'network = "EQIN&(A1&B1_N||A0&B0_N)"'),
+    ("garbled", 'network = "(A1&B1_N|(A1&B1|A1_N&B1_N)&A0&B0_N&EQIN"'),
+    ("operator", 'network = "(A1&B1_N||A0&B0_N)&EQIN"'),
     ("missing", ""),
     ("empty", 'network = ""'),
     ("not a string", "network = 3"),
-    ("no EQIN on top", 'network = "(A1&B1_N|(A1&B1|A1_N&B1_N)&A0&B0_N)&EQIN"'),
-    ("unknown pin", 'network = "EQIN&(A1&C1_N|(A1&B1|A1_N&B1_N)&A0&B0_N)"'),
-    ("wrong function", 'network = "EQIN&(A1&B1_N|(A1&B1|A1_N&B1_N)&A0&B0)"'),
+    ("EQIN on top", 'network = "EQIN&(A1&B1_N|(A1&B1|A1_N&B1_N)&A0&B0_N)"'),
+    ("EQIN in the middle", 'network = "(A1&B1_N|(A1&B1|A1_N&B1_N)&A0&B0_N)&EQIN&A1"'),
+    ("unknown pin", 'network = "(A1&C1_N|(A1&B1|A1_N&B1_N)&A0&B0_N)&EQIN"'),
+    ("wrong function", 'network = "(A1&B1_N|(A1&B1|A1_N&B1_N)&A0&B0)&EQIN"'),
 ], ids=lambda change: change[0])
 def test_bad_network_fails_the_writer(tmp_path, change):
     sizes = _sizes_with_network(tmp_path, "prelix__prestop2_gt_1", change[1])
@@ -347,11 +348,11 @@ def test_bad_network_fails_the_writer(tmp_path, change):
 def test_good_network_in_another_order_passes_the_writer(tmp_path):
     # the same function with its branches exchanged is still the unit's GT
     sizes = _sizes_with_network(tmp_path, "prelix__prestop2_gt_1",
-                                'network = "EQIN&((A1_N&B1_N|A1&B1)&A0&B0_N|A1&B1_N)"')
+                                'network = "((A1_N&B1_N|A1&B1)&A0&B0_N|A1&B1_N)&EQIN"')
     result = _writer("--sizes", sizes, "--out", tmp_path / "out")
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "out" / "prelix__prestop2_gt_1.v").read_text()
-    assert "wire pull_down = EQIN & ((A1_N & B1_N | A1 & B1) & A0 & B0_N | A1 & B1_N);" in text
+    assert "wire pull_down = ((A1_N & B1_N | A1 & B1) & A0 & B0_N | A1 & B1_N) & EQIN;" in text
 
 
 def test_missing_unit_cell_fails_the_writer(tmp_path):

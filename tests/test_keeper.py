@@ -24,6 +24,7 @@ def test_every_vector_that_leaves_the_node_high(output, tests, true):
     cycles = keeper.schedule(NETWORKS[output])
     assert sum(cycle.kind == "test" for cycle in cycles) == tests
     assert sum(cycle.kind == "contention" for cycle in cycles) == true
+    assert [cycle.kind for cycle in cycles].count("noise") == 1
 
 
 def test_test_vectors_counted_by_hand():
@@ -34,40 +35,109 @@ def test_test_vectors_counted_by_hand():
     assert found == high
 
 
-def test_eqout_gets_two_discharges():
-    cycles = keeper.schedule(NETWORKS["EQOUT"])
-    runs, count = [], 0
-    for cycle in cycles:
-        if cycle.kind == "discharge":
-            count += 1
-        elif cycle.kind == "test":
-            runs.append(count)
-            count = 0
-    assert runs == [2] * 12
+@pytest.mark.parametrize("output", ["GT", "LT", "EQOUT"])
+def test_each_test_follows_its_set_up_vector(output):
+    cycles = keeper.schedule(NETWORKS[output])
+    plan = domino.keeper_plan(NETWORKS[output])
+    tests = [index for index, cycle in enumerate(cycles) if cycle.kind == "test"]
+    for index, (test, set_ups) in zip(tests, plan):
+        assert cycles[index].data == test
+        assert [cycle.data for cycle in cycles[index - len(set_ups):index]] == set_ups
+        assert all(cycle.kind == "set-up" for cycle in cycles[index - len(set_ups):index])
 
 
-def test_last_discharge_carries_the_test_vector():
-    cycles = keeper.schedule(NETWORKS["GT"])
-    for before, cycle in zip(cycles, cycles[1:]):
-        if cycle.kind == "test":
-            assert before.kind == "discharge" and before.following == cycle.data
-
-
-def test_discharges_make_the_function_true():
-    tree = domino.parse(NETWORKS["EQOUT"])
-    for cycle in keeper.schedule(NETWORKS["EQOUT"]):
+@pytest.mark.parametrize("output", ["GT", "EQOUT"])
+def test_set_up_and_test_vectors_leave_the_node_high(output):
+    tree = domino.parse(NETWORKS[output])
+    for cycle in keeper.schedule(NETWORKS[output]):
         state = {**domino.rails(cycle.data), domino.FOOT: 1}
-        assert domino.value(tree, state) == (cycle.kind != "test")
+        assert domino.value(tree, state) == (cycle.kind == "contention")
 
 
-def test_data_moves_only_while_eqin_is_low_or_the_node_is_discharged():
+def test_vector_under_test_arrives_at_the_setup_time():
+    for cycle in keeper.schedule(NETWORKS["GT"]):
+        if cycle.kind == "test":
+            assert cycle.at("pre_rise") - cycle.at("data") == pytest.approx(keeper.SETUP_NS)
+
+
+def test_vector_under_test_arrives_at_the_setup_time_in_the_deck():
+    # edges read back from the committed deck: every data edge of a test
+    # vector starts SETUP_NS before the PRE rise that follows it
+    text = (ROOT / "benches" / "keeper.sp").read_text()
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    pre = _edges(sources["Vpre_gt"])
+    rises = [time for time, level in pre if level]
+    cycles = keeper.schedule(NETWORKS["GT"])
+    tests = [cycle for cycle in cycles if cycle.kind == "test"]
+    assert len(rises) == len(cycles)
+    for pin in ("A1", "A0", "B1", "B0", "A1_N", "B1_N", "B0_N"):
+        for time, _ in _edges(sources[f"V{pin.lower()}_gt"]):
+            arrival = [cycle for cycle in tests if abs(cycle.at("data") - time) < 1e-6]
+            if arrival:
+                following = min(rise for rise in rises if rise > time)
+                assert following - time == pytest.approx(keeper.SETUP_NS, abs=1e-6)
+    assert any(abs(cycle.at("data") - time) < 1e-6 for cycle in tests
+               for time, _ in _edges(sources["Va0_gt"]))
+
+
+def _edges(line):
+    """(start ns, new level) of each edge of a PWL source line."""
+    points = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    pairs = list(zip(points[0::2], points[1::2]))
+    found = []
+    for (start, before), (_, after) in zip(pairs, pairs[1:]):
+        if before != after:
+            found.append((float(start.rstrip("n")), after != "0"))
+    return found
+
+
+def test_data_moves_only_while_pre_is_low_and_eqin_falls_after_pre():
     cycles = keeper.schedule(NETWORKS["GT"])
     pins = keeper.waves("GT", cycles)
-    for cycle in cycles:
-        assert cycle.at("data") < cycle.at("pre_rise") < cycle.at("eqin_rise")
-        if cycle.following is not None:
-            assert cycle.at("eqin_rise") < cycle.at("next") < cycle.at("eqin_fall")
+    for before, cycle in zip(cycles, cycles[1:]):
+        assert before.at("pre_fall") < before.at("eqin_fall") < cycle.at("data") < cycle.at("pre_rise")
+        assert cycle.at("pre_rise") < cycle.at("eqin_rise") < cycle.at("pre_fall")
     assert pins["A1"] and pins["PRE"] and pins["EQIN"]
+
+
+@pytest.mark.parametrize("setup", [-0.001, keeper.TEST_PRE_RISE_NS - keeper.SET_UP["data"] + 0.001])
+def test_setup_time_outside_the_cycle_fails(setup):
+    with pytest.raises(keeper.KeeperError, match="setup time"):
+        keeper.schedule(NETWORKS["GT"], setup=setup)
+
+
+@pytest.mark.parametrize("setup", [0.0, keeper.TEST_PRE_RISE_NS - keeper.SET_UP["data"]])
+def test_setup_time_at_the_ends_of_the_cycle_passes(setup):
+    cycles = keeper.schedule(NETWORKS["GT"], setup=setup)
+    assert cycles[1].at("pre_rise") - cycles[1].at("data") == pytest.approx(setup)
+
+
+def test_noise_vectors_by_hand():
+    # GT: A = 00, B = 00 turns on B0_N, B1_N and A1_N, so a pulse on A0 alone
+    # opens A0, B0_N, B1_N, A1_N and EQIN, the five-high path
+    gt, lt, eqout = (keeper.noise_vector(NETWORKS[output]) for output in ("GT", "LT", "EQOUT"))
+    assert (domino.label(gt[0]), gt[1]) == ("a00b00", "A0")
+    assert (domino.label(lt[0]), lt[1]) == ("a00b00", "B0")
+    assert (domino.label(eqout[0]), eqout[1]) == ("a00b01", "A0")
+
+
+def test_noise_pulse_is_the_stated_trapezoid():
+    cycles = keeper.schedule(NETWORKS["GT"])
+    pin, text = keeper.noise_source(cycles)
+    noise = next(cycle for cycle in cycles if cycle.kind == "noise")
+    assert pin == "A0"
+    points = text[4:-1].split()
+    times = [float(value.rstrip("n")) for value in points[2::2]]
+    assert points[3::2] == ["0", f"{{{keeper.NOISE_FRAC}*vdd}}", f"{{{keeper.NOISE_FRAC}*vdd}}", "0"]
+    assert times[0] == pytest.approx(noise.at("pulse"))
+    assert times[1] - times[0] == pytest.approx(keeper.NOISE_EDGE_NS)
+    assert times[2] - times[1] == pytest.approx(keeper.NOISE_WIDTH_NS)
+    assert noise.at("pulse") > noise.at("eqin_rise")
+
+
+def test_network_that_no_pin_opens_alone_fails():
+    with pytest.raises(keeper.KeeperError, match="no single data pin"):
+        keeper.noise_vector("A1&A1_N&B1&B1_N&EQIN")
 
 
 def test_deck_is_generated_and_committed():
@@ -151,8 +221,9 @@ def test_missing_vector_fails():
 # Measures on a made-up run
 # ------------------------------------------------------------------------------
 
-def _run(output, floor=0.8, leftover=0.0, late=False):
-    """Waveforms of one cell: the node dips to FLOOR VDD after each test."""
+def _run(output, floor=0.8, leftover=0.0, late=False, noise=0.7, back=True):
+    """Waveforms of one cell: the node dips to FLOOR VDD in each test and to
+    NOISE VDD after the pulse, coming back when BACK."""
     network = NETWORKS[output]
     cycles = keeper.schedule(network)
     names = keeper.nodes(output)
@@ -163,12 +234,17 @@ def _run(output, floor=0.8, leftover=0.0, late=False):
     node, out = [], []
     for at in time:
         cycle = next((c for c in cycles if c.start * 1e-9 <= at < (c.start + c.length) * 1e-9), cycles[-1])
-        rise = cycle.middle("eqin_rise") * 1e-9
         level, high = VDD, 0.0
-        if cycle.kind == "test" and rise <= at <= rise + 0.5e-9:
-            level = floor * VDD
-            high = 0.05 * VDD
+        if cycle.kind == "test":
+            rise = cycle.middle("pre_rise") * 1e-9
+            if rise <= at <= rise + 0.5e-9:
+                level, high = floor * VDD, 0.05 * VDD
+        elif cycle.kind == "noise":
+            pulse = cycle.at("pulse") * 1e-9
+            if pulse + 0.1e-9 <= at and (not back or at <= pulse + 1.1e-9):
+                level = noise * VDD
         elif cycle.kind == "contention":
+            rise = cycle.middle("eqin_rise") * 1e-9
             settle = rise + (2.5e-9 if late else 0.3e-9)
             down = cycle.middle("pre_fall") * 1e-9 + 0.1e-9
             high = VDD if settle <= at < down else 0.0
@@ -180,35 +256,53 @@ def _run(output, floor=0.8, leftover=0.0, late=False):
     return columns
 
 
+def _figures(**options):
+    return {name: value for name, value, _ in
+            keeper.figures(_run("GT", **options), {"GT": NETWORKS["GT"]}, VDD)}
+
+
 def test_made_up_run_gives_its_figures():
-    figures = {name: value for name, value, _ in
-               keeper.figures(_run("GT"), {"GT": NETWORKS["GT"]}, VDD)}
+    figures = _figures()
     assert figures["prestop2_1_floor_frac"] == pytest.approx(0.8)
     assert figures["prestop2_1_output_frac"] == pytest.approx(0.05)
     assert 0.0 < figures["prestop2_1_restore_ns"] <= 0.51
+    assert figures["prestop2_1_noise_floor_frac"] == pytest.approx(0.7)
+    assert figures["prestop2_1_noise_restore_ns"] == pytest.approx(1.0, abs=0.02)
     assert figures["prestop2_1_contention_ps"] == pytest.approx(300, abs=15)
     assert figures["prestop2_1_precharge_ps"] == pytest.approx(100, abs=15)
 
 
 def test_floor_above_the_restore_level_restores_at_once():
-    figures = {name: value for name, value, _ in
-               keeper.figures(_run("GT", floor=0.96), {"GT": NETWORKS["GT"]}, VDD)}
-    assert figures["prestop2_1_restore_ns"] == 0.0
+    assert _figures(floor=0.96)["prestop2_1_restore_ns"] == 0.0
+
+
+def test_node_that_never_comes_back_after_the_pulse_gives_no_value():
+    figures = _figures(back=False)
+    assert math.isnan(figures["prestop2_1_noise_restore_ns"])
+    assert figures["prestop2_1_floor_frac"] == pytest.approx(0.8)
+
+
+def test_pulse_that_leaves_the_node_above_the_restore_level_fails_the_run():
+    with pytest.raises(keeper.KeeperError, match="not below 0.95"):
+        _figures(noise=0.951)
+
+
+def test_pulse_just_under_the_restore_level_is_measured():
+    assert _figures(noise=0.949)["prestop2_1_noise_floor_frac"] == pytest.approx(0.949)
 
 
 def test_net_left_high_fails_the_run():
-    with pytest.raises(keeper.KeeperError, match="when EQIN rises"):
-        keeper.figures(_run("GT", leftover=0.11), {"GT": NETWORKS["GT"]}, VDD)
+    with pytest.raises(keeper.KeeperError, match="when the vector arrives"):
+        _figures(leftover=0.11)
 
 
 def test_net_just_under_the_clear_level_passes():
-    keeper.figures(_run("GT", leftover=0.09), {"GT": NETWORKS["GT"]}, VDD)
+    _figures(leftover=0.09)
 
 
 def test_contention_outside_the_window_gives_no_value():
     # NaN prints as no value, so the sign-off fails that row alone
-    figures = {name: value for name, value, _ in
-               keeper.figures(_run("GT", late=True), {"GT": NETWORKS["GT"]}, VDD)}
+    figures = _figures(late=True)
     assert math.isnan(figures["prestop2_1_contention_ps"])
     assert figures["prestop2_1_floor_frac"] == pytest.approx(0.8)
 

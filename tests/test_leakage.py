@@ -250,7 +250,7 @@ def test_schematics_stay_within_the_limit(tmp_path):
         assert ratio == pytest.approx(max(ratios), rel=1e-6), message
 
 
-def test_precharge_pfet_below_eqin_is_caught(tmp_path):
+def test_branch_past_the_foot_is_caught(tmp_path):
     _write_deck()
     runs = leakage.simulate(CASES / "leakage_fault.toml", "leakage_try", ("tt",), tmp_path / "out")
     figures = runs["tt"]

@@ -192,7 +192,7 @@ def test_domino_case_reads():
     assert len(schematic.fingers) == 10
     stack = [f for f in schematic.fingers if f.device.startswith(("meqin", "md"))]
     assert _chain(stack, "X") == (["X", "s1", "s2", "s3", "s4", "VGND"],
-                                  ["EQIN", "D1", "D2", "D3", "D4"])
+                                  ["D1", "D2", "D3", "D4", "EQIN"])
 
 
 # ------------------------------------------------------------------------------

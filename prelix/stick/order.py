@@ -296,8 +296,9 @@ def order_single(devices, fixed=None, fixed_net=None, grouped=False):
 
     The devices are placed on the N side of every column and the P side is
     None. When FIXED names a device, that device is placed first or last in
-    its strip with its outer net equal to FIXED_NET (the dynamic node). The
-    tie rule and GROUPED are those of order_gates.
+    its strip with its outer net equal to FIXED_NET. For the EQIN foot of a
+    domino stack, FIXED_NET is VGND and the Euler path covers the devices
+    above it. The tie rule and GROUPED are those of order_gates.
     """
     network = _network(devices, "network")
     _check_names(network)

@@ -7,6 +7,10 @@ A column is one poly line with an N device, a P device or both on the same
 gate net. The gate-contact row has room for one head in height, so two gates
 never share an x: a band without a device at a column keeps its diffusion
 running under it, and the column's poly stops in the gate-contact row.
+
+A device on a fixed gate (EQIN) is the foot of its domino stack. Its column
+must stand next to its VGND node, and a placement with it anywhere else is
+refused rather than redrawn.
 """
 
 from dataclasses import dataclass, field
@@ -224,8 +228,14 @@ def _check_fixed(strips):
             if column.gate not in FIXED_GATES or column.n is None:
                 continue
             sides = [node for node in strip.nodes["n"] if index in (node.left, node.right)]
-            if not any(node.contact and node.net != SUPPLY["n"] for node in sides):
-                raise PlaceError(f"{column.n.name} on {column.gate} is not next to a contacted node")
+            nets = sorted(node.net for node in sides)
+            if not any(node.net == SUPPLY["n"] and node.contact for node in sides):
+                raise PlaceError(f"{column.n.name} on {column.gate} is not at the foot of its stack: "
+                                 f"its column lies between {' and '.join(nets)}, not next to "
+                                 f"{SUPPLY['n']}")
+            if all(node.net in grouping.SUPPLIES for node in sides):
+                raise PlaceError(f"{column.n.name} on {column.gate} lies between {' and '.join(nets)}, "
+                                 f"with no stack above it")
 
 # ------------------------------------------------------------------------------
 # Column positions

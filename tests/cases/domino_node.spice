@@ -1,4 +1,4 @@
-* Test input: one domino node, five-high stack with EQIN on top
+* Test input: one domino node, five-high stack with EQIN at the foot
 * ------------------------------------------------------------------------------
 * domino_node.spice     Dynamic domino node with keeper
 * ------------------------------------------------------------------------------
@@ -9,11 +9,11 @@
 Xmpre_f0 X PRE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * evaluation stack
-Xmeqin_f0 X EQIN s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xmd1_f0 s1 D1 s2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xmd2_f0 s2 D2 s3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xmd3_f0 s3 D3 s4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xmd4_f0 s4 D4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xmd1_f0 X D1 s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xmd2_f0 s1 D2 s2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xmd3_f0 s2 D3 s3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xmd4_f0 s3 D4 s4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xmeqin_f0 s4 EQIN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * Keeper inverter, long channel so that the five-high stack can
 * overpower it.
