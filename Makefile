@@ -19,7 +19,7 @@ STEP        := $(PYTHON) -m prelix.step
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv schematics cells benches cases lib models block views test pytest signoff compare \
+.PHONY: all venv schematics cells benches cases estimate lib models block views test pytest signoff compare \
         compare-check size size-check agree over-bound pending clean
 
 all: lib benches block signoff over-bound pending
@@ -61,12 +61,17 @@ benches: schematics
 	$(STEP) keeper-bench -- $(PYTHON) -m prelix.keeper --schematics build/cells --deck build/benches/keeper.sp
 	$(STEP) logic-bench -- $(PYTHON) -m prelix.unitlogic --deck build/benches/logic.sp
 	$(STEP) leakage-bench -- $(PYTHON) -m prelix.leakage --schematics build/cells --deck build/benches/leakage.sp
+	$(STEP) setup-bench -- $(PYTHON) -m prelix.setup --schematics build/cells --deck build/benches/setup.sp
 
 # stick-step test cases, drawn from their own schematics
 cases: cells
 	$(STEP) cases -- $(PYTHON) -m prelix.stick.build --schematic tests/cases/domino_node.spice \
 	    --out build/cases $(CASES)
 	$(STEP) signoff-cases -- signoff run signoff/cases.toml --only drc,lvs
+
+# least placed width of the dynamic cells, before routing
+estimate: schematics
+	$(STEP) estimate -- $(PYTHON) -m prelix.stick.estimate --schematics build/cells $(DYNAMIC)
 
 # ------------------------------------------------------------------------------
 # Characterisation and timing views
@@ -119,7 +124,7 @@ block: venv
 views: lib benches
 	cp build/cells/*.spice build/cells/*.v cells/
 	cp build/benches/driven.sp build/benches/prestop2_1_delay.sp build/benches/keeper.sp \
-	    build/benches/logic.sp build/benches/leakage.sp benches/
+	    build/benches/logic.sp build/benches/leakage.sp build/benches/setup.sp benches/
 	cp build/benches/driven_cap.sp tests/cases/
 	cp build/lef/*.lef lef/
 	mkdir -p lib

@@ -19,7 +19,7 @@ WAVES = "keeper.txt"
 # Stated data setup time against PRE rising: the test vector arrives this
 # long before PRE rises, so the nets it joins to the node have only that
 # long to charge.
-SETUP_NS = 0.15
+SETUP_NS = 0.05
 
 # cycle times in ns from the start of each cycle; EQIN falls 1 ns after PRE,
 # later than in any unit of the chain
@@ -157,7 +157,7 @@ def stop_ns(cycles_by_output):
 # Deck
 # ------------------------------------------------------------------------------
 
-def _pwl(edges):
+def pwl(edges):
     """PWL text from [(time ns, level 0 or 1)], starting low."""
     points, level = ["0 0"], 0
     for time, new in edges:
@@ -248,7 +248,7 @@ def deck_text(schematics, sizes=prestop.SIZES):
             if noise and noise[0] == pin:
                 lines.append(f"Vnoise_{short} {node} {node}_base {noise[1]}")
                 node += "_base"
-            lines.append(f"V{pin.lower()}_{short} {node} 0 {_pwl(edges)}")
+            lines.append(f"V{pin.lower()}_{short} {node} 0 {pwl(edges)}")
         nets[output] = f"out_{short}"
         lines.append(prestop.cell_line(short, cell, ports, nets, supply))
         lines += [f"Cload_{short} out_{short} 0 {LOAD}", ""]

@@ -15,11 +15,13 @@ LOAD = "10f"
 
 # Setup times swept, in ps from the last data change to PRE rising. The
 # longest must lie past keeper.SETUP_NS, so the stated time is bracketed.
-SWEEP_PS = (0, 20, 40, 60, 80, 100, 125, 150, 200, 300)
+SWEEP_PS = (0, 25, 50, 100, 150, 200)
 
-# The test cycle keeps keeper.TEST up to EQIN rising, then evaluates for
-# EVALUATION_NS only. Both outputs settle within 1 ns at ss, and the full
-# 12.4 ns of the keeper bench would make the sweep five times longer.
+# The test cycle keeps keeper.TEST up to PRE rising, then evaluates for
+# EVALUATION_NS only. The outputs settle within 1 ns of EQIN at ss, and the
+# keeper bench's 12.4 ns would double the run time. EQIN rises with PRE, as
+# in the first unit of a chain, so evaluation starts at once and a late
+# complement has no slack.
 EVALUATION_NS = 3.0
 
 # limits
@@ -45,7 +47,7 @@ def test_timing(setup_ns):
     tail = keeper.TEST["length"] - keeper.TEST["eqin_fall"]
     hold = keeper.TEST["eqin_fall"] - keeper.TEST["pre_fall"]
     pre_fall = timing["pre_rise"] + EVALUATION_NS
-    return {**timing, "pre_fall": pre_fall, "eqin_fall": pre_fall + hold,
+    return {**timing, "eqin_rise": timing["pre_rise"], "pre_fall": pre_fall, "eqin_fall": pre_fall + hold,
             "length": pre_fall + hold + tail}
 
 
@@ -115,7 +117,7 @@ def deck_text(schematics, sizes=prestop.SIZES):
         "* own supply and sources and 10 fF on every output. Its single-rail",
         "* data follow the keeper bench's set-up and test vectors for that cell,",
         "* and the unit's inverters make the complements. Each test vector",
-        "* arrives the setup time before PRE rises, EQIN rises 0.4 ns after PRE,",
+        "* arrives the setup time before PRE rises, EQIN rises with PRE,",
         f"* and PRE falls {EVALUATION_NS:g} ns after rising, 1 ns ahead of EQIN. Setup times:",
         f"* {', '.join(str(time) for time in times)} ps. The post step judges the waveforms.",
         "",
@@ -134,7 +136,7 @@ def deck_text(schematics, sizes=prestop.SIZES):
             nets = {}
             for pin, edges in waves(plan).items():
                 nets[pin] = f"{pin.lower()}_{name}"
-                lines.append(f"V{pin.lower()}_{name} {nets[pin]} 0 {keeper._pwl(edges)}")
+                lines.append(f"V{pin.lower()}_{name} {nets[pin]} 0 {keeper.pwl(edges)}")
             for out in prestop.OUTPUTS:
                 nets[out] = f"{out.lower()}_{name}"
             lines.append(prestop.cell_line(name, prestop.UNIT, ports, nets, supply))
@@ -228,7 +230,10 @@ def judge(columns, networks, vdd, times=SWEEP_PS):
                 failures = check_cycle(columns, names, cycle, output, vdd)
                 if failures:
                     failed.append(f"{domino.label(cycle.data)} {', '.join(failures)}")
-            found[output].append((setup_ps, not failed, "; ".join(failed)))
+            where = failed[0] if failed else ""
+            if len(failed) > 1:
+                where += f" and {len(failed) - 1} more vectors"
+            found[output].append((setup_ps, not failed, where))
     return found
 
 
@@ -256,13 +261,13 @@ def _figure(name, rows):
     try:
         least = least_passing([(setup_ps, passed) for setup_ps, passed, _ in rows])
     except SetupError as error:
-        longest = max(rows)
+        longest = max(rows, default=(None, False, "no run"))
         return name, None, f"{error}: {longest[2]}"
     below = [row for row in rows if row[0] < least]
     if not below:
-        return name, least, "every swept setup time passes"
+        return name, least, f"{least} ps, the shortest time swept, and every time passes"
     failing = max(below)
-    return name, least, f"{failing[0]} ps fails: {failing[2]}"
+    return name, least, f"{least} ps, next to {failing[0]} ps, where {failing[2]}"
 
 
 def read_waves(path):
