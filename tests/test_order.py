@@ -151,18 +151,34 @@ def test_garbled_input(n_devices, p_devices):
 
 @pytest.mark.parametrize("shift", range(len(DOMINO)))
 @pytest.mark.parametrize("reverse", [False, True])
-def test_fixed_device_next_to_node(shift, reverse):
+def test_fixed_foot_ends_on_vgnd(shift, reverse):
     devices = DOMINO[shift:] + DOMINO[:shift]
     if reverse:
         devices = devices[::-1]
-    strips = order_single(devices, fixed="MA", fixed_net="X")
+    strips = order_single(devices, fixed="MK", fixed_net="VGND")
     check_band(strips, DOMINO, "n")
     assert all(column.p is None for strip in strips for column in strip)
-    assert strips == order_single(DOMINO, fixed="MA", fixed_net="X")
+    assert strips == order_single(DOMINO, fixed="MK", fixed_net="VGND")
 
-    strip = next(s for s in strips if any(c.n.name == "MA" for c in s))
+    strip = next(s for s in strips if any(c.n.name == "MK" for c in s))
     ends = [(strip[0].n.name, strip[0].n_left), (strip[-1].n.name, strip[-1].n_right)]
-    assert ("MA", "X") in ends
+    assert ("MK", "VGND") in ends
+
+
+def test_fixed_foot_costs_a_break_beside_a_keeper():
+    # The keeper leaves n1 and X as the odd nets, so one trail must end on them.
+    # Unfixed, the foot shares VGND with the keeper inside the strip.
+    network = DOMINO + [("MN", "OUT", "X", "VGND")]
+    free = order_single(network)
+    assert len(free) == 1
+    index = next(i for i, column in enumerate(free[0]) if column.n.name == "MK")
+    assert 0 < index < len(free[0]) - 1
+    assert "VGND" in (free[0][index].n_left, free[0][index].n_right)
+
+    fixed = order_single(network, fixed="MK", fixed_net="VGND")
+    check_band(fixed, network, "n")
+    assert len(fixed) == 2
+    assert ("MK", "VGND") in [(strip[-1].n.name, strip[-1].n_right) for strip in fixed]
 
 
 def test_single_without_fixed_is_one_strip():
@@ -171,7 +187,9 @@ def test_single_without_fixed_is_one_strip():
     assert len(strips) == 1
 
 
-@pytest.mark.parametrize("fixed, fixed_net", [("MC", "X"), ("MZ", "X"), ("MA", None)])
+@pytest.mark.parametrize("fixed, fixed_net", [
+    ("MC", "VGND"), ("MA", "VGND"), ("MC", "X"), ("MZ", "VGND"), ("MK", None), (None, "VGND"),
+])
 def test_fixed_device_garbled(fixed, fixed_net):
     with pytest.raises(ValueError):
         order_single(DOMINO, fixed=fixed, fixed_net=fixed_net)

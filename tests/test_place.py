@@ -47,15 +47,35 @@ def test_one_band_column_keeps_the_other_band_running():
                 assert all(column.p is None for column in between)
 
 
-def test_eqin_is_next_to_the_dynamic_node():
+def test_eqin_is_next_to_its_vgnd_node():
     schematic = read.read(CASES / "domino_node.spice", "domino_node")
+    found = 0
     for label, strips in place.orderings(schematic):
         placement = place.place(schematic, strips, label)
         for strip in placement.strips:
             for index, column in enumerate(strip.columns):
                 if column.gate == "EQIN":
                     sides = [node for node in strip.nodes["n"] if index in (node.left, node.right)]
-                    assert any(node.net == "X" and node.contact for node in sides)
+                    assert "VGND" in [node.net for node in sides]
+                    assert "s4" in [node.net for node in sides]
+                    found += 1
+    assert found == len(place.orderings(schematic))
+
+
+@pytest.mark.parametrize("cell, nets", [
+    ("domino_node_eqin_top", "X and s1"),
+    ("domino_node_eqin_middle", "s3 and s4"),
+])
+def test_eqin_away_from_the_foot_is_refused(cell, nets):
+    schematic = read.read(CASES / f"{cell}.spice", cell)
+    candidates = place.orderings(schematic)
+    assert candidates
+    for label, strips in candidates:
+        with pytest.raises(place.PlaceError, match=f"meqin_f0 on EQIN is not at the foot .* {nets}, "
+                                                   "not next to VGND"):
+            place.place(schematic, strips, label)
+    with pytest.raises(place.PlaceError, match="no ordering can be placed"):
+        place.sized_attempts(schematic)
 
 
 def test_long_channel_column_is_placed_at_its_length():

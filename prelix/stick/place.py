@@ -228,14 +228,10 @@ def _check_fixed(strips):
             if column.gate not in FIXED_GATES or column.n is None:
                 continue
             sides = [node for node in strip.nodes["n"] if index in (node.left, node.right)]
-            nets = sorted(node.net for node in sides)
-            if not any(node.net == SUPPLY["n"] and node.contact for node in sides):
+            if not any(node.net == SUPPLY["n"] for node in sides):
+                nets = " and ".join(sorted(node.net for node in sides))
                 raise PlaceError(f"{column.n.name} on {column.gate} is not at the foot of its stack: "
-                                 f"its column lies between {' and '.join(nets)}, not next to "
-                                 f"{SUPPLY['n']}")
-            if all(node.net in grouping.SUPPLIES for node in sides):
-                raise PlaceError(f"{column.n.name} on {column.gate} lies between {' and '.join(nets)}, "
-                                 f"with no stack above it")
+                                 f"its column lies between {nets}, not next to {SUPPLY['n']}")
 
 # ------------------------------------------------------------------------------
 # Column positions
