@@ -35,7 +35,7 @@ NOISE = {"data": 0.1, "pre_rise": 0.6, "eqin_rise": 1.0, "pulse": 2.0, "pre_fall
 
 # Noise pulse on one data pin: trapezoid of NOISE_FRAC VDD, flat for
 # NOISE_WIDTH_NS between edges of NOISE_EDGE_NS
-NOISE_FRAC = 0.6
+NOISE_FRAC = 0.65
 NOISE_WIDTH_NS = 0.1
 NOISE_EDGE_NS = 0.02
 
