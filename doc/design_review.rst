@@ -17,7 +17,7 @@ the sizing loop, the cells ``prelix__inv_1``, ``prelix__inv_2``,
 ``prelix__nand2_1``, ``prelix__nor2_1``, ``prelix__nor3_1``,
 ``prelix__buf_2``, ``prelix__conb_1``, ``prelix__tap_1`` and
 ``prelix__fill_1``, and the pre-stop cells and unit on their schematics with
-their benches are built, so a finding whose part does not exist yet names
+EQIN at the foot of every stack and their benches are built, so a finding whose part does not exist yet names
 its row in ``signoff/pending``.
 
 2. First Review
@@ -78,7 +78,7 @@ the cover of each, are listed in the following table.
        fell to 0.927 VDD (ss) and 0.915 VDD (tt) with the keeper and to 0.448 VDD without.
      - High
      - EQIN is the top device of every stack. The vector sets data during precharge with the lowest data device off, the bench runs at tt and ss, and a deleted keeper fails the 0.75 VDD floor (Prelix Architecture, sections 5.1 and 5.3).
-     - Ordering by ``tests/test_euler.py::test_fixed_device_next_to_node`` (``order_single`` keeps EQIN next to the dynamic node). The ``keeper`` bench gives a floor of 0.80 VDD at tt and 0.83 at ss on the schematics, and the ``keeper_deleted`` fault of ``signoff run`` (the GT cell without its keeper) is caught at 0.59 VDD.
+     - Superseded. With EQIN at the top, one finger a stack device kept the floor (0.80 VDD at tt, 0.83 at ss) and missed the delay bound, so the plan moved EQIN back to the foot and catches the deleted keeper with a noise row (section 9, E1 and E2).
    * - L4. One gate-contact row cannot contact neighbouring gates at 0.42 or 0.36 um
      - A poly contact head is 0.27 um wide, so heads at 0.46 um pitch are 0.19 um apart, under poly.2 (0.21 um), and licon.14 to both diffusion bands leaves room for one row. Every series stack with different inputs fails.
      - High
@@ -97,7 +97,7 @@ the cover of each, are listed in the following table.
      - High
      - The floor is 0.75 VDD with a restore to 0.95 VDD within 10 ns, and the loop takes the keeper bench as a constraint beside the delay. Where no sizing meets both, the node below EQIN gets a precharge pfet, now with a PRE foot (case 1)
        (Prelix Architecture, sections 4, 5.1 and 5.3).
-     - Confirmed on the schematics. With one 0.42 um finger a stack device the floor is met (0.80 VDD at tt, 0.83 at ss) and the delay is not (298 ps at tt, 548 at ss); two fingers met the delay near 300 ps at ss but left the floor near 0.5 VDD. No pfet is placed below EQIN (case 1), so the delay rows stay in ``signoff/pending`` with these figures (Prelix Pre-Stop Comparator datasheet, section 3).
+     - Confirmed on the schematics with EQIN at the top: one 0.42 um finger a stack device met the floor (0.80 VDD at tt, 0.83 at ss) and missed the delay (298 ps at tt, 548 at ss), and two fingers met the delay near 300 ps at ss but left the floor near 0.5 VDD. With EQIN at the foot (section 9) the floor no longer limits the stack width, and the widths are a trade of delay against area (Prelix Pre-Stop Comparator datasheet, section 3).
    * - B2. CI does not close in 60 minutes on 2 cores
      - Loading the models costs 9.4 s per ngspice session. 5 by 5 constraint tables at two corners are 5,600 to 8,800 transients (23 to 36 minutes), delay tables about 3,500 (5 to 12 minutes), and two loop runs on inv_1 at least 6 minutes,
        before extraction, routing and sign-off.
@@ -469,3 +469,48 @@ figures in the last column are from ``signoff run`` and
      - Low
      - A sequential cell's glitch row and setup, hold and clock-gating arcs are constraints of the loop.
      - Not built yet, pending rows ``plan:loop`` and ``plan:cell:prelix__dlclkp_1``
+
+9. Review of EQIN at the Foot and the Loop's Reach
+==================================================
+
+After the loop met no cell's bounds and the pre-stop cells missed their delay
+bound on the schematics, the plan moved EQIN to the foot of every comparison
+stack, gave the keeper bench a setup-time worst case and a noise row, and
+gave the loop a search over finger count and width, a reach report and a
+choice rule for bounds out of reach (Prelix Architecture, sections 2, 4,
+5.1 to 5.3 and 9). One fresh reviewer worked concrete cases through those
+changes with pre-layout decks, as the Design Review of the Prelix
+Architecture records in its section 6. Its four findings, with the fix in
+the plan and the cover of each, are listed in the following table. E1 and
+E2 concern the pre-stop cells and are built. E3 and E4 concern the sizing
+loop and wait for its own change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 7 24 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1. The keeper bench's discharge cannot leave nets low with EQIN at the foot
+     - A vector that makes GT true (A = 11, B = 00) and is held through the next precharge joins every net it discharged to the node, so the nets were at 0.47 to 0.58 VDD when the vector under test arrived, against the bench's 0.1 VDD check.
+     - High
+     - Before each vector under test the bench applies a false vector that grounds through the foot the nets the vector under test joins, with EQIN high into the precharge, and checks only the joined nets.
+     - Built. ``domino.keeper_plan`` chooses the false set-up vector, and ``tests/test_domino.py::test_gt_set_up_vectors_against_a_hand_enumeration`` holds the choice for GT against a hand enumeration (A = 00, B = 00 for every vector). ``::test_true_vector_leaves_the_joined_nets_charged`` shows the failing case. The ``keeper`` bench checks every joined net below 0.1 VDD when the vector arrives, and the run at the figures of the Prelix Pre-Stop Comparator datasheet (section 5) passes that check in all 32 test cycles.
+   * - E2. A deleted keeper passes the floor row and a long-evaluation row
+     - Without the keeper the floor in the sequence of E1 was 0.924 VDD, and leakage took the node below 0.75 VDD only after about 90 us at ss.
+     - Medium
+     - A noise row: a stated pulse on a data input takes the node below 0.95 VDD during evaluation, and the node must be back at 0.95 VDD within 10 ns. The keeper fault names that row.
+     - Built. The ``keeper`` bench pulses the data pin that alone opens the longest path (0.65 VDD, 100 ps flat, 20 ps edges), row ``prestop2_1_noise_restore``. The ``keeper_deleted`` fault of ``signoff run`` fails that row, because the node never comes back, and ``tests/test_keeper.py::test_node_that_never_comes_back_after_the_pulse_gives_no_value`` holds the measure.
+   * - E3. The choice rule for out-of-reach bounds keeps a candidate that fails a row the loop met
+     - Over the inv_1 grid, n 2 x 0.36 p 2 x 0.50 was within 1% of the least worst figure with less gate width and was kept, although its tt delay ratio was 1.046 and another size met that row.
+     - High
+     - Every row that some candidate met is a hard constraint, and a row lost in the choice is reported as traded.
+     - Not built yet, pending row ``plan:loop:choice_rule``
+   * - E4. The replay grids covered 4% of the space the loop searches
+     - With widths on the 0.01 um grid and one to six fingers, inv_1 has 3528 sizes against a replay grid of 144, and the loop's first step had no entry.
+     - Medium
+     - The loop searches four stated widths a band, and tables of the whole space of inv_1 and nand2_1 are committed.
+     - Not built yet, pending row ``plan:loop:grid_tables``
