@@ -376,7 +376,11 @@ def _restore(time, node, vdd, start, end, lowest):
     level = RESTORE_FRAC * vdd
     if lowest >= level:
         return 0.0
-    fell = crossing(time, node, level, False, start, end)
+
+    # a node already low when the window opens fell at its start
+    fell = start
+    if value_at(time, node, start) >= level:
+        fell = crossing(time, node, level, False, start, end)
     return _late(lambda: (crossing(time, node, level, True, fell, end, last=True) - fell) / 1e-9)
 
 

@@ -272,6 +272,18 @@ def test_made_up_run_gives_its_figures():
     assert figures["prestop2_1_precharge_ps"] == pytest.approx(100, abs=15)
 
 
+def test_node_already_low_when_pre_rises_restores_from_there():
+    # the vector arrives SETUP_NS before PRE, so sharing can start the
+    # window below the restore level
+    cycles = keeper.schedule(NETWORKS["GT"])
+    test = next(cycle for cycle in cycles if cycle.kind == "test")
+    rise = test.middle("pre_rise") * 1e-9
+    time = [rise - 1e-9, rise, rise + 1e-9, rise + 2e-9]
+    node = [0.9 * VDD, 0.9 * VDD, 0.9 * VDD, VDD]
+    restore = keeper._restore(time, node, VDD, rise, rise + 2e-9, 0.9 * VDD)
+    assert restore == pytest.approx(1.5, abs=0.01)
+
+
 def test_floor_above_the_restore_level_restores_at_once():
     assert _figures(floor=0.96)["prestop2_1_restore_ns"] == 0.0
 
