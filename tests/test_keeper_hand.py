@@ -519,11 +519,11 @@ def compared(floor, hand):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "misses: the keeper-less bench gives 1.0916 VDD at a01b10 and the hand estimate is 0.8331 "
-    "VDD (x 2.876 fF at 1.000 VDD, n3 0.874 fF and n4 0.535 fF at 0.493 VDD, thresholds "
-    "0.912 V of xmna0_1_f0 and 0.915 V of xmnb0_n_1_f0), 31.0% apart. The bench takes its "
-    "floor from the middle of the PRE edge, while PRE feedthrough lifts the floating node to "
-    "1.15 VDD, so its figure is above VDD."))
+    "misses: the keeper-less bench gives 0.9809 VDD at a01b10 (tt) and the hand estimate is "
+    "0.8167 VDD (x 4.571 fF at VDD, n3 1.245 fF and n4 1.338 fF at 0.49 VDD, thresholds 0.912 V "
+    "of xmna0_1_f0 and 0.915 V of xmnb0_n_1_f0), 20.1% apart. The estimate lets the node share "
+    "its charge fully with nets at VDD less one threshold, but a device whose source sits one "
+    "threshold below its gate barely conducts, so the node keeps most of its charge."))
 def test_floor_without_keeper_matches_hand_estimate(bench, hand):
     floor, _ = bench
     difference = apart(hand.floor, floor)
@@ -531,8 +531,8 @@ def test_floor_without_keeper_matches_hand_estimate(bench, hand):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "misses: the keeper-less bench droop is -0.0916 VDD at a01b10, a rise, against a hand "
-    "droop of 0.1669 VDD. PRE feedthrough lifts the floating node above VDD in evaluation."))
+    "misses: the keeper-less bench droop is 0.0191 VDD at a01b10 (tt) against a hand droop of "
+    "0.1833 VDD, 9.6 times larger, for the reason of the floor comparison above"))
 def test_droop_without_keeper_within_a_factor_of_hand_droop(bench, hand):
     floor, _ = bench
     droop, hand_droop = 1 - floor, 1 - hand.floor
@@ -546,9 +546,6 @@ def test_bench_vector_leaves_the_node_high(bench):
     assert leaves_high(data)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "misses: the keeper-less floor is 1.0916 VDD at a01b10, taken at the middle of the PRE "
-    "edge while feedthrough lifts the floating node"))
 def test_bench_floor_is_below_the_supply(bench):
     floor, data = bench
     assert 0 < floor < 1, f"{floor:.4f} VDD at {domino.label(data)}"
