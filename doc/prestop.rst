@@ -20,14 +20,21 @@ and as structural Verilog (``cells/prelix__prestop2_1.v``) by
 ``python -m prelix.prestop``.
 
 Each cell holds a precharge pfet from VPWR to its node, an nfet network from
-the node to VGND with EQIN as its top device, a keeper and a static output
+the node to VGND with EQIN as its foot device, a keeper and a static output
 inverter. The keeper is a weak inverter from the output back to the node,
-with both devices 1.0 um long. There is no foot device and no pfet below
-EQIN, so with PRE and EQIN low no data vector joins VPWR to VGND. While PRE
-is low every node is precharged and every output is low. While PRE is high
-an output rises once its network conducts, and it stays high until PRE falls.
-The first unit of a chain has EQIN tied to PRE, and each later unit takes the
-EQOUT of the unit above.
+with both devices 1.0 um long. There is no other foot and no pfet on an
+internal net, so with PRE and EQIN low no data vector joins VPWR to VGND.
+While PRE is low every node is precharged and every output is low. While PRE
+is high an output rises once its network conducts, and it stays high until
+PRE falls. The first unit of a chain has EQIN tied to PRE, and each later
+unit takes the EQOUT of the unit above.
+
+Data is set during precharge, and every net that a data vector joins to the
+node is charged with it, to about VDD less one threshold, before PRE rises.
+When EQIN rises and the function is false, the node shares charge only with
+nets near its own level, so charge sharing does not limit the stack width,
+which becomes a plain trade of delay against area. The price is a data setup
+time against PRE rising (section 5).
 
 The cells are listed in the following table. A network is written with & in
 series and | in parallel, read from the node down to VGND.
@@ -41,18 +48,20 @@ series and | in parallel, read from the node down to VGND.
      - Network
    * - ``prelix__prestop2_gt_1``
      - GT
-     - EQIN & (A1 & B1_N | A0 & B0_N & (A1 & B1 | B1_N & A1_N))
+     - (A1 & B1_N | A0 & B0_N & (A1 & B1 | B1_N & A1_N)) & EQIN
    * - ``prelix__prestop2_lt_1``
      - LT
-     - EQIN & (B1 & A1_N | B0 & A0_N & (B1 & A1 | A1_N & B1_N))
+     - (B1 & A1_N | B0 & A0_N & (B1 & A1 | A1_N & B1_N)) & EQIN
    * - ``prelix__cmp2_eq_1``
      - EQOUT
-     - EQIN & (A1 & B1 | A1_N & B1_N) & (A0 & B0 | A0_N & B0_N)
+     - (A1 & B1 | A1_N & B1_N) & (A0 & B0 | A0_N & B0_N) & EQIN
 
-The order below EQIN is chosen to join the fewest device terminals to the
-node in any vector that leaves it high: 8 in GT and LT and 11 in EQOUT,
-against 13 in the order in which the functions are usually written. LT is
-GT with A and B exchanged.
+The generator refuses a network whose last series factor is not EQIN, or
+that uses EQIN anywhere else. In the order above EQIN, the xnor pair of GT
+and LT sits next to the foot, so one false vector grounds every net that a
+vector under test joins to the node (section 4). With the pair next to the
+node, A = 00 and B = 00 would join a net that only a true vector grounds.
+LT is GT with A and B exchanged.
 
 2. Pins and Function
 ====================
@@ -127,10 +136,10 @@ after table 3 of the same paper. During precharge all outputs are low.
      - 0
      - 0
 
-A1, A0, B1 and B0 must be stable from before PRE rises until PRE falls.
-The complements are made inside the unit, so a data edge during evaluation
-is not monotonic at the cells' pins, and a discharged node cannot recharge
-(section 7).
+A1, A0, B1 and B0 must be stable from the data setup time before PRE rises
+(50 ps, section 5) until PRE falls. The complements are made inside the unit,
+so a data edge during evaluation is not monotonic at the cells' pins, and a
+discharged node cannot recharge (section 7).
 
 The behavioural models in ``verilog/`` are written from the networks by
 ``python -m prelix.views.domino``. Each cell's model sets its output while
@@ -141,7 +150,7 @@ values, and the unit's model does the same with A > B, A < B and A = B.
 ==========
 
 The widths come from ``cells/sizes.toml`` and are listed in the following
-table, in um. Every stack device is one finger.
+table, in um, as fingers times width over length.
 
 .. list-table::
    :header-rows: 1
@@ -152,12 +161,16 @@ table, in um. Every stack device is one finger.
      - EQOUT
      - Model
    * - Precharge pfet
-     - 4 x 0.55 / 0.15
-     - 4 x 0.55 / 0.15
+     - 7 x 0.55 / 0.15
+     - 6 x 0.55 / 0.15
      - pfet_01v8_hvt
-   * - Network nfets (9 a cell)
-     - 0.42 / 0.15
-     - 0.42 / 0.15
+   * - Data nfets (8 a cell)
+     - 2 x 0.42 / 0.15
+     - 2 x 0.42 / 0.15
+     - nfet_01v8
+   * - EQIN foot nfet
+     - 6 x 0.42 / 0.15
+     - 4 x 0.42 / 0.15
      - nfet_01v8
    * - Keeper pfet
      - 0.42 / 1.0
@@ -172,19 +185,76 @@ table, in um. Every stack device is one finger.
      - 2 x 0.42 / 0.15
      - nfet_01v8
    * - Output pfet
-     - 4 x 0.55 / 0.15
-     - 5 x 0.55 / 0.15
+     - 6 x 0.55 / 0.15
+     - 6 x 0.55 / 0.15
      - pfet_01v8_hvt
 
-One 0.42 um finger a stack device is the widest that keeps the keeper floor
-above 0.75 VDD. In exploratory runs of the delay and keeper benches at ss on
-2026-12-20 (their scripts were not kept), two fingers a device gave 294 to
-365 ps for the PRE-rising arc with three to six precharge fingers, but a
-floor of 0.41 to 0.58 VDD, because the node's own capacitance does not grow
-with the diffusion it shares (design review, finding B1). The precharge pfet of four fingers wins against an enabled
-network when EQIN falls late in the chain (finding R4). EQOUT drives the
-next unit's EQIN, and its larger output inverter also lifts its node's
-floor, which is the lowest of the three.
+The widths were chosen from a sweep of 30 candidates on the schematics
+(2026-12-20), run with a copy of the delay bench that holds only the unit's
+fixtures and with a contention and precharge deck of its own. Its scripts
+are not in the repository, and the chosen widths were measured again by the
+benches of section 4 (section 5). Some of its candidates are listed in the
+following table, as data, foot, precharge, output n and output p fingers,
+with the N and P finger count of each cell and the worst delay, contention
+and precharge after discharge at tt and ss, in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 12 16 14 14
+
+   * - GT, LT
+     - EQOUT
+     - N / P
+     - Delay
+     - Contention
+     - Precharge
+   * - 1/1/4/1/4
+     - 1/1/4/2/5
+     - 11 / 9
+     - 342 / none
+     - 411 / 730
+     - 215 / 313
+   * - 2/2/6/1/6
+     - 2/2/6/1/6
+     - 20 / 13
+     - 239 / 430
+     - 292 / 505
+     - 230 / 332
+   * - 2/4/7/1/5
+     - 2/4/7/1/5
+     - 22 / 13
+     - 223 / 398
+     - 282 / 482
+     - 214 / 311
+   * - 2/6/7/1/6
+     - 2/4/6/2/6
+     - 24 / 14
+     - 215 / 388
+     - 265 / 459
+     - 224 / 326
+   * - 3/8/8/2/6
+     - 3/8/8/2/6
+     - 35 / 15
+     - 190 / 339
+     - 241 / 411
+     - 187 / 251
+
+The first row is the one-finger stack that kept the floor while EQIN was on
+top. With EQIN at the foot it is too slow for a chain of four units to
+ripple at ss, so the delay bench's chain arcs find no edge. The fourth row
+is the one chosen. It meets every bound with 12 ps to spare at ss, and only
+the last row, with three fingers a data device, reaches 350 ps at ss, at
+eleven more N fingers a cell. The worst arc is PRE rising through a
+five-high path (LT at A = 10, B = 11, and EQOUT at A = 00, B = 00). A wider
+foot helps up to about six fingers (four, six and eight gave 390, 383 and
+386 ps at ss), while more precharge or output pfet fingers only load the
+node. Two output nfets in EQOUT pull its output down while EQIN is still
+high in the chain, at 10 to 20 ps of its rising arc.
+
+``make estimate`` runs the stick step's read, group, order and place stages
+on the three cells and prints the least placed width. N and P columns do not
+share x positions in a domino cell, so GT and LT need about 38 columns and
+EQOUT about 36 (section 6).
 
 4. Testbenches
 ==============
@@ -205,7 +275,10 @@ drawn. The benches are listed in the following table.
      - For each of the 16 data vectors, the cell whose output rises: PRE rising with EQIN tied to it, EQIN rising 0.5 ns after PRE, and PRE falling with EQIN falling as a chain of four units drives it (unit 4, the latest EQIN). 50 ps input slew, 10 fF on every output, 50% to 50%. Worst over all.
    * - ``keeper``
      - ``benches/keeper.sp``
-     - Each cell alone. Every vector that leaves the node high (10 for GT and LT, 12 for EQOUT), each after the discharges that ground every net it joins to the node in any series order (one for GT and LT, two for EQOUT). Lowest node, highest output and restore to 0.95 VDD. Then every vector that discharges the node, against a full keeper (to 0.9 VDD at the output), with PRE falling 1 ns before EQIN (output fall).
+     - Each cell alone. Every vector that leaves the node high (10 for GT and LT, 12 for EQOUT), each after a false set-up vector that grounds through the foot every net it joins to the node, with EQIN high into the precharge. The vector under test arrives at the stated setup time before PRE rises. Lowest node over evaluation, highest output from the vector's arrival, and restore to 0.95 VDD. Then every vector that discharges the node, against a full keeper (to 0.9 VDD at the output), with PRE falling 1 ns before EQIN (output fall). Last, the noise pulse.
+   * - ``setup``
+     - ``benches/setup.sp``
+     - For each cell and each setup time of 0, 25, 50, 100, 150 and 200 ps, a whole unit through that cell's set-up and test vectors, its own inverters making the complements and EQIN rising with PRE. A time passes when every output is right and the node holds 0.75 VDD in every test cycle. The figure is the least time that passes with every longer time passing.
    * - ``logic``
      - ``benches/logic.sp``
      - The unit over the 16 data vectors with EQIN high and low, data moving only while PRE is low, sampled at the end of each phase against the unit's Verilog model in Icarus Verilog.
@@ -213,23 +286,36 @@ drawn. The benches are listed in the following table.
      - ``benches/leakage.sp``
      - PRE and EQIN low, the 16 data vectors, supply current at the operating point against the same unit with its networks removed.
 
-A keeper run fails when a net joined to the node is above 0.1 VDD as EQIN
-rises, because the vector would then share less charge than it should. The
-data of the vector under test is applied during the last discharge, once the
-node is low: set during precharge, its edges coupled the floating nets up by
-0.13 VDD at tt.
+A keeper run fails when a net that the vector under test joins to the node
+is above 0.1 VDD as the vector arrives, because it would then share less
+charge than it should. A vector that makes the function true cannot set up
+that case, because it joins every net it discharges to the node, which
+recharges them in the next precharge (design review, finding E1). The
+set-up vector of every GT and LT test is A = 00, B = 00. No one false vector
+grounds both branches of EQOUT's upper xnor pair, so EQOUT takes one of
+four (A = 10, B = 00, A = 00, B = 10, A = 11, B = 01 and A = 01, B = 11),
+each grounding the branch that its test vector joins.
+
+With EQIN at the foot a deleted keeper still passes the floor row, and
+leakage alone takes an unkept node below 0.75 VDD only after about 90 us
+(finding E2). The noise row therefore evaluates, in each cell, the vector
+and the one data pin whose pulse alone opens the longest path to VGND: GT at
+A = 00, B = 00 with A0, LT at the same vector with B0, and EQOUT at A = 00,
+B = 01 with A0. The pulse rises to 0.65 VDD in 20 ps, stays there for
+100 ps and falls in 20 ps, 1 ns after EQIN rises. It must take the node
+below 0.95 VDD, or the run fails, and the node must be back at 0.95 VDD
+within 10 ns. Without a keeper it never comes back.
 
 5. Figures
 ==========
 
 The figures below were measured on the schematics (the three cells and the
-unit netlist, with the ``signoff extract`` netlist of ``prelix__inv_1``) by
-``signoff run`` in the run of ``.ci/run`` on a clean clone at commit
-04a7744 (2026-12-20), which gave the same figures as an earlier
-``signoff sim signoff/prelix.toml delay keeper logic leakage`` at the widths
-of commit 7be37f4. The per-arc and per-cell figures come from the run logs
-of the same benches. The bounds in the first rows
-are the specification's, and the last three rows are the project's own.
+unit netlist, with the schematic of ``prelix__inv_1``) by
+``signoff sim signoff/prelix.toml delay keeper setup leakage logic
+--schematic`` at each corner, at commit e98fa4d (2026-12-20). The per-arc
+figures come from the run logs of the same benches. The bounds of the first
+rows are the specification's, and the rows from leakage down are the
+project's own.
 
 .. list-table::
    :header-rows: 1
@@ -241,53 +327,48 @@ are the specification's, and the last three rows are the project's own.
      - Bound (tt, ss)
      - Met
    * - Worst delay, PRE or EQIN to any output (ps)
-     - 298
-     - 548
+     - 215
+     - 388
      - 250, 400
-     - no
+     - yes
    * - PRE rising, EQIN tied (ps)
-     - 298
-     - 548
+     - 215
+     - 388
      -
      -
    * - EQIN rising (ps)
-     - 281
-     - 515
+     - 205
+     - 371
      -
      -
    * - PRE falling, chain EQIN (ps)
-     - 189
-     - 282
+     - 213
+     - 314
      -
      -
    * - Keeper floor (VDD)
-     - 0.799
-     - 0.833
+     - 0.917
+     - 0.877
      - at least 0.75
      - yes
    * - Highest output in sharing (VDD)
-     - 0.0021
-     - 0.0019
+     - 0.0079
+     - 0.0111
      - at most 0.1
      - yes
    * - Restore to 0.95 VDD (ns)
-     - 0.58
-     - 0.86
+     - 0.37
+     - 0.82
      - at most 10
      - yes
    * - Contention, EQIN to 0.9 VDD (ps)
-     - 367
-     - 655
+     - 268
+     - 463
      - 500, 800
      - yes
-   * - Precharge after discharge (ps)
-     - 203
-     - 302
-     - 250, 400
-     - yes
    * - Leakage against networks cut (ratio)
-     - 1.09
-     - 1.08
+     - 2.01
+     - 2.05
      - at most 100
      - yes
    * - Logic errors
@@ -295,13 +376,43 @@ are the specification's, and the last three rows are the project's own.
      - 0
      - 0
      - yes
+   * - Precharge after discharge (ps)
+     - 224
+     - 329
+     - 250, 400
+     - yes
+   * - Noise, lowest node (VDD)
+     - 0.598
+     - 0.818
+     - below 0.95
+     - yes
+   * - Noise, restore to 0.95 VDD (ns)
+     - 0.90
+     - 0.79
+     - at most 10
+     - yes
+   * - Data setup time to PRE rising (ps)
+     - 25
+     - 0
+     - at most 50
+     - yes
 
-The worst delay is the EQOUT cell's PRE-rising arc through its five-high
-stack (548 ps at ss). The GT and LT arcs through their five-high paths take
-490 to 498 ps at ss, and through the three-high side branch 326 to 342 ps. The
-floor is lowest in the EQOUT cell (vector A = 11, B = 10). With the GT
-cell's keeper removed (the ``keeper_deleted`` fault of ``signoff run``) its
-floor falls to 0.59 VDD at tt.
+The stated data setup time is 50 ps, and the keeper bench applies every
+vector under test that long before PRE rises. The setup bench finds every
+output right and every node above 0.75 VDD down to 25 ps at tt and down to
+0 ps at ss. At 0 ps and tt the nodes fell to 0.715 VDD (LT, A = 11, B = 11)
+and 0.730 VDD (GT), because the nets joined to the node had no time to
+charge before evaluation. The floor of the keeper bench is lowest in EQOUT
+at A = 10, B = 11 (0.877 VDD at ss), where the 50 ps setup leaves three
+joined nets partly charged.
+
+The worst delay at tt and ss is the PRE-rising arc, through LT's five-high
+path at tt and EQOUT's at ss (388 ps, against 383 ps for LT). The schematics
+leave 35 ps at tt and 12 ps at ss for the parasitics of layout. The aim of
+220 ps at tt and 350 ps at ss, which would leave 30 and 50 ps, is met at tt
+only. With the GT cell's keeper removed
+(the ``keeper_deleted`` fault of ``signoff run``) the noise pulse takes its
+node to 0.56 VDD at tt and 0.90 VDD at ss, and the node does not come back.
 
 6. Sign-off
 ===========
@@ -309,18 +420,49 @@ floor falls to 0.59 VDD at tt.
 The three cells have no layout yet, so ``signoff run`` judges every row of
 the unit on the schematics in an item ``ROW/schematic``, and lists each row
 itself, and the drawn and timing checks of the three cells, in
-``signoff/pending``. Because the ``delay`` bench now also holds these cells,
-its rows of the other cells are open for the same reason. The delay rows of
-the unit miss their bound on the schematics and are listed with their
-figures. The ``keeper_deleted`` fault (``tests/faults/keeper_deleted.patch``)
-generates the GT cell without its keeper, and ``signoff run`` must find the
-keeper floor row failing.
+``signoff/pending``. Because the ``delay`` bench also holds these cells, its
+rows of the other cells are open for the same reason. The
+``keeper_deleted`` fault (``tests/faults/keeper_deleted.patch``) generates
+the GT cell without its keeper, and ``signoff run`` must find the noise row
+failing.
+
+The widths put the cells well past the 13 sites that their layout is to
+fit. ``make estimate`` gives the least placed width of each cell from the
+stick step's columns, listed in the following table at the widths of
+section 3. The router can need one site more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Cell
+     - N columns
+     - P columns
+     - Width (um)
+     - Sites
+   * - ``prelix__prestop2_gt_1``
+     - ESTIMATE_GT_N
+     - ESTIMATE_GT_P
+     - ESTIMATE_GT_UM
+     - ESTIMATE_GT_SITES
+   * - ``prelix__prestop2_lt_1``
+     - ESTIMATE_LT_N
+     - ESTIMATE_LT_P
+     - ESTIMATE_LT_UM
+     - ESTIMATE_LT_SITES
+   * - ``prelix__cmp2_eq_1``
+     - ESTIMATE_EQ_N
+     - ESTIMATE_EQ_P
+     - ESTIMATE_EQ_UM
+     - ESTIMATE_EQ_SITES
 
 7. Special Cases
 ================
 
 With EQIN high and PRE low the precharge pfets fight an enabled network, as
-they do in every unit of a chain until the unit above has precharged. The
+they do in every unit of a chain until the unit above has precharged, and
+the set-up vectors of the keeper bench hold EQIN high 1 ns into the
+precharge for the same reason. The
 output still falls within the bound (the chain arc of section 5), and the
 ``logic`` bench reads every output low at the end of such a precharge.
 

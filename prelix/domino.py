@@ -272,23 +272,6 @@ def label(data):
     return f"a{data['A1']}{data['A0']}b{data['B1']}{data['B0']}"
 
 
-def orders(tree):
-    """Every tree with the same function, series factors in any order above EQIN."""
-    kind, body = tree
-    if kind == "pin":
-        yield tree
-        return
-    if kind == "parallel":
-        for parts in itertools.product(*(list(orders(part)) for part in body)):
-            yield ("parallel", list(parts))
-        return
-    fixed = [body[-1]] if body[-1] == ("pin", FOOT) else []
-    rest = body[:len(body) - len(fixed)]
-    for permutation in itertools.permutations(rest):
-        for parts in itertools.product(*(list(orders(part)) for part in permutation)):
-            yield ("series", list(parts) + fixed)
-
-
 def keeper_plan(network_text):
     """[(test vector, [set-up vectors])] for every vector that leaves the node high.
 

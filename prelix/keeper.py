@@ -77,7 +77,7 @@ class Cycle:
         return self.at(event) + RAMP_NS / 2
 
 
-def test_timing(setup=SETUP_NS):
+def timing_under_test(setup=SETUP_NS):
     """Times of a test cycle whose vector arrives SETUP ns before PRE rises."""
     if not 0 <= setup <= TEST_PRE_RISE_NS - SET_UP["data"]:
         raise KeeperError(f"setup time {setup} ns is outside 0 to "
@@ -86,11 +86,9 @@ def test_timing(setup=SETUP_NS):
 
 
 def noise_vector(network):
-    """(data, pin): a vector that leaves the node high and the one dual-rail
-    pin whose pulse alone opens a path to VGND, the path as long as any.
-
-    The longest path is the weakest, so a pulse that takes the node below
-    the restore level there does so on every path of the same height.
+    """(data, pin) of the noise cycle: a vector that leaves the node high,
+    and the one dual-rail pin whose pulse alone then opens the longest path
+    to VGND, which is the weakest.
     """
     tree = domino.parse(network)
     devices = domino.devices(tree)
@@ -109,7 +107,7 @@ def noise_vector(network):
 
 
 def _path(devices, state):
-    """Devices on the shortest conducting path from the node to VGND."""
+    """Number of devices on the shortest conducting path from the node to VGND."""
     reached, frontier, steps = {domino.DYNAMIC}, {domino.DYNAMIC}, 0
     while frontier:
         if domino.GROUND in frontier:
@@ -127,7 +125,7 @@ def schedule(network, setup=SETUP_NS, kinds=("test", "contention", "noise")):
     true vector against the keeper, then the noise pulse."""
     tree = domino.parse(network)
     cycles, start = [], 0.0
-    timing = test_timing(setup)
+    timing = timing_under_test(setup)
 
     def add(kind, data, times, pin=None):
         nonlocal start

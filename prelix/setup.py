@@ -38,10 +38,10 @@ class SetupError(Exception):
 # Schedule
 # ------------------------------------------------------------------------------
 
-def test_timing(setup_ns):
+def timing_under_test(setup_ns):
     """keeper's test cycle for SETUP_NS, with a short evaluation."""
     try:
-        timing = keeper.test_timing(setup_ns)
+        timing = keeper.timing_under_test(setup_ns)
     except keeper.KeeperError as error:
         raise SetupError(str(error)) from None
     tail = keeper.TEST["length"] - keeper.TEST["eqin_fall"]
@@ -58,7 +58,7 @@ def cycles(network, setup_ps):
         plan = keeper.schedule(network, setup=setup_ns, kinds=("test",))
     except keeper.KeeperError as error:
         raise SetupError(str(error)) from None
-    timing = test_timing(setup_ns)
+    timing = timing_under_test(setup_ns)
     found, start = [], 0.0
     for cycle in plan:
         times = timing if cycle.kind == "test" else cycle.timing

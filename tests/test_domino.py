@@ -79,17 +79,6 @@ def test_longest_stack_is_five():
     assert domino.longest_stack(domino.parse(EQ)) == 5
 
 
-def test_orders_keep_eqin_at_the_foot_and_the_function():
-    tree = domino.parse(GT)
-    orders = list(domino.orders(tree))
-    assert len(orders) == 48
-    for order in orders:
-        assert domino.devices(order)[-1].pin == "EQIN"
-        for data in domino.data_vectors():
-            state = {**domino.rails(data), "EQIN": 1}
-            assert domino.value(order, state) == domino.value(tree, state)
-
-
 # ------------------------------------------------------------------------------
 # Switch level
 # ------------------------------------------------------------------------------

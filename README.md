@@ -24,8 +24,8 @@ unit's benches of section 7), `make models` (the pre-stop models), `make size`
 and `make agree` (the sizing loop and its check, section 6), `make views`
 (copies the rebuilt schematics, LEF, Liberty, Verilog and generated benches
 over the committed ones), `make block` (the routed block of section 8),
-`make signoff` and `make compare` (area, delay and energy against the kit's
-cells).
+`make signoff`, `make compare` (area, delay and energy against the kit's
+cells) and `make estimate` (the least placed width of the pre-stop cells).
 
 ## 2. Tools
 
@@ -56,7 +56,7 @@ built yet, so it is empty only when the library is complete.
 | `prelix/netlist/`  | Hdl21 cell generators, writing `build/cells/NAME.spice`      |
 | `prelix/domino.py` | Networks of the dynamic cells: parsing, devices, switch-level vectors |
 | `prelix/prestop.py` | Pre-stop unit netlist (SPICE and Verilog) and its delay bench part |
-| `prelix/keeper.py`, `prelix/unitlogic.py`, `prelix/leakage.py` | Writers and measures of the keeper, logic and leakage benches |
+| `prelix/keeper.py`, `prelix/setup.py`, `prelix/unitlogic.py`, `prelix/leakage.py` | Writers and measures of the keeper, setup, logic and leakage benches |
 | `prelix/stick/`   | Stick step in stages: read, group, order, place, route, write; `build.py` drives them |
 | `prelix/char/`     | Characteriser: one ngspice session a cell and corner, on the `signoff extract` netlist |
 | `prelix/views/`    | LEF, Liberty and Verilog writers; `domino.py` writes the pre-stop models |
@@ -66,7 +66,7 @@ built yet, so it is empty only when the library is complete.
 | `prelix/agree.py`  | Agreement check of the loop's chosen candidate               |
 | `prelix/block.py`  | Block input, platform and function checks                    |
 | `block/`           | Block netlist, constraints and flow settings; `block/platform/` is the flow platform |
-| `benches/`         | Benches `delay`, `driven` (generated), `tie`, `internal` (internal energy), and the pre-stop unit's `prestop2_1_delay.sp`, `keeper`, `logic` and `leakage` (generated) |
+| `benches/`         | Benches `delay`, `driven` (generated), `tie`, `internal` (internal energy), and the pre-stop unit's `prestop2_1_delay.sp`, `keeper`, `setup`, `logic` and `leakage` (generated) |
 | `cells/`           | Committed schematics (generated) and `sizes.toml`, the chosen widths |
 | `lef/`, `lib/`, `verilog/` | Committed views (generated)                          |
 | `signoff/`         | `prelix.toml`, the locked `prelix.limits.toml`, `cases.toml` (test cases), `checks.toml` (second simulations), `pending` |
@@ -288,19 +288,23 @@ The pre-stop comparator unit `prelix__prestop2_1` is built on its schematics:
 three footless domino cells (`prelix__prestop2_gt_1`, `prelix__prestop2_lt_1`
 and `prelix__cmp2_eq_1`) generated from network expressions in
 `cells/sizes.toml`, and the unit as a SPICE subcircuit and structural Verilog
-of those cells and four `prelix__inv_1` (`cells/prelix__prestop2_1.*`). The
-cells are not drawn yet. Their behavioural models are in `verilog/`. Four
-benches run in `signoff run`: the unit's delay arcs inside the `delay` bench,
-`keeper` (charge-sharing floor, output, restore, contention and precharge
-after a discharge), `logic` (32 vectors against the unit's model) and
-`leakage` (PRE and EQIN low). The sign-off judges the unit's rows on the
-schematics in the items `ROW/schematic`. The keeper rows and the project's
-own rows are met there, and the delay rows miss their bound (298 ps at tt and
-548 ps at ss against 250 and 400 ps), because one finger a stack device is
-needed to keep the keeper floor. The figures, with the run that made them,
-are in the Prelix Pre-Stop Comparator datasheet (`doc/prestop.rst`). The
-fault `keeper_deleted` generates the GT cell without its keeper, and
-`signoff run` finds the floor row failing (0.59 VDD at tt).
+of those cells and four `prelix__inv_1` (`cells/prelix__prestop2_1.*`). EQIN
+is the foot of every stack, so the nets that a data vector joins to the node
+charge with it during precharge and charge sharing no longer limits the stack
+width. The cells are not drawn yet. Their behavioural models are in
+`verilog/`. Five benches run in `signoff run`: the unit's delay arcs inside
+the `delay` bench, `keeper` (floor after a false set-up vector, output,
+restore, noise pulse, contention and precharge after a discharge), `setup`
+(data setup time against PRE rising), `logic` (32 vectors against the
+unit's model) and `leakage` (PRE and EQIN low). The sign-off judges the
+unit's rows on the schematics in the items `ROW/schematic`, and every row is
+met there at tt and ss, the delay at 215 ps (tt) and 388 ps (ss) against 250
+and 400 ps. The stated data setup time is 50 ps. The figures, with the run
+that made them, are in the Prelix Pre-Stop Comparator datasheet
+(`doc/prestop.rst`). The fault `keeper_deleted` generates the GT cell
+without its keeper, and `signoff run` finds the noise row failing, because
+the node that the pulse takes low never comes back. `make estimate` prints
+each cell's least placed width from the stick step's columns.
 
 ## 8. Routed block
 
