@@ -503,7 +503,7 @@ loop and wait for its own change.
      - Without the keeper the floor in the sequence of E1 was 0.924 VDD, and leakage took the node below 0.75 VDD only after about 90 us at ss.
      - Medium
      - A noise row: a stated pulse on a data input takes the node below 0.95 VDD during evaluation, and the node must be back at 0.95 VDD within 10 ns. The keeper fault names that row.
-     - Built. The ``keeper`` bench pulses the data pin that alone opens the longest path (0.65 VDD, 100 ps flat, 20 ps edges), row ``prestop2_1_noise_restore``. The ``keeper_deleted`` fault of ``signoff run`` fails that row, because the node never comes back, and ``tests/test_keeper.py::test_node_that_never_comes_back_after_the_pulse_gives_no_value`` holds the measure.
+     - Built. The ``keeper`` bench pulses the data pin that alone opens the longest path (0.65 VDD, 100 ps flat, 20 ps edges), row ``prestop2_1_noise_restore``. The ``keeper_deleted`` fault of ``signoff run`` fails that row, because the node never comes back, ``tests/test_keeper_fault.py`` applies the patch to a copy and finds the row failing at tt and ss, and ``tests/test_keeper.py::test_node_that_never_comes_back_after_the_pulse_gives_no_value`` holds the measure.
    * - E3. The choice rule for out-of-reach bounds keeps a candidate that fails a row the loop met
      - Over the inv_1 grid, n 2 x 0.36 p 2 x 0.50 was within 1% of the least worst figure with less gate width and was kept, although its tt delay ratio was 1.046 and another size met that row.
      - High
