@@ -181,7 +181,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: pytest cells benches cases lib block size-check signoff compare compare-check over-bound pending
+test: pytest cells benches estimate cases lib block size-check signoff compare compare-check over-bound pending
 
 clean:
 	rm -rf build

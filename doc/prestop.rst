@@ -251,10 +251,9 @@ foot helps up to about six fingers (four, six and eight gave 390, 383 and
 node. Two output nfets in EQOUT pull its output down while EQIN is still
 high in the chain, at 10 to 20 ps of its rising arc.
 
-``make estimate`` runs the stick step's read, group, order and place stages
-on the three cells and prints the least placed width. N and P columns do not
-share x positions in a domino cell, so GT and LT need about 38 columns and
-EQOUT about 36 (section 6).
+Every finger is a gate column, and only the N and P fingers of the output
+inverter and of the keeper share columns, so GT and LT hold 36 columns and
+EQOUT 34, against 12 at one finger a device (section 6).
 
 4. Testbenches
 ==============
@@ -427,9 +426,13 @@ the GT cell without its keeper, and ``signoff run`` must find the noise row
 failing.
 
 The widths put the cells well past the 13 sites that their layout is to
-fit. ``make estimate`` gives the least placed width of each cell from the
-stick step's columns, listed in the following table at the widths of
-section 3. The router can need one site more.
+fit. ``make estimate`` runs the stick step's read, group, order and place
+stages and prints the least placed width, which the router can only widen.
+The exact order search is run on cells of up to 24 fingers, because it grew
+past 7 GB on the 38 fingers of GT. A larger cell is placed with one finger a
+device, and each further column adds the shared gate pitch of 0.36 um, which
+is again a lower bound. The estimates at the widths of section 3 are listed
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -441,20 +444,20 @@ section 3. The router can need one site more.
      - Width (um)
      - Sites
    * - ``prelix__prestop2_gt_1``
-     - ESTIMATE_GT_N
-     - ESTIMATE_GT_P
-     - ESTIMATE_GT_UM
-     - ESTIMATE_GT_SITES
+     - 24
+     - 14
+     - 16.00
+     - at least 35
    * - ``prelix__prestop2_lt_1``
-     - ESTIMATE_LT_N
-     - ESTIMATE_LT_P
-     - ESTIMATE_LT_UM
-     - ESTIMATE_LT_SITES
+     - 24
+     - 14
+     - 16.00
+     - at least 35
    * - ``prelix__cmp2_eq_1``
-     - ESTIMATE_EQ_N
-     - ESTIMATE_EQ_P
-     - ESTIMATE_EQ_UM
-     - ESTIMATE_EQ_SITES
+     - 23
+     - 13
+     - 14.92
+     - at least 33
 
 7. Special Cases
 ================

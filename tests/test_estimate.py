@@ -117,3 +117,54 @@ def test_one_failed_cell_fails_the_run(capsys):
     assert out.splitlines() == ["nor3: 3 N columns, 3 P columns, 1.84 um, 4 sites"]
     assert code and "1 of 2 cells not estimated" in str(code)
     assert "nor2: cannot read schematic" in err
+
+
+# ------------------------------------------------------------------------------
+# Bound for cells past the search limit
+# ------------------------------------------------------------------------------
+
+def _fingers_case():
+    return read.read(CASES / "stick_nand2_fingers.spice", "nand2_fingers")
+
+
+def test_columns_share_a_gate_pair():
+    # two fingers of each of the four devices: A and B each take two columns
+    # shared by their N and P fingers
+    assert estimate.columns(_fingers_case().fingers) == (4, 4, 4)
+
+
+def test_columns_of_unequal_pair_take_the_larger_count():
+    schematic = read.read(CASES / "domino_node.spice", "domino_node")
+    n_columns, p_columns, distinct = estimate.columns(schematic.fingers)
+    assert (n_columns, p_columns) == (7, 3)
+    # OUT gates the keeper pair, X the output pair; the other columns stand alone
+    assert distinct == 7 + 3 - 2
+
+
+def test_first_fingers_keeps_one_a_device():
+    single = estimate.first_fingers(_fingers_case())
+    assert sorted(finger.device for finger in single.fingers) == sorted(
+        {finger.device for finger in _fingers_case().fingers})
+
+
+@pytest.mark.parametrize("limit", [7, 4])
+def test_bound_never_exceeds_the_exact_estimate(limit):
+    schematic = _fingers_case()
+    exact = estimate.estimate(schematic)
+    found = estimate.estimate(schematic, limit=limit)
+    assert found.bound and not exact.bound
+    assert found.width <= exact.width + 1e-9
+    assert found.sites <= exact.sites
+    assert "at least" in found.line()
+
+
+def test_limit_just_reached_runs_the_exact_search():
+    schematic = _fingers_case()
+    assert not estimate.estimate(schematic, limit=len(schematic.fingers)).bound
+    assert estimate.estimate(schematic, limit=len(schematic.fingers) - 1).bound
+
+
+def test_cell_of_too_many_devices_fails():
+    schematic = _fingers_case()
+    with pytest.raises(place.PlaceError, match="more than the 3 fingers"):
+        estimate.estimate(schematic, limit=3)
