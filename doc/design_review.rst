@@ -49,7 +49,7 @@ the cover of each, are listed in the following table.
      - With only !B0 off, a stick order that puts !B0 next to the dynamic node leaves the node at 0.998 VDD without a keeper, so a deleted keeper passes every keeper row.
      - Medium
      - The keeper bench reads the drawn order of the longest stack from the extracted netlist and builds its vector from it, and L3 then moved EQIN to the top of the stack (Prelix Architecture, sections 5.1 and 5.3).
-     - The ``keeper`` bench runs every vector that leaves each node high, after discharges chosen to ground its nets in every series order below EQIN (``prelix.domino.keeper_plan``), so no drawn order hides the sharing. It runs on the schematics now and on the extracted cells once they are drawn (rows ``prestop2_1_keeper_*`` in ``signoff/pending``).
+     - The ``keeper`` bench runs every vector that leaves each node high, after a false set-up vector chosen on the series order that the generator writes (``prelix.domino.keeper_plan``). The stick step draws that order, because it cannot reorder series devices without changing the nets, and LVS holds the layout to it. With EQIN at the foot, an order whose joined nets no false vector grounds is refused by the plan (``tests/test_domino.py::test_order_with_nets_no_false_vector_grounds_is_refused``). It runs on the schematics now and on the extracted cells once they are drawn (rows ``prestop2_1_keeper_*`` in ``signoff/pending``).
    * - O4. A gate pitch of 0.46 um costs a site on fingered cells
      - licon.11 for standard-cell gates is 0.05 um, and the kit's nand2_1 places contacted gates 0.42 um apart. A two-finger inverter needs 1.44 um (four sites) at 0.46 um and 1.36 um (three sites) at 0.42 um.
      - Medium

@@ -54,7 +54,7 @@ class Cell:
         self.output = output
         self.network = network
         self.tree = domino.parse(network)
-        # checks that the network is a footless stack with EQIN on top
+        # refuses a network without EQIN at its foot
         domino.devices(self.tree)
         self.pins = [domino.FOOT] + domino.cell_pins(network)
 
