@@ -380,7 +380,7 @@ every pair of row cells in every flip. The open target is listed in
 
 In `signoff run` the `routed` check finds every row cell in the block as now
 drawn, and Magic, KLayout and Netgen find the block's GDS clean in DRC and
-LVS. The block's timing is not signed off here. The flow itself took 59.2 s
+LVS. The block's timing is not signed off here. The flow itself took 19.9 s
 on two cores in the CI run of section 9.
 
 ## 9. CI step times
@@ -389,36 +389,40 @@ CI runs `.ci/run`, which installs the two environments and calls `make test`.
 Each step of `make test` writes its time to `build/steps.txt`. The times
 below were measured by one run of `.ci/run` on a clean clone, with an empty
 HOME, held to two cores of the development machine by `taskset -c 0,1`
-(2026-12-20, commit 04a7744). The layout and cases steps are the stick step,
-whose router runs on one core; the characterisation steps run one ngspice
-worker a core, and the block flow runs OpenROAD on both cores.
+(2026-12-20, commit 25977dd). The same kind of run at commit 04a7744 took
+1455 s, with the layout, characterisation and block steps four to five times
+longer than here. The layout and cases steps are the stick step, whose router runs on
+one core; the characterisation steps run one ngspice worker a core, and the
+block flow runs OpenROAD on both cores.
 
 | Step                                   | Time   |
 |----------------------------------------|--------|
-| Python environments (pip), make        | 75 s   |
-| pytest (1138 tests, 2 expected failures) | 160.5 s |
-| schematics (Hdl21), unit netlist       | 1.8 s  |
-| layout (GDS and LEF)                   | 58.9 s |
-| png (KLayout)                          | 34.3 s |
-| benches (driven, keeper, logic and leakage benches written) | 1.3 s |
-| cases (domino node drawn)              | 24.3 s |
-| signoff run on the case                | 9.7 s  |
-| extract (`signoff extract`)            | 4.8 s  |
-| char-tt, char-ss (characterisation)    | 44.0 s, 44.8 s |
-| char-check (second deck)               | 4.7 s  |
-| liberty, verilog, models               | 0.4 s  |
-| block-inputs, block-platform, block-function | 0.4 s |
-| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 57.1 s |
-| block-pairs, block-png                 | 3.3 s  |
-| size, agree, over-bound-pending (`make size-check`) | 49.8 s |
-| signoff run                            | 308.6 s |
-| compare (delay, driven, internal, tie benches) | 271.8 s |
-| compare-check (second simulations)     | 298.8 s |
-| Whole `.ci/run`                        | 1455 s |
+| Python environments (pip), make        | 31 s   |
+| pytest (1262 tests, 5 expected failures) | 70.1 s |
+| schematics (Hdl21), unit netlist       | 0.6 s  |
+| layout (GDS and LEF)                   | 11.8 s |
+| png (KLayout)                          | 10.5 s |
+| benches (driven, keeper, setup, logic and leakage benches written) | 0.4 s |
+| cases (domino node drawn)              | 8.6 s  |
+| signoff run on the case                | 3.0 s  |
+| extract (`signoff extract`)            | 1.6 s  |
+| char-tt, char-ss (characterisation)    | 12.0 s, 11.1 s |
+| char-check (second deck)               | 1.3 s  |
+| liberty, verilog, models               | 0.3 s  |
+| block-inputs, block-platform, block-function | 0.1 s |
+| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 19.9 s |
+| block-pairs, block-png                 | 1.4 s  |
+| size, agree, over-bound-pending (`make size-check`) | 19.2 s |
+| signoff run                            | 375.8 s |
+| compare (delay, driven, internal, tie benches) | 112.5 s |
+| compare-check (second simulations)     | 118.7 s |
+| Whole `.ci/run`                        | 810 s  |
 
 The driven bench and the delay bench each run at both corners in signoff
 run, compare and compare-check. The delay bench holds 52 fixtures of the
-pre-stop unit besides those of the row cells. Inside `signoff run` the spec check took 252 s and
-the two faults 55 s (`loop_keeps_minimum` reruns the loop with one candidate
-and the agreement check; `keeper_deleted` regenerates the schematics and
-runs the keeper bench).
+pre-stop unit besides those of the row cells. Inside `signoff run` the spec
+check took 356 s, of which the setup bench's 30 units are the longest run,
+and the two faults 19 s (`loop_keeps_minimum` reruns the loop with one
+candidate and the agreement check; `keeper_deleted` regenerates the
+schematics and runs the keeper bench). The width estimate (`make estimate`)
+was added to `make test` after this run and took 8.7 s on its own.
