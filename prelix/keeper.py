@@ -251,17 +251,21 @@ def deck_text(schematics, sizes=prestop.SIZES):
         lines.append(prestop.cell_line(short, cell, ports, nets, supply))
         lines += [f"Cload_{short} out_{short} 0 {LOAD}", ""]
         saved += [*nodes(output).values(), *internal_nodes(output, networks[output]).values()]
-    stop = stop_ns(plans)
-    lines += [
+    lines += transient(stop_ns(plans), WAVES, saved)
+    return "\n".join(lines)
+
+
+def transient(stop, waves_file, saved):
+    """Control lines: a transient to STOP ns, SAVED written to WAVES_FILE."""
+    return [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 2p {stop + 0.5:.3f}n 0 20p",
-        f"wrdata {WAVES} {' '.join(saved)}",
+        f"wrdata {waves_file} {' '.join(saved)}",
         ".endc",
         "",
     ]
-    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------

@@ -142,16 +142,7 @@ def deck_text(schematics, sizes=prestop.SIZES):
             lines.append(prestop.cell_line(name, prestop.UNIT, ports, nets, supply))
             lines += [f"C{out.lower()}_{name} {nets[out]} 0 {LOAD}" for out in prestop.OUTPUTS]
             saved += nodes(output, setup_ps).values()
-    lines += [
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 2p {stop + 0.5:.3f}n 0 20p",
-        f"wrdata {WAVES} {' '.join(saved)}",
-        ".endc",
-        "",
-    ]
+    lines += ["", *keeper.transient(stop, WAVES, saved)]
     return "\n".join(lines)
 
 
