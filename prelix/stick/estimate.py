@@ -77,11 +77,11 @@ def estimate(schematic, limit=SEARCH_FINGERS):
 
     width, label, extra, shift, strips = place.sized_attempts(schematic, (0,))[0]
     placement = place.place(schematic, strips, label, extra, shift)
-    columns = list(placement.columns())
+    placed = list(placement.columns())
     return Estimate(
         cell=schematic.name,
-        n_columns=sum(column.n is not None for column in columns),
-        p_columns=sum(column.p is not None for column in columns),
+        n_columns=sum(column.n is not None for column in placed),
+        p_columns=sum(column.p is not None for column in placed),
         width=width,
         sites=t.sites_for(width),
     )
