@@ -5,7 +5,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
-import decimal
+import itertools
 import json
 import math
 import os
@@ -36,6 +36,7 @@ SIZES = pathlib.Path("cells/sizes.toml")
 LIMITS = pathlib.Path("signoff/prelix.limits.toml")
 PENDING = pathlib.Path("signoff/pending")
 OVER_BOUND = pathlib.Path("build/over_bound.txt")
+DRIVE = pathlib.Path("build/drive/drive.json")
 PLOTS = pathlib.Path("build/size")
 REPORT = "size.json"
 HDL21 = ".venv-hdl21/bin/python"
@@ -47,10 +48,16 @@ POINTS = ("ramp", "fo4", "load")
 EDGES = ("rise", "fall")
 
 # search
-GRID = decimal.Decimal("0.01")
 MAX_FINGERS = 6
 UP = 1.5
 DOWN = 0.7
+
+# choice: a worst figure within 1% of the least buys nothing over less area
+SPREAD = 0.01
+
+# default count: the least that reaches each replay table's best, and 10 a variable
+COUNT_PER_VARIABLE = 10
+REPLAY_COUNT = 20
 
 # A fitted model is trusted within this factor of the incumbent's widths.
 TRUST = 1.5
@@ -96,35 +103,39 @@ class Band:
 BANDS = {"n": Band("nfet", t.SPECIAL_NFET_MIN, t.N_FINGER_MAX),
          "p": Band("pfet", t.PFET_MIN_WIDTH, t.P_FINGER_MAX)}
 
+# the stated finger widths of each band, in um
+WIDTHS = {"n": (0.36, 0.38, 0.40, 0.42),
+          "p": (0.42, 0.46, 0.50, 0.55)}
 
-def half_up(value):
-    """VALUE on the 0.01 um grid, halves rounded up."""
-    exact = decimal.Decimal(repr(round(value, 9)))
-    return float(exact.quantize(GRID, rounding=decimal.ROUND_HALF_UP))
+
+def choices(band):
+    """Every (fingers, width) of BAND, by total width, then fewer fingers."""
+    found = [(fingers, width) for fingers in range(1, MAX_FINGERS + 1) for width in WIDTHS[band]]
+    return sorted(found, key=lambda choice: (round(choice[0] * choice[1], 9), choice[0]))
 
 
 def snap(band, total):
-    """(fingers, finger width) for a device of TOTAL um in BAND ("n" or "p").
+    """The least choice of BAND whose total width is at least TOTAL um.
 
-    A total past a whole number of full fingers becomes one finger more, each
-    at least the band's minimum width, so a step past the band's top adds a
-    finger. A total under one finger of the minimum, or one that needs more
-    than MAX_FINGERS fingers, is refused."""
+    A total under one finger of the band's least width, or over six fingers
+    of its greatest, is refused."""
     limits = BANDS[band]
     if not isinstance(total, (int, float)) or isinstance(total, bool) or not math.isfinite(total):
         raise SizeError(f"{limits.device} width {total!r} is not a number")
-    if total < limits.minimum - 1e-9:
+    if total < WIDTHS[band][0] - 1e-9:
         raise SizeError(f"{limits.device} width {total:.3f} um is under one finger of "
-                        f"{limits.minimum} um; refused")
-    fingers = max(1, math.ceil(round(total / limits.maximum, 9)))
-    if fingers > MAX_FINGERS:
-        raise SizeError(f"{limits.device} width {total:.3f} um needs {fingers} fingers, "
-                        f"more than {MAX_FINGERS}; refused")
-    width = max(half_up(total / fingers), limits.minimum)
-    width = min(width, limits.maximum)
-    model = rules.nfet_model(width) if band == "n" else rules.pfet_model(width)
-    rules.check_device(model, width)
-    return fingers, width
+                        f"{WIDTHS[band][0]} um; refused")
+    for fingers, width in choices(band):
+        if fingers * width >= total - 1e-9:
+            model(band, width)
+            return fingers, width
+    raise SizeError(f"{limits.device} width {total:.3f} um needs more than {MAX_FINGERS} fingers "
+                    f"of {WIDTHS[band][-1]} um; refused")
+
+
+def on_grid(band, width):
+    """The stated width nearest WIDTH, the wider of two equally near."""
+    return min(WIDTHS[band], key=lambda value: (round(abs(value - width), 9), -value))
 
 
 def model(band, width):
@@ -189,6 +200,21 @@ def start(entry):
             raise SizeError(str(error)) from None
         size.append((_fingers(entry, variable.fingers_key), float(width)))
     return tuple(size)
+
+
+def space(entry):
+    """Every size of ENTRY's search space."""
+    return list(itertools.product(*(choices(variable.band) for variable in variables(entry))))
+
+
+def largest(entry):
+    return tuple(choices(variable.band)[-1] for variable in variables(entry))
+
+
+def first(entry):
+    """The entry's own size moved onto the stated widths and finger counts."""
+    return tuple((min(max(fingers, 1), MAX_FINGERS), on_grid(variable.band, width))
+                 for variable, (fingers, width) in zip(variables(entry), start(entry), strict=True))
 
 
 def entry_for(entry, size):
@@ -491,7 +517,7 @@ def twin_arcs(cell, folder, corners=CORNERS):
 
 
 # ------------------------------------------------------------------------------
-# Loop
+# Candidates and the choice
 # ------------------------------------------------------------------------------
 
 @dataclasses.dataclass
@@ -504,6 +530,7 @@ class Candidate:
     area: float = math.nan
     gate_width: float = math.nan
     figures: dict = dataclasses.field(default_factory=dict)
+    ratios: dict = dataclasses.field(default_factory=dict)
     excess: float = math.nan
 
     @property
@@ -514,24 +541,107 @@ class Candidate:
     def meets(self):
         return self.ok and self.excess <= TARGET
 
+    def met(self):
+        """(row, corner) of every bound this candidate meets."""
+        return {(row, corner) for row, by_corner in self.ratios.items()
+                for corner, value in by_corner.items() if value <= TARGET}
 
-def best(candidates):
-    """Least area, then least gate width, of those meeting the bounds;
-    otherwise the one nearest its bounds."""
+
+def ratios_of(figures, limit, short):
+    """Each figure over its bound, by specification figure and corner."""
+    found = {}
+    for reduction, pattern in ROWS.items():
+        row = pattern.format(cell=short)
+        found[row] = {corner: figures[corner][reduction] / limit[row] for corner in figures}
+    return found
+
+
+def _small(candidate):
+    return round(candidate.area, 6), round(candidate.gate_width, 6), candidate.number
+
+
+def choose(candidates):
+    """The chosen candidate, and the rows it trades by (row, corner).
+
+    Of the candidates that meet every bound, the least area, then the least
+    gate width. When none does, every bound that some candidate met binds,
+    and of the candidates that meet those, the least area within SPREAD of
+    the least worst figure. A bound met by some candidate but not by the one
+    chosen (when no candidate meets all that bind) is traded."""
     good = [candidate for candidate in candidates if candidate.ok]
     if not good:
-        return None
+        return None, {}
     meeting = [candidate for candidate in good if candidate.meets]
     if meeting:
-        return min(meeting, key=lambda c: (round(c.area, 6), round(c.gate_width, 6), c.number))
-    return min(good, key=lambda c: (c.excess, c.area, c.number))
+        return min(meeting, key=_small), {}
 
+    binding = set().union(*(candidate.met() for candidate in good))
+    most = max(len(candidate.met() & binding) for candidate in good)
+    pool = [candidate for candidate in good if len(candidate.met() & binding) == most]
+    least = min(candidate.excess for candidate in pool)
+    near = [candidate for candidate in pool if candidate.excess <= least * (1 + SPREAD)]
+    chosen = min(near, key=_small)
+
+    traded = {}
+    for row, corner in sorted(binding - chosen.met()):
+        holder = min((candidate for candidate in good if (row, corner) in candidate.met()),
+                     key=lambda c: (c.ratios[row][corner], c.number))
+        traded[row, corner] = holder.number
+    return chosen, traded
+
+
+def best(candidates):
+    return choose(candidates)[0]
+
+
+def front(candidates):
+    """Candidates on the Pareto front of area against worst figure."""
+    ordered = sorted((c for c in candidates if c.ok), key=lambda c: (c.area, c.excess, c.number))
+    found = []
+    for candidate in ordered:
+        if not found or candidate.excess < found[-1].excess:
+            found.append(candidate)
+    return found
+
+
+def reach(candidates, entry, chosen=None, traded=None):
+    """Least figure of every row and corner over the measured candidates, with
+    the candidate that reached it and the state of that bound."""
+    good = [candidate for candidate in candidates if candidate.ok]
+    if not good:
+        return {}
+    whole = largest(entry) in {candidate.size for candidate in good}
+    traded = traded or {}
+    found = {}
+    for row in good[0].ratios:
+        found[row] = {}
+        for corner in good[0].ratios[row]:
+            holder = min(good, key=lambda c: (c.ratios[row][corner], c.number))
+            ratio = holder.ratios[row][corner]
+            if chosen is not None and (row, corner) in chosen.met():
+                state = "met"
+            elif (row, corner) in traded:
+                state = "traded"
+            elif ratio <= TARGET:
+                state = "met by another candidate"
+            elif whole:
+                state = "out of reach"
+            else:
+                state = "not reached within the count"
+            found[row][corner] = {"ratio": ratio, "candidate": holder.number, "state": state}
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
 
 def design(entry, size):
-    """Starting candidates: the entry, each width up and down, all up."""
+    """Starting candidates: the start, the largest size, each total width up
+    and down, all up."""
     names = [variable.band for variable in variables(entry)]
     base = totals(size)
-    points = [("start", base)]
+    points = [("start", size), ("largest", largest(entry))]
     for index, variable in enumerate(variables(entry)):
         for label, factor in (("up", UP), ("down", DOWN)):
             point = list(base)
@@ -541,17 +651,17 @@ def design(entry, size):
 
     found = []
     for label, point in points:
-        try:
+        if label in ("start", "largest"):
+            snapped = tuple(point)
+        else:
             snapped = tuple(snap(band, _clamp(band, value)) for band, value in zip(names, point))
-        except SizeError:
-            continue
         if snapped not in [item[1] for item in found]:
             found.append((label, snapped))
     return found
 
 
 def _clamp(band, total):
-    return min(max(total, BANDS[band].minimum), MAX_FINGERS * BANDS[band].maximum)
+    return min(max(total, WIDTHS[band][0]), MAX_FINGERS * WIDTHS[band][-1])
 
 
 def fit(candidates, short, limit):
@@ -573,13 +683,19 @@ def fit(candidates, short, limit):
     return models
 
 
+def predicted(models, size):
+    """Modelled worst figure over the bounds of SIZE."""
+    point = np.array([math.log(value) for value in totals(size)])
+    return math.exp(max(c[0] + float(np.dot(c[1:], point)) for c in models))
+
+
 def propose(entry, models, incumbent):
     """Least gate width under the fitted models, snapped; None if unsolved."""
     chosen = variables(entry)
     weights = np.array([variable.devices for variable in chosen], dtype=float)
     begin = np.array([math.log(value) for value in totals(incumbent)])
-    lower = [max(math.log(BANDS[v.band].minimum), x - math.log(TRUST)) for v, x in zip(chosen, begin)]
-    upper = [min(math.log(MAX_FINGERS * BANDS[v.band].maximum), x + math.log(TRUST))
+    lower = [max(math.log(WIDTHS[v.band][0]), x - math.log(TRUST)) for v, x in zip(chosen, begin)]
+    upper = [min(math.log(MAX_FINGERS * WIDTHS[v.band][-1]), x + math.log(TRUST))
              for v, x in zip(chosen, begin)]
     margin = math.log(TARGET)
     constraints = [{"type": "ineq", "fun": (lambda x, c=c: margin - c[0] - float(np.dot(c[1:], x))),
@@ -614,32 +730,68 @@ def nearest(models, begin, lower, upper):
     return result
 
 
-def neighbours(entry, size):
-    """One finger fewer on each width, then one more, same finger width."""
+def smaller(entry, size):
+    """One finger fewer, or the next narrower width, on each variable."""
     found = []
-    for step in (-1, 1):
-        for index, variable in enumerate(variables(entry)):
-            fingers, width = size[index]
-            if not 1 <= fingers + step <= MAX_FINGERS:
-                continue
+    for index, variable in enumerate(variables(entry)):
+        fingers, width = size[index]
+        widths = WIDTHS[variable.band]
+        steps = []
+        if fingers > 1:
+            steps.append(("fewer finger", (fingers - 1, width)))
+        if width in widths and widths.index(width) > 0:
+            steps.append(("narrower", (fingers, widths[widths.index(width) - 1])))
+        for label, choice in steps:
             moved = list(size)
-            moved[index] = (fingers + step, width)
-            found.append((f"{variable.name} {'fewer' if step < 0 else 'more'} finger", tuple(moved)))
+            moved[index] = choice
+            found.append((f"{variable.name} {label}", tuple(moved)))
     return found
 
 
+def neighbours(entry, size):
+    """Steps of one variable: one finger fewer or more, the next width down or
+    up, and the next total width down or up, which may change both."""
+    found = list(smaller(entry, size))
+    for index, variable in enumerate(variables(entry)):
+        fingers, width = size[index]
+        widths = WIDTHS[variable.band]
+        order = choices(variable.band)
+        steps = []
+        if fingers < MAX_FINGERS:
+            steps.append(("more finger", (fingers + 1, width)))
+        if width in widths and widths.index(width) < len(widths) - 1:
+            steps.append(("wider", (fingers, widths[widths.index(width) + 1])))
+        if (fingers, width) in order:
+            place = order.index((fingers, width))
+            if place > 0:
+                steps.append(("next total down", order[place - 1]))
+            if place < len(order) - 1:
+                steps.append(("next total up", order[place + 1]))
+        for label, choice in steps:
+            moved = list(size)
+            moved[index] = choice
+            found.append((f"{variable.name} {label}", tuple(moved)))
+    unique = []
+    for label, moved in found:
+        if moved not in [item[1] for item in unique]:
+            unique.append((label, moved))
+    return unique
+
+
 def converged(entry, candidates, incumbent):
-    """The incumbent meets its bounds and each one-finger-fewer neighbour
-    was tried and does not."""
+    """The incumbent meets its bounds and each neighbour one finger fewer or
+    one width narrower was tried and does not."""
     if incumbent is None or not incumbent.meets:
         return False
     tried = {c.size: c for c in candidates}
-    for label, size in neighbours(entry, incumbent.size):
-        if "fewer" not in label:
-            continue
+    for _, size in smaller(entry, incumbent.size):
         if size not in tried or tried[size].meets:
             return False
     return True
+
+
+def default_count(free):
+    return max(COUNT_PER_VARIABLE * free, REPLAY_COUNT)
 
 
 class Loop:
@@ -655,7 +807,7 @@ class Loop:
         self.limit = limit
         self.evaluate_size = evaluate
         self.free = len(variables(entry))
-        self.count = 4 * self.free + 2 if count is None else count
+        self.count = default_count(self.free) if count is None else count
         if self.count < 1:
             raise SizeError(f"{cell}: candidate count {self.count} must be at least 1")
         self.jobs = jobs
@@ -669,6 +821,7 @@ class Loop:
             candidate.area = area
             candidate.figures = figures
             candidate.gate_width = gate_width(self.entry, candidate.size)
+            candidate.ratios = ratios_of(figures, self.limit, self.short)
             candidate.excess = excess(figures, self.limit, self.short)
             candidate.status = "ok"
         except (SizeError, CharError, ToolError, rules.DeviceError, OSError) as error:
@@ -692,9 +845,8 @@ class Loop:
         return candidate
 
     def run(self):
-        first = start(self.entry)
-        planned = design(self.entry, first)
-        planned = planned[:min(len(planned), 2 * self.free + 2, self.count)]
+        planned = design(self.entry, first(self.entry))
+        planned = planned[:min(len(planned), 2 * self.free + 3, self.count)]
         batch = [self._new(size, origin) for origin, size in planned]
         if self.jobs > 1 and len(batch) > 1:
             with concurrent.futures.ThreadPoolExecutor(self.jobs) as pool:
@@ -712,7 +864,7 @@ class Loop:
             candidate = self._new(size, origin)
             self._record(candidate, lambda c=candidate: self.evaluate_size(c.number, c.size))
 
-        chosen = best(self.candidates)
+        chosen, traded = choose(self.candidates)
         done = converged(self.entry, self.candidates, chosen)
         if done:
             stop = "converged"
@@ -727,23 +879,56 @@ class Loop:
             "converged": done,
             "stop": stop,
             "chosen": None if chosen is None else chosen.number,
+            "traded": [{"row": row, "corner": corner, "candidate": number}
+                       for (row, corner), number in traded.items()],
+            "reach": reach(self.candidates, self.entry, chosen, traded),
+            "front": [c.number for c in front(self.candidates)],
             "candidates": [dataclasses.asdict(c) for c in self.candidates],
         }
+
+    def _ranked(self, incumbent):
+        """Measured candidates to step from, the incumbent first."""
+        def key(candidate):
+            if candidate.meets:
+                return (0,) + _small(candidate)
+            return (1, candidate.excess) + _small(candidate)
+        others = sorted((c for c in self.candidates if c.ok and c is not incumbent), key=key)
+        return [incumbent] + others
 
     def _next(self):
         tried = {c.size for c in self.candidates}
         incumbent = best(self.candidates)
+        if incumbent is None:
+            return None, None
         models = fit(self.candidates, self.short, self.limit)
-        if models is not None and incumbent is not None:
+        if models is not None:
             proposal = propose(self.entry, models, incumbent.size)
             if proposal is not None and proposal not in tried:
                 return proposal, "model"
-        if incumbent is None:
-            return None, None
-        for origin, size in neighbours(self.entry, incumbent.size):
+
+        for candidate in self._ranked(incumbent):
+            steps = [(label, size) for label, size in neighbours(self.entry, candidate.size)
+                     if size not in tried]
+            if not steps:
+                continue
+            if models is not None:
+                steps.sort(key=lambda step: self._promise(models, step[1]))
+            label, size = steps[0]
+            return size, f"{label} of {candidate.number + 1}"
+
+        for size in space(self.entry):
             if size not in tried:
-                return size, origin
+                return size, "untried"
         return None, None
+
+    def _promise(self, models, size):
+        """Modelled order of an untried size: those modelled to meet every
+        bound by least gate width, then the rest by modelled figure."""
+        figure = predicted(models, size)
+        width = gate_width(self.entry, size)
+        if figure <= TARGET:
+            return (0, round(width, 6), 0.0)
+        return (1, round(figure, 6), round(width, 6))
 
 
 # ------------------------------------------------------------------------------
@@ -798,25 +983,55 @@ def rewrite(text, cell, entry):
 # Reports
 # ------------------------------------------------------------------------------
 
-def over_bound_lines(report, limit):
-    """One line for each figure of the chosen candidate over its bound."""
+def _state_text(row, corner, info, bound, evaluated):
+    figure = info["ratio"] * bound
+    where = f"candidate {info['candidate'] + 1}"
+    if info["state"] == "traded":
+        return f"{corner} traded, met by {where} at {figure:.3f}"
+    if info["state"] == "out of reach":
+        return f"{corner} out of reach, least {figure:.3f} ({where}, the largest size tried)"
+    if info["state"] == "not reached within the count":
+        return f"{corner} not reached within the count, least {figure:.3f} ({where} of {evaluated})"
+    raise SizeError(f"{row} at {corner} is over its bound but its state is {info['state']!r}")
+
+
+def over_bound_lines(report, limit, drive=None):
+    """One line for each figure of the chosen candidate over its bound, with
+    the state of each corner's bound and, for a driven row over at ss, the
+    drive per um of DRIVE."""
     short = report["cell"].removeprefix("prelix__")
     chosen = report["chosen"]
     if chosen is None:
         return [f"{report['cell']:<16} no candidate was measured"]
     figures = report["candidates"][chosen]["figures"]
+    reached = report.get("reach")
+    if not isinstance(reached, dict):
+        raise SizeError(f"{report['cell']}: the report holds no reach")
     lines = []
     for reduction, pattern in ROWS.items():
         name = pattern.format(cell=short)
         values = {corner: figures[corner][reduction] for corner in figures}
-        if any(value > limit[name] for value in values.values()):
-            shown = ", ".join(f"{value:.3f} at {corner}" for corner, value in values.items())
-            lines.append(f"{report['cell']:<16} {name:<24} {shown}; at most {limit[name]:g} "
-                         f"(candidate {chosen + 1} of {report['evaluated']})")
+        over = [corner for corner, value in values.items() if value > limit[name]]
+        if not over:
+            continue
+        shown = ", ".join(f"{value:.3f} at {corner}" for corner, value in values.items())
+        try:
+            states = [_state_text(name, corner, reached[name][corner], limit[name],
+                                  report["evaluated"]) for corner in over]
+        except KeyError as error:
+            raise SizeError(f"{report['cell']}: no reach of {name} at {error}") from None
+        line = (f"{report['cell']:<16} {name:<24} {shown}; at most {limit[name]:g} "
+                f"(candidate {chosen + 1} of {report['evaluated']}); " + "; ".join(states))
+        if reduction == "driven_ratio" and "ss" in over:
+            if not drive:
+                raise SizeError(f"{report['cell']}: {name} is over at ss, and no drive "
+                                f"figures are given to cite")
+            line += f"; {drive}"
+        lines.append(line)
     return lines
 
 
-def write_over_bound(path, reports, limit):
+def write_over_bound(path, reports, limit, drive=None):
     """Replace the lines of the cells in REPORTS; keep the others."""
     path = pathlib.Path(path)
     kept = []
@@ -824,10 +1039,34 @@ def write_over_bound(path, reports, limit):
         names = {report["cell"] for report in reports}
         kept = [line for line in path.read_text().splitlines()
                 if line.strip() and not line.startswith("#") and line.split()[0] not in names]
-    lines = kept + [line for report in reports for line in over_bound_lines(report, limit)]
+    lines = kept + [line for report in reports for line in over_bound_lines(report, limit, drive)]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"# Generated by {COMMAND}: figures of each sized cell over its bound\n"
                     + "".join(line + "\n" for line in sorted(lines)))
+    return lines
+
+
+def reach_lines(report, limit):
+    """The least figure of every row and corner, and its state."""
+    lines = []
+    for row, by_corner in report["reach"].items():
+        for corner, info in by_corner.items():
+            lines.append(f"{report['cell']} reach {row} at {corner}: least "
+                         f"{info['ratio'] * limit[row]:.3f} (candidate {info['candidate'] + 1}), "
+                         f"at most {limit[row]:g}, {info['state']}")
+    for item in report["traded"]:
+        lines.append(f"{report['cell']} traded {item['row']} at {item['corner']}: met by "
+                     f"candidate {item['candidate'] + 1}")
+    return lines
+
+
+def front_lines(report):
+    lines = []
+    for number in report["front"]:
+        candidate = report["candidates"][number]
+        mark = " (chosen)" if number == report["chosen"] else ""
+        lines.append(f"{report['cell']} front: candidate {number + 1}, area "
+                     f"{candidate['area']:.4f} um2, figure {candidate['excess']:.3f}{mark}")
     return lines
 
 
@@ -854,27 +1093,28 @@ def pending_misses(over_bound_text, pending_text, limits):
 
 
 def plot(report, path):
-    """Area and worst delay against candidate number."""
+    """Area against worst figure with the Pareto front, and the worst figure
+    against candidate number."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     measured = [c for c in report["candidates"] if c["status"] == "ok"]
-    figure, (top, middle, bottom) = pyplot.subplots(3, 1, sharex=True, figsize=(6, 7))
-    numbers = [c["number"] + 1 for c in measured]
-    top.plot(numbers, [c["area"] for c in measured], "o-")
-    top.set_ylabel("area (um2)")
-    top.set_title(f"{report['cell']}: {report['evaluated']} candidates, "
-                  f"{report['stop']}")
-    for corner in CORNERS:
-        values = [c["figures"][corner]["worst_ps"] for c in measured if corner in c["figures"]]
-        if values:
-            middle.plot(numbers, values, "o-", label=f"worst delay {corner}")
-            middle.axhline(measured[0]["figures"][corner]["kit_worst_ps"], linestyle="--",
-                           color=middle.lines[-1].get_color(), label=f"twin {corner}")
-    middle.set_ylabel("delay (ps)")
-    middle.legend(fontsize="small")
-    bottom.plot(numbers, [c["excess"] for c in measured], "o-")
+    edge = [report["candidates"][number] for number in report["front"]]
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 7))
+    top.plot([c["area"] for c in measured], [c["excess"] for c in measured], "o",
+             color="lightgrey", label="candidates")
+    top.plot([c["area"] for c in edge], [c["excess"] for c in edge], "o-", label="Pareto front")
+    if report["chosen"] is not None:
+        chosen = report["candidates"][report["chosen"]]
+        top.plot([chosen["area"]], [chosen["excess"]], "*", markersize=14, color="red",
+                 label=f"chosen ({chosen['number'] + 1})")
+    top.axhline(1.0, linestyle="--", color="grey")
+    top.set_xlabel("area (um2)")
+    top.set_ylabel("worst figure / bound")
+    top.set_title(f"{report['cell']}: {report['evaluated']} candidates, {report['stop']}")
+    top.legend(fontsize="small")
+    bottom.plot([c["number"] + 1 for c in measured], [c["excess"] for c in measured], "o-")
     bottom.axhline(1.0, linestyle="--", color="grey")
     bottom.set_ylabel("worst figure / bound")
     bottom.set_xlabel("candidate")
@@ -882,6 +1122,169 @@ def plot(report, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Whole space
+# ------------------------------------------------------------------------------
+
+FIGURE_KEYS = ("worst_ps", "kit_worst_ps", "delay_ratio", "arc_ratio", "driven_ratio")
+TABLE_COLUMNS = (("size", "area_um2", "gate_um")
+                 + tuple(f"{corner}_{key}" for corner in CORNERS for key in FIGURE_KEYS)
+                 + ("error",))
+
+
+def size_token(size):
+    return ",".join(f"{fingers}x{width:.2f}" for fingers, width in size)
+
+
+def parse_size(entry, token, source):
+    parts = token.split(",")
+    chosen = variables(entry)
+    if len(parts) != len(chosen):
+        raise SizeError(f"{source}: size {token!r} has {len(parts)} variables, not {len(chosen)}")
+    size = []
+    for variable, part in zip(chosen, parts):
+        match = re.fullmatch(r"([1-9]\d*)x(\d+\.\d+)", part)
+        if not match:
+            raise SizeError(f"{source}: size {token!r} is garbled")
+        choice = (int(match.group(1)), float(match.group(2)))
+        if choice not in choices(variable.band):
+            raise SizeError(f"{source}: {variable.name} {part} is outside the search space")
+        size.append(choice)
+    return tuple(size)
+
+
+def commit_text():
+    """The commit of the sources, and whether they held changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "prelix", "cells/sizes.toml",
+                                  str(LIMITS)], capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SizeError(f"cannot read the commit: {error}") from None
+    return head + (" with uncommitted changes" if changed else "")
+
+
+def table_text(cell, entry, results, twin, commit):
+    """The whole-space table: a row a size, in the order of the space."""
+    short = cell.removeprefix("prelix__")
+    twin_text = ", ".join(f"{twin[corner]['kit_worst_ps']:.1f} ps at {corner}" for corner in twin)
+    lines = ["# " + "-" * 78,
+             f"# grid_{short}.tsv     Whole search space of {cell}",
+             "# " + "-" * 78,
+             f"# Generated by {COMMAND} --grid {cell} at commit {commit}.",
+             f"# Twin {KIT_PREFIX}{short}: worst arc {twin_text}.",
+             "\t".join(TABLE_COLUMNS)]
+    for size in space(entry):
+        outcome = results[size]
+        if isinstance(outcome, str):
+            fields = ["-"] * (len(TABLE_COLUMNS) - 2) + [outcome.replace("\t", " ").replace("\n", " ")]
+        else:
+            area, figures = outcome
+            fields = [f"{area:.4f}", f"{gate_width(entry, size):.4f}"]
+            fields += [f"{figures[corner][key]:.6g}" for corner in CORNERS for key in FIGURE_KEYS]
+            fields.append("")
+        lines.append("\t".join([size_token(size)] + fields))
+    return "\n".join(lines) + "\n"
+
+
+def read_table(text, entry, source="table"):
+    """Size to (area, figures by corner), or to its error text, for every size
+    of ENTRY's space."""
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0][1].split("\t")) != TABLE_COLUMNS:
+        raise SizeError(f"{source}: the first row is not the table's header")
+    found = {}
+    for number, line in lines[1:]:
+        where = f"{source}:{number}"
+        fields = line.split("\t")
+        if len(fields) != len(TABLE_COLUMNS):
+            raise SizeError(f"{where}: {len(fields)} fields, not {len(TABLE_COLUMNS)}")
+        size = parse_size(entry, fields[0], where)
+        if size in found:
+            raise SizeError(f"{where}: size {fields[0]} is listed twice")
+        numbers, error = fields[1:-1], fields[-1].strip()
+        if error:
+            if any(field != "-" for field in numbers):
+                raise SizeError(f"{where}: a failed size holds figures")
+            found[size] = error
+            continue
+        try:
+            values = [float(field) for field in numbers]
+        except ValueError:
+            raise SizeError(f"{where}: a figure is not a number") from None
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise SizeError(f"{where}: a figure is not a positive number")
+        keyed = dict(zip(TABLE_COLUMNS[1:-1], values))
+        figures = {corner: {key: keyed[f"{corner}_{key}"] for key in FIGURE_KEYS}
+                   for corner in CORNERS}
+        found[size] = (keyed["area_um2"], figures)
+    missing = len(set(space(entry)) - set(found))
+    if missing:
+        raise SizeError(f"{source}: {missing} sizes of the space are missing")
+    return found
+
+
+def table_candidates(table, entry, limit, short):
+    """Every measured size of a table as a candidate, in the space's order."""
+    found = []
+    for number, size in enumerate(space(entry)):
+        outcome = table[size]
+        candidate = Candidate(number, size, "table")
+        if isinstance(outcome, str):
+            candidate.status, candidate.error = "failed", outcome
+        else:
+            candidate.area, candidate.figures = outcome
+            candidate.gate_width = gate_width(entry, size)
+            candidate.ratios = ratios_of(candidate.figures, limit, short)
+            candidate.excess = excess(candidate.figures, limit, short)
+            candidate.status = "ok"
+        found.append(candidate)
+    return found
+
+
+def grid(cell, sizes, jobs, runs, out):
+    """Every size of CELL's space through the loop's own evaluation."""
+    if cell not in sizes:
+        raise SizeError(f"{cell} has no entry in the sizes file")
+    entry = sizes[cell]
+    commit = commit_text()
+    folder = pathlib.Path(runs) / cell / "grid"
+    kit, driver = twin_arcs(cell, folder / "kit")
+    every = space(entry)
+    print(f"{COMMAND}: {cell}: {len(every)} sizes, {jobs} workers", flush=True)
+
+    def one(number, size):
+        run = folder / str(number)
+        try:
+            area, arcs = evaluate(cell, entry_for(entry, size), run, kit, driver_netlist=driver)
+            figures = {corner: reduce(arcs[corner], kit[corner], f"{cell} at {corner}")
+                       for corner in arcs}
+            shutil.rmtree(run, ignore_errors=True)
+            return area, figures
+        except (SizeError, CharError, ToolError, rules.DeviceError, OSError) as error:
+            return str(error)
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max(1, jobs)) as pool:
+        futures = {pool.submit(one, number, size): size for number, size in enumerate(every)}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            size = futures[future]
+            results[size] = future.result()
+            state = "FAILED" if isinstance(results[size], str) else f"area {results[size][0]:.4f} um2"
+            print(f"{COMMAND}: {cell} grid {done}/{len(every)}: {size_text(entry, size)}, {state}",
+                  flush=True)
+    twin = {corner: {"kit_worst_ps": worst(kit[corner][key] for key in kit[corner]
+                                           if key.split("_")[1] == "ramp")} for corner in kit}
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(table_text(cell, entry, results, twin, commit))
+    print(f"{COMMAND}: wrote {out}", flush=True)
+    return results
 
 
 # ------------------------------------------------------------------------------
@@ -914,16 +1317,30 @@ def size_cell(cell, sizes, limit, count, jobs, runs):
     return report
 
 
+def drive_phrase(path):
+    """The drive figures an over-bound line of a driven row cites."""
+    from prelix import drive
+    try:
+        return drive.cite(drive.load(path), "ss")
+    except drive.DriveError as error:
+        raise SizeError(f"drive figures: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Size cells under the delay bounds")
     parser.add_argument("cells", nargs="*", help="cells to size (default: every cell with a twin)")
-    parser.add_argument("--count", type=int, help="candidates a cell (default 4n + 2)")
+    parser.add_argument("--count", type=int, help="candidates a cell (default: the greater of "
+                        f"{COUNT_PER_VARIABLE} a variable and {REPLAY_COUNT})")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--sizes", default=str(SIZES), help="sizes file read")
     parser.add_argument("--write", help="sizes file to write the chosen widths to")
     parser.add_argument("--runs", default=str(RUNS))
     parser.add_argument("--over-bound", default=str(OVER_BOUND))
     parser.add_argument("--plots", default=str(PLOTS))
+    parser.add_argument("--drive", default=str(DRIVE), help="drive figures of make drive")
+    parser.add_argument("--grid", action="store_true",
+                        help="measure every size of one cell's space instead")
+    parser.add_argument("--table", help="table written by --grid (default build/size/grid_CELL.tsv)")
     parser.add_argument("--check-pending", action="store_true",
                         help="only check that every over-bound figure is pending")
     options = parser.parse_args(argv)
@@ -942,8 +1359,17 @@ def main(argv=None):
         require("signoff")
         sizes_path = pathlib.Path(options.sizes)
         sizes = tomllib.loads(sizes_path.read_text())
+        if options.grid:
+            if len(options.cells) != 1:
+                raise SizeError("--grid takes exactly one cell")
+            cell = options.cells[0]
+            table = options.table or PLOTS / f"grid_{cell.removeprefix('prelix__')}.tsv"
+            grid(cell, sizes, options.jobs, options.runs, table)
+            return
+
         cells = options.cells or [f"prelix__{short}" for short in CELLS]
         limit = bounds(limits, [cell.removeprefix("prelix__") for cell in cells])
+        drive_text = drive_phrase(options.drive)
         reports = []
         for cell in cells:
             report = size_cell(cell, sizes, limit, options.count, options.jobs, options.runs)
@@ -952,9 +1378,10 @@ def main(argv=None):
             if chosen is None:
                 raise SizeError(f"{cell}: no candidate of {report['evaluated']} was measured")
             candidate = report["candidates"][chosen]
-            state = report["stop"]
+            for line in front_lines(report) + reach_lines(report, limit):
+                print(f"{COMMAND}: {line}", flush=True)
             print(f"{COMMAND}: {cell}: chose candidate {chosen + 1} of {report['evaluated']} "
-                  f"({state}): {size_text(sizes[cell], candidate['size'])}, area "
+                  f"({report['stop']}): {size_text(sizes[cell], candidate['size'])}, area "
                   f"{candidate['area']:.4f} um2, figure {candidate['excess']:.3f} of bound",
                   flush=True)
             plot(report, pathlib.Path(options.plots) / f"{cell}.png")
@@ -963,7 +1390,7 @@ def main(argv=None):
                 text = target.read_text() if target.is_file() else sizes_path.read_text()
                 target.parent.mkdir(parents=True, exist_ok=True)
                 target.write_text(rewrite(text, cell, report["entry"]))
-        lines = write_over_bound(options.over_bound, reports, limit)
+        lines = write_over_bound(options.over_bound, reports, limit, drive_text)
         for line in lines:
             print(f"{COMMAND}: OVER BOUND {line}")
     except (SizeError, CompareError, CharError, ToolError, OSError, tomllib.TOMLDecodeError) as error:

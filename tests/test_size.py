@@ -18,6 +18,7 @@ LIMIT = {f"{kind}.{cell}_{row}": 1.0 for cell in ("inv_1", "nand2_1")
          for kind, row in (("delay", "ratio"), ("delay", "arc_ratio"), ("driven", "ratio"))}
 INVERTER = {"family": "inverter", "wn": 0.42, "wp": 0.55, "fingers": 2}
 NAND = {"family": "nand", "inputs": ["A", "B"], "wn": 0.42, "wp": 0.55}
+DRIVE = "drive per um at ss against the kit: nfet 0.87 to 0.89, pfet 0.85 to 0.93 (make drive)"
 
 
 # ------------------------------------------------------------------------------
@@ -25,8 +26,9 @@ NAND = {"family": "nand", "inputs": ["A", "B"], "wn": 0.42, "wp": 0.55}
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("band, total, expected, model", [
+    ("n", 0.36, (1, 0.36), "sky130_fd_pr__special_nfet_01v8"),
+    ("n", 0.37, (1, 0.38), "sky130_fd_pr__special_nfet_01v8"),
     ("n", 0.415, (1, 0.42), "sky130_fd_pr__nfet_01v8"),
-    ("n", 0.414, (1, 0.41), "sky130_fd_pr__special_nfet_01v8"),
     ("n", 0.42, (1, 0.42), "sky130_fd_pr__nfet_01v8"),
     ("n", 0.43, (2, 0.36), "sky130_fd_pr__special_nfet_01v8"),
     ("n", 0.84, (2, 0.42), "sky130_fd_pr__nfet_01v8"),
@@ -62,10 +64,28 @@ def test_snap_at_the_top_of_six_fingers():
     assert size.snap("p", 6 * 0.55) == (6, 0.55)
 
 
-def test_half_up():
-    assert size.half_up(0.415) == 0.42
-    assert size.half_up(0.4149) == 0.41
-    assert size.half_up(0.83 / 2) == 0.42
+@pytest.mark.parametrize("band, width, expected", [
+    ("n", 0.41, 0.42), ("n", 0.37, 0.38), ("n", 0.30, 0.36), ("n", 0.387, 0.38),
+    ("p", 0.49, 0.50), ("p", 0.51, 0.50), ("p", 0.48, 0.50), ("p", 0.44, 0.46), ("p", 0.60, 0.55),
+])
+def test_on_grid_takes_the_nearest_stated_width(band, width, expected):
+    assert size.on_grid(band, width) == expected
+
+
+def test_space_of_two_variables_has_576_sizes():
+    every = size.space(INVERTER)
+    assert len(every) == 576 and len(set(every)) == 576
+    assert len(size.space(NAND)) == 576
+    assert size.largest(INVERTER) == ((6, 0.42), (6, 0.55))
+    assert {width for (_, width), _ in every} == {0.36, 0.38, 0.40, 0.42}
+    assert {width for _, (_, width) in every} == {0.42, 0.46, 0.50, 0.55}
+
+
+def test_first_moves_the_entry_onto_the_stated_widths():
+    buffer = {"family": "buffer", "wn1": 0.36, "wp1": 0.49, "wn2": 0.36, "wp2": 0.51,
+              "fingers1": 2, "fingers2": 4, "fingers1_n": 2, "fingers2_n": 2}
+    assert size.first(buffer) == ((2, 0.36), (2, 0.50), (2, 0.36), (4, 0.50))
+    assert size.first(INVERTER) == size.start(INVERTER)
 
 
 # ------------------------------------------------------------------------------
@@ -279,9 +299,11 @@ def test_unmet_bound_ends_on_the_count_and_is_listed(tmp_path):
     assert report["converged"] is False
     assert report["stop"] == "stopped on the count"
     assert report["chosen"] == 0
-    lines = size.write_over_bound(tmp_path / "over.txt", [report], LIMIT)
+    lines = size.write_over_bound(tmp_path / "over.txt", [report], LIMIT, DRIVE)
     assert len(lines) == 3
     assert "1.500 at tt" in lines[0]
+    assert all("out of reach, least 1.500" in line for line in lines)
+    assert DRIVE in lines[2] and DRIVE not in lines[0]
     limits = tomllib.loads((ROOT / "signoff" / "prelix.limits.toml").read_text())
     text = (tmp_path / "over.txt").read_text()
     assert size.pending_misses(text, "", limits) == [
@@ -344,15 +366,37 @@ def test_best_ties_on_gate_width_and_prefers_meeting():
     assert size.best([over]) is over
 
 
-def test_converged_needs_every_fewer_neighbour_tried():
+def test_converged_needs_every_smaller_neighbour_tried():
     incumbent = size.Candidate(0, ((2, 0.42), (2, 0.55)), "a", "ok", area=2.0, gate_width=1.0,
                                excess=0.9)
-    fewer_n = size.Candidate(1, ((1, 0.42), (2, 0.55)), "b", "ok", area=1.5, gate_width=1.0,
-                             excess=1.2)
-    fewer_p = size.Candidate(2, ((2, 0.42), (1, 0.55)), "c", "ok", area=1.5, gate_width=1.0,
-                             excess=1.3)
-    assert not size.converged(INVERTER, [incumbent, fewer_n], incumbent)
-    assert size.converged(INVERTER, [incumbent, fewer_n, fewer_p], incumbent)
+    smaller = [size.Candidate(number, moved, "b", "ok", area=1.5, gate_width=1.0, excess=1.2)
+               for number, moved in enumerate([((1, 0.42), (2, 0.55)), ((2, 0.40), (2, 0.55)),
+                                               ((2, 0.42), (1, 0.55)), ((2, 0.42), (2, 0.50))], 1)]
+    assert [moved for _, moved in size.smaller(INVERTER, incumbent.size)] == \
+        [c.size for c in smaller]
+    assert not size.converged(INVERTER, [incumbent] + smaller[:3], incumbent)
+    assert size.converged(INVERTER, [incumbent] + smaller, incumbent)
+    smaller[3].excess = 0.95
+    assert not size.converged(INVERTER, [incumbent] + smaller, incumbent)
+
+
+def test_neighbours_change_width_as_well_as_count():
+    steps = dict((moved, label) for label, moved in size.neighbours(INVERTER, ((2, 0.42), (2, 0.55))))
+    assert ((2, 0.40), (2, 0.55)) in steps
+    assert ((3, 0.42), (2, 0.55)) in steps
+    # next total up from 2 x 0.42 = 0.84 um is 3 x 0.36 = 1.08 um
+    assert steps[((3, 0.36), (2, 0.55))] == "n next total up"
+    assert all(1 <= f <= 6 for moved in steps for f, _ in moved)
+    assert len(steps) == len(set(steps))
+
+
+def test_neighbours_stay_inside_the_space():
+    low = ((1, 0.36), (1, 0.42))
+    high = size.largest(INVERTER)
+    every = set(size.space(INVERTER))
+    assert size.smaller(INVERTER, low) == []
+    assert all(moved in every for _, moved in size.neighbours(INVERTER, low))
+    assert all(moved in every for _, moved in size.neighbours(INVERTER, high))
 
 
 def test_design_has_no_repeats():
@@ -418,7 +462,7 @@ def test_over_bound_file_keeps_other_cells(tmp_path):
         return 1.0, _figures(1.2)
     report = size.Loop("prelix__inv_1", INVERTER, LIMIT, evaluate, count=1,
                        say=lambda _: None).run()
-    size.write_over_bound(path, [report], LIMIT)
+    size.write_over_bound(path, [report], LIMIT, DRIVE)
     text = path.read_text()
     assert "prelix__nor2_1" in text and text.count("prelix__inv_1") == 3
 
@@ -456,13 +500,12 @@ def test_fault_patch_turns_the_worst_into_the_least(tmp_path):
 
 
 def test_loop_that_runs_out_of_candidates_says_so():
-    # one finger a band at the least widths: every design point snaps to few sizes
     entry = {"family": "inverter", "wn": 0.36, "wp": 0.42, "fingers": 1}
 
     def evaluate(number, chosen):
         return 1.0, _figures(1.5)
-    loop = size.Loop("prelix__inv_1", entry, LIMIT, evaluate, count=500, say=lambda _: None)
+    loop = size.Loop("prelix__inv_1", entry, LIMIT, evaluate, count=600, say=lambda _: None)
     report = loop.run()
-    assert report["evaluated"] < 500
+    assert report["evaluated"] == 576
     assert report["stop"] == "stopped with no untried candidate"
     assert report["converged"] is False
