@@ -20,7 +20,7 @@ STEP        := $(PYTHON) -m prelix.step
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all venv schematics cells benches cases estimate lib models block views test pytest signoff compare \
-        compare-check size size-check agree over-bound pending clean
+        compare-check energy-check drive grid size size-check agree over-bound pending clean
 
 all: lib benches block signoff over-bound pending
 
@@ -135,15 +135,24 @@ views: lib benches
 # Sizing loop
 # ------------------------------------------------------------------------------
 
+# drive per um of the loop's finger widths against the kit, for its over-bound
+# lines
+drive: venv
+	$(STEP) drive -- $(PYTHON) -m prelix.drive
+
 CELL        ?=
 COUNT       ?=
 SIZE_WRITE  ?= cells/sizes.toml
 SIZE_CELL   := prelix__inv_1
 
 # least area under the delay bounds: make size [CELL=NAME] [COUNT=N]
-size: venv
+size: venv drive
 	$(STEP) size -- $(PYTHON) -m prelix.size $(CELL) $(if $(COUNT),--count $(COUNT)) \
 	    --jobs $(JOBS) --write $(SIZE_WRITE)
+
+# every size of one cell's space: make grid CELL=NAME
+grid: venv
+	$(STEP) grid -- $(PYTHON) -m prelix.size --grid $(CELL) --jobs $(JOBS)
 
 # the loop's chosen candidate extracted and simulated again
 agree: venv
@@ -177,11 +186,15 @@ compare:
 compare-check:
 	$(STEP) compare-check -- $(PYTHON) -m prelix.compare --check
 
+# the loop's energy deck against the compare benches' logs
+energy-check: venv
+	$(STEP) energy-check -- $(PYTHON) -m prelix.energy --check
+
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: pytest cells benches estimate cases lib block size-check signoff compare compare-check over-bound pending
+test: pytest cells benches estimate cases lib block drive size-check signoff compare compare-check energy-check over-bound pending
 
 clean:
 	rm -rf build

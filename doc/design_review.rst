@@ -302,7 +302,7 @@ listed in the following table, each with its resolution.
      - E2
      - Magic measures LU.2 and LU.3 (15 um) from the tap contact. With ``tapcell -distance 15`` the first tap of a row lands at x = 14.72, its contact at 15.18, and diffusion at 0.135 is 15.045 um away, which Magic flagged.
      - Medium
-     - The block's platform must place taps with ``tapcell -distance 14`` (worst case 14.125 um), as stated in the template datasheet, section 4. Not built yet, pending row ``prelix:routed``.
+     - The block's platform must place taps with ``tapcell -distance 14`` (worst case 14.125 um), as stated in the template datasheet, section 5. Not built yet, pending row ``prelix:routed``.
    * - 5
      - E2
      - A tap costs 1.877 um2 against the kit's 1.251 um2 (1.50 times), so taps take 3.4 % of a 43.7 by 42.84 um core of about 300 cells against 1.7 % for the kit's.
@@ -312,7 +312,7 @@ listed in the following table, each with its resolution.
      - E2
      - The plan still calls the tap one site wide and measures the 15 um from any cell rather than from a tap contact.
      - Low
-     - The template datasheet, sections 2 and 4, states the two-site tap and the 14 um placement.
+     - The template datasheet, sections 2 and 5, states the two-site tap and the 14 um placement.
 
 The following cases held:
 
@@ -381,7 +381,7 @@ cover of each, are listed in the following table.
 ====================================
 
 The stick step departs from the plan's section 2.1 in a few ways, which are
-described in the template datasheet, section 5. The router chooses the heads
+described in the template datasheet, section 6. The router chooses the heads
 from candidates, a column never carries two gate nets, the whole cell is
 ordered at once, poly joins only neighbouring lines of one gate net, and pins
 are li1 only. One fresh reviewer got the issue's requirements and the changed
@@ -482,8 +482,8 @@ choice rule for bounds out of reach (Prelix Architecture, sections 2, 4,
 changes with pre-layout decks, as the Design Review of the Prelix
 Architecture records in its section 6. Its four findings, with the fix in
 the plan and the cover of each, are listed in the following table. E1 and
-E2 concern the pre-stop cells and are built. E3 and E4 concern the sizing
-loop and wait for its own change.
+E2 concern the pre-stop cells, and E3 and E4 the sizing loop. All four are
+built.
 
 .. list-table::
    :header-rows: 1
@@ -508,9 +508,9 @@ loop and wait for its own change.
      - Over the inv_1 grid, n 2 x 0.36 p 2 x 0.50 was within 1% of the least worst figure with less gate width and was kept, although its tt delay ratio was 1.046 and another size met that row.
      - High
      - Every row that some candidate met is a hard constraint, and a row lost in the choice is reported as traded.
-     - Not built yet, pending row ``plan:loop:choice_rule``
+     - Built. ``size.choose`` applies the rule. ``tests/test_size_choice.py::test_candidate_within_one_percent_failing_a_met_row_is_not_kept`` is the failing case of the finding in both orders (a candidate 0.09% over the least worst figure with less area, whose tt delay ratio is 1.046 where the other met it at 0.993, is not kept), ``::test_rows_met_apart_are_traded_with_their_candidate`` holds the traded report, and ``::test_within_one_percent_the_least_area_wins`` and ``::test_just_past_one_percent_the_lesser_figure_wins`` hold the 1% edge in both orders.
    * - E4. The replay grids covered 4% of the space the loop searches
      - With widths on the 0.01 um grid and one to six fingers, inv_1 has 3528 sizes against a replay grid of 144, and the loop's first step had no entry.
      - Medium
      - The loop searches four stated widths a band, and tables of the whole space of inv_1 and nand2_1 are committed.
-     - Not built yet, pending row ``plan:loop:grid_tables``
+     - Built. ``size.space`` holds 576 sizes for a two-variable cell (``tests/test_size.py::test_space_of_two_variables_has_576_sizes``), the loop's steps stay in that space (``::test_neighbours_stay_inside_the_space``), and ``tests/test_replay.py`` replays the loop on the committed tables of inv_1 and nand2_1, where a size missing from a table fails the replay (``::test_size_missing_from_the_table_fails_the_replay``).

@@ -17,16 +17,15 @@ import sys
 import tomllib
 
 import numpy as np
-from scipy import optimize
 
-from prelix import logic
+from prelix import energy, logic
 from prelix import template as t
 from prelix.char import CharError
 from prelix.char import corner as corner_module
 from prelix.char import netlist as netlist_module
 from prelix.char.run import ngspice
 from prelix.char.wave import crossing, read_wrdata
-from prelix.compare import CELLS, KIT_PREFIX, CompareError, bounds
+from prelix.compare import CELLS, KIT_LEF, KIT_PREFIX, CompareError, bounds
 from prelix.netlist import rules
 from prelix.tools import ToolError, kit_root, require
 from prelix.views import lef
@@ -58,9 +57,6 @@ SPREAD = 0.01
 # default count: the least that reaches each replay table's best, and 10 a variable
 COUNT_PER_VARIABLE = 10
 REPLAY_COUNT = 20
-
-# A fitted model is trusted within this factor of the incumbent's widths.
-TRUST = 1.5
 
 # The loop's own deck and the sign-off benches differ in step control, so a
 # candidate is taken as meeting a bound only 0.5% under it.
@@ -293,21 +289,10 @@ def excess(figures, limit, short):
 # ------------------------------------------------------------------------------
 
 def _nodes(ports, cell, pin, pin_node, side, out_node):
-    nodes = []
-    for port in ports:
-        if port == pin:
-            nodes.append(pin_node)
-        elif port in cell.inputs:
-            nodes.append("pwr" if side[port] else "0")
-        elif port in ("VGND", "VNB"):
-            nodes.append("0")
-        elif port in ("VPB", "VPWR"):
-            nodes.append("pwr")
-        elif port in cell.outputs:
-            nodes.append(out_node)
-        else:
-            raise SizeError(f"{cell.name}: port {port} is neither a pin nor a supply")
-    return " ".join(nodes)
+    try:
+        return energy.nodes(ports, cell, pin, pin_node, side, out_node)
+    except energy.EnergyError as error:
+        raise SizeError(str(error)) from None
 
 
 def arcs_of(cell):
@@ -664,70 +649,50 @@ def _clamp(band, total):
     return min(max(total, WIDTHS[band][0]), MAX_FINGERS * WIDTHS[band][-1])
 
 
+def features(points, quadratic):
+    """Model terms of log total widths: constant, linear, and with QUADRATIC
+    every square and product."""
+    points = np.asarray(points, dtype=float)
+    columns = [np.ones(len(points))] + [points[:, i] for i in range(points.shape[1])]
+    if quadratic:
+        for i in range(points.shape[1]):
+            for j in range(i, points.shape[1]):
+                columns.append(points[:, i] * points[:, j])
+    return np.stack(columns, axis=1)
+
+
+def log_totals(sizes):
+    return np.array([[math.log(value) for value in totals(chosen)] for chosen in sizes])
+
+
 def fit(candidates, short, limit):
-    """Per-constraint log-linear delay models over log total widths."""
+    """(quadratic, coefficients of each row and corner) of a least-squares
+    model of log figure over bound in log total widths; None with too few
+    measured candidates. The quadratic terms come in once there are two
+    candidates more than terms."""
     good = [c for c in candidates if c.ok]
     if not good:
         return None
-    inputs = np.array([[math.log(value) for value in totals(c.size)] for c in good])
-    if len(good) < inputs.shape[1] + 1:
+    free = len(good[0].size)
+    if len(good) < free + 2:
         return None
-    design_matrix = np.hstack([np.ones((len(good), 1)), inputs])
+    quadratic = len(good) >= 1 + free + free * (free + 1) // 2 + 2
+    matrix = features(log_totals([c.size for c in good]), quadratic)
     models = []
     for corner in good[0].figures:
         for reduction, pattern in ROWS.items():
             bound = limit[pattern.format(cell=short)]
             values = np.array([math.log(c.figures[corner][reduction] / bound) for c in good])
-            coefficients, *_ = np.linalg.lstsq(design_matrix, values, rcond=None)
+            coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
             models.append(coefficients)
-    return models
+    return quadratic, models
 
 
-def predicted(models, size):
-    """Modelled worst figure over the bounds of SIZE."""
-    point = np.array([math.log(value) for value in totals(size)])
-    return math.exp(max(c[0] + float(np.dot(c[1:], point)) for c in models))
-
-
-def propose(entry, models, incumbent):
-    """Least gate width under the fitted models, snapped; None if unsolved."""
-    chosen = variables(entry)
-    weights = np.array([variable.devices for variable in chosen], dtype=float)
-    begin = np.array([math.log(value) for value in totals(incumbent)])
-    lower = [max(math.log(WIDTHS[v.band][0]), x - math.log(TRUST)) for v, x in zip(chosen, begin)]
-    upper = [min(math.log(MAX_FINGERS * WIDTHS[v.band][-1]), x + math.log(TRUST))
-             for v, x in zip(chosen, begin)]
-    margin = math.log(TARGET)
-    constraints = [{"type": "ineq", "fun": (lambda x, c=c: margin - c[0] - float(np.dot(c[1:], x))),
-                    "jac": (lambda x, c=c: -np.asarray(c[1:]))} for c in models]
-    result = optimize.minimize(lambda x: float(np.dot(weights, np.exp(x))), begin,
-                               jac=lambda x: weights * np.exp(x), method="SLSQP",
-                               bounds=list(zip(lower, upper)), constraints=constraints,
-                               options={"maxiter": 200, "ftol": 1e-9})
-    if not result.success:
-        result = nearest(models, begin, lower, upper)
-        if result is None:
-            return None
-    try:
-        return tuple(snap(v.band, _clamp(v.band, math.exp(x))) for v, x in zip(chosen, result.x))
-    except SizeError:
-        return None
-
-
-def nearest(models, begin, lower, upper):
-    """Least modelled excess over the bounds, for when no point meets them."""
-    count = len(begin)
-    constraints = [{"type": "ineq", "fun": (lambda z, c=c: z[-1] - c[0] - float(np.dot(c[1:], z[:-1]))),
-                    "jac": (lambda z, c=c: np.append(-np.asarray(c[1:]), 1.0))} for c in models]
-    level = max(c[0] + float(np.dot(c[1:], begin)) for c in models)
-    result = optimize.minimize(lambda z: z[-1], np.append(begin, level),
-                               jac=lambda z: np.append(np.zeros(count), 1.0), method="SLSQP",
-                               bounds=list(zip(lower, upper)) + [(None, None)],
-                               constraints=constraints, options={"maxiter": 200, "ftol": 1e-9})
-    if not result.success:
-        return None
-    result.x = result.x[:-1]
-    return result
+def predicted(model, points):
+    """Modelled worst figure over the bounds at log total widths POINTS."""
+    quadratic, models = model
+    matrix = features(points, quadratic)
+    return np.exp(np.max(np.stack([matrix @ coefficients for coefficients in models]), axis=0))
 
 
 def smaller(entry, size):
@@ -813,6 +778,7 @@ class Loop:
         self.jobs = jobs
         self.say = say
         self.candidates = []
+        self.space = None
 
     def _record(self, candidate, outcome):
         """Store what OUTCOME() returns, or the error it raises."""
@@ -900,35 +866,37 @@ class Loop:
         incumbent = best(self.candidates)
         if incumbent is None:
             return None, None
-        models = fit(self.candidates, self.short, self.limit)
-        if models is not None:
-            proposal = propose(self.entry, models, incumbent.size)
-            if proposal is not None and proposal not in tried:
-                return proposal, "model"
+        model = fit(self.candidates, self.short, self.limit)
+        if model is not None:
+            size = self._modelled(model, tried)
+            return (size, "model") if size is not None else (None, None)
 
         for candidate in self._ranked(incumbent):
-            steps = [(label, size) for label, size in neighbours(self.entry, candidate.size)
-                     if size not in tried]
-            if not steps:
-                continue
-            if models is not None:
-                steps.sort(key=lambda step: self._promise(models, step[1]))
-            label, size = steps[0]
-            return size, f"{label} of {candidate.number + 1}"
-
+            for label, size in neighbours(self.entry, candidate.size):
+                if size not in tried:
+                    return size, f"{label} of {candidate.number + 1}"
         for size in space(self.entry):
             if size not in tried:
                 return size, "untried"
         return None, None
 
-    def _promise(self, models, size):
-        """Modelled order of an untried size: those modelled to meet every
-        bound by least gate width, then the rest by modelled figure."""
-        figure = predicted(models, size)
-        width = gate_width(self.entry, size)
-        if figure <= TARGET:
-            return (0, round(width, 6), 0.0)
-        return (1, round(figure, 6), round(width, 6))
+    def _modelled(self, model, tried):
+        """The untried size of least gate width modelled to meet every bound,
+        or else the one of least modelled figure."""
+        if self.space is None:
+            self.space = space(self.entry)
+            self.points = log_totals(self.space)
+            self.widths = np.array([gate_width(self.entry, size) for size in self.space])
+        untried = np.array([size not in tried for size in self.space])
+        if not untried.any():
+            return None
+        figures = predicted(model, self.points)
+        meeting = untried & (figures <= TARGET)
+        if meeting.any():
+            index = int(np.flatnonzero(meeting)[np.argmin(self.widths[meeting])])
+        else:
+            index = int(np.flatnonzero(untried)[np.argmin(figures[untried])])
+        return self.space[index]
 
 
 # ------------------------------------------------------------------------------
@@ -1312,9 +1280,50 @@ def size_cell(cell, sizes, limit, count, jobs, runs):
     report["twin"] = kit
     report["start"] = start(entry)
     if report["chosen"] is not None:
-        report["entry"] = entry_for(entry, loop.candidates[report["chosen"]].size)
+        number = report["chosen"]
+        report["entry"] = entry_for(entry, loop.candidates[number].size)
+        report["energy"] = cycle_energies(cell, folder, number, driver)
+        report["twin_area"] = twin_area(cell)
     (folder / REPORT).write_text(json.dumps(report, indent=1))
     return report
+
+
+def cycle_energies(cell, folder, number, driver):
+    """Energy per cycle of the chosen candidate and of its twin, in fJ."""
+    twin = KIT_PREFIX + cell.removeprefix("prelix__")
+    folder = pathlib.Path(folder)
+    try:
+        ours = energy.cycle(cell, cell, folder / str(number) / "extracted" / f"{cell}.spice",
+                            driver, folder / str(number) / "energy")
+        theirs = energy.cycle(cell, twin, folder / "kit" / "extracted" / f"{twin}.spice",
+                              driver, folder / "kit" / "energy")
+    except energy.EnergyError as error:
+        raise SizeError(f"energy per cycle of {cell}: {error}") from None
+    return {corner: {"cell_fj": ours[corner], "twin_fj": theirs[corner]} for corner in ours}
+
+
+def twin_area(cell):
+    """Area of the kit twin from the kit's LEF, in um2."""
+    twin = KIT_PREFIX + cell.removeprefix("prelix__")
+    path = kit_root() / KIT_LEF
+    try:
+        width, height = lef.macro_size(path.read_text(), twin, str(path))
+    except (OSError, lef.LefError) as error:
+        raise SizeError(f"area of {twin}: {error}") from None
+    return width * height
+
+
+def chosen_line(report, entry):
+    """The chosen candidate with its area and energy beside the twin's."""
+    number = report["chosen"]
+    candidate = report["candidates"][number]
+    energies = report["energy"]
+    shown = ", ".join(f"{energies[corner]['cell_fj']:.2f} fJ at {corner} (twin "
+                      f"{energies[corner]['twin_fj']:.2f})" for corner in energies)
+    return (f"{report['cell']}: chose candidate {number + 1} of {report['evaluated']} "
+            f"({report['stop']}): {size_text(entry, candidate['size'])}, area "
+            f"{candidate['area']:.4f} um2 (twin {report['twin_area']:.4f}), energy per cycle "
+            f"{shown}, figure {candidate['excess']:.3f} of bound")
 
 
 def drive_phrase(path):
@@ -1377,13 +1386,9 @@ def main(argv=None):
             chosen = report["chosen"]
             if chosen is None:
                 raise SizeError(f"{cell}: no candidate of {report['evaluated']} was measured")
-            candidate = report["candidates"][chosen]
             for line in front_lines(report) + reach_lines(report, limit):
                 print(f"{COMMAND}: {line}", flush=True)
-            print(f"{COMMAND}: {cell}: chose candidate {chosen + 1} of {report['evaluated']} "
-                  f"({report['stop']}): {size_text(sizes[cell], candidate['size'])}, area "
-                  f"{candidate['area']:.4f} um2, figure {candidate['excess']:.3f} of bound",
-                  flush=True)
+            print(f"{COMMAND}: {chosen_line(report, sizes[cell])}", flush=True)
             plot(report, pathlib.Path(options.plots) / f"{cell}.png")
             if options.write:
                 target = pathlib.Path(options.write)
