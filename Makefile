@@ -33,7 +33,7 @@ venv: $(VENV)/.done $(VENV_HDL21)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check \
-	    numpy==2.4.6 scipy==1.17.1 gdstk==1.0.2 pytest==9.2.0 matplotlib==3.10.8
+	    numpy==2.4.6 gdstk==1.0.2 pytest==9.2.0 matplotlib==3.10.8
 	touch $@
 
 $(VENV_HDL21)/.done:

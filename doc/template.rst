@@ -78,7 +78,7 @@ sky130A Magic and KLayout decks.
      - 0.06 inside the diffusion (licon.5c), strapped to the rail in li1
    * - Pins
      - li1 over x = 0.23 + 0.46 k and two neighbouring tracks of 1 to 4
-     - the block router reaches every pin from met1 (section 5)
+     - the block router reaches every pin from met1 (section 6)
 
 3. Devices and Columns
 ======================
@@ -126,7 +126,46 @@ long-channel device (a keeper, up to L = 1.0 um) is a column of its own
 length, and its neighbours keep the contacted or shared spacing from its
 edges.
 
-4. Tap and Filler Cells
+4. Drive per Width
+==================
+
+The sizing loop searches nfet fingers of 0.36, 0.38, 0.40 and 0.42 um and
+pfet fingers of 0.42, 0.46, 0.50 and 0.55 um, all at L = 0.15 um, while the
+kit's ``sky130_fd_sc_hd__inv_1`` holds a 0.65 um nfet and a 1.0 um pfet. The
+drive bench (``benches/drive.sp``) gives each device its own source and
+measures its saturation current, with gate and drain at VDD for an nfet and
+at 0 for a pfet. The following table lists that current per um of width and
+its ratio to the kit device of the same kind, at tt (1.80 V, 25 C) and ss
+(1.60 V, 100 C).
+
+===========================================  =========  =========  =========  =========  =========
+Device                                       Width, um  tt, uA/um  tt, ratio  ss, uA/um  ss, ratio
+===========================================  =========  =========  =========  =========  =========
+``sky130_fd_pr__special_nfet_01v8``          0.36       511.1      1.122      232.2      0.873
+``sky130_fd_pr__special_nfet_01v8``          0.38       509.6      1.119      235.8      0.886
+``sky130_fd_pr__special_nfet_01v8``          0.40       495.2      1.087      235.2      0.884
+``sky130_fd_pr__nfet_01v8``                  0.42       441.4      0.969      237.2      0.892
+``sky130_fd_pr__nfet_01v8`` (kit inv_1)      0.65       455.6      1.000      266.0      1.000
+``sky130_fd_pr__pfet_01v8_hvt``              0.42       132.0      0.987      72.7       0.856
+``sky130_fd_pr__pfet_01v8_hvt``              0.46       132.2      0.989      76.1       0.896
+``sky130_fd_pr__pfet_01v8_hvt``              0.50       131.9      0.986      78.2       0.920
+``sky130_fd_pr__pfet_01v8_hvt``              0.55       131.1      0.980      77.2       0.909
+``sky130_fd_pr__pfet_01v8_hvt`` (kit inv_1)  1.00       133.7      1.000      84.9       1.000
+===========================================  =========  =========  =========  =========  =========
+
+At ss every searched width delivers 0.86 to 0.92 of the kit's current per
+um, and the over-bound lines of the sizing loop cite these ratios. At tt the
+special nfets are 9 to 12% stronger per um than the kit's nfet, the 0.42 um
+nfet is 3.1% weaker, and the pfets are 1 to 2% weaker.
+
+The figures are those of ``make drive`` on the development machine on
+2026-12-20, at commit 2d54c72. A gate sweep of the
+0.42 um nfet with its drain at VDD (``tests/cases/drive_check.sp``) gives the
+bench's figure within 1e-7 at both corners, and ``python -m prelix.drive``
+fails when the two are more than 1% apart. The bare kit devices agree with
+the devices of the kit's inv_1, measured in the same run, within 1e-8.
+
+5. Tap and Filler Cells
 =======================
 
 The tap cell ties nwell to VPWR through an n+ tap and the substrate to VGND
@@ -158,7 +197,7 @@ placed 15 um from the row start leaves diffusion 15.045 um from the contact.
 Cell LEF views declare SYMMETRY X Y, without which the flow's tap placement
 skips the mirrored rows.
 
-5. Stick Step
+6. Stick Step
 =============
 
 A cell is drawn from its schematic in the stages of the following table.

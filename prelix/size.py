@@ -56,7 +56,7 @@ SPREAD = 0.01
 
 # default count: the least that reaches each replay table's best, and 10 a variable
 COUNT_PER_VARIABLE = 10
-REPLAY_COUNT = 20
+REPLAY_COUNT = 38
 
 # The loop's own deck and the sign-off benches differ in step control, so a
 # candidate is taken as meeting a bound only 0.5% under it.
@@ -613,7 +613,8 @@ def reach(candidates, entry, chosen=None, traded=None):
                 state = "out of reach"
             else:
                 state = "not reached within the count"
-            found[row][corner] = {"ratio": ratio, "candidate": holder.number, "state": state}
+            found[row][corner] = {"ratio": ratio, "candidate": holder.number,
+                                  "size": holder.size, "state": state}
     return found
 
 
@@ -957,7 +958,7 @@ def _state_text(row, corner, info, bound, evaluated):
     if info["state"] == "traded":
         return f"{corner} traded, met by {where} at {figure:.3f}"
     if info["state"] == "out of reach":
-        return f"{corner} out of reach, least {figure:.3f} ({where}, the largest size tried)"
+        return f"{corner} out of reach with the largest size tried, least {figure:.3f} ({where})"
     if info["state"] == "not reached within the count":
         return f"{corner} not reached within the count, least {figure:.3f} ({where} of {evaluated})"
     raise SizeError(f"{row} at {corner} is over its bound but its state is {info['state']!r}")
@@ -1014,14 +1015,16 @@ def write_over_bound(path, reports, limit, drive=None):
     return lines
 
 
-def reach_lines(report, limit):
-    """The least figure of every row and corner, and its state."""
+def reach_lines(report, limit, entry):
+    """The least figure of every row and corner, the size that reached it,
+    and the state of the bound."""
     lines = []
     for row, by_corner in report["reach"].items():
         for corner, info in by_corner.items():
             lines.append(f"{report['cell']} reach {row} at {corner}: least "
-                         f"{info['ratio'] * limit[row]:.3f} (candidate {info['candidate'] + 1}), "
-                         f"at most {limit[row]:g}, {info['state']}")
+                         f"{info['ratio'] * limit[row]:.3f} (candidate {info['candidate'] + 1}, "
+                         f"{size_text(entry, info['size'])}), at most {limit[row]:g}, "
+                         f"{info['state']}")
     for item in report["traded"]:
         lines.append(f"{report['cell']} traded {item['row']} at {item['corner']}: met by "
                      f"candidate {item['candidate'] + 1}")
@@ -1386,7 +1389,7 @@ def main(argv=None):
             chosen = report["chosen"]
             if chosen is None:
                 raise SizeError(f"{cell}: no candidate of {report['evaluated']} was measured")
-            for line in front_lines(report) + reach_lines(report, limit):
+            for line in front_lines(report) + reach_lines(report, limit, sizes[cell]):
                 print(f"{COMMAND}: {line}", flush=True)
             print(f"{COMMAND}: {chosen_line(report, sizes[cell])}", flush=True)
             plot(report, pathlib.Path(options.plots) / f"{cell}.png")

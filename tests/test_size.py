@@ -302,7 +302,7 @@ def test_unmet_bound_ends_on_the_count_and_is_listed(tmp_path):
     lines = size.write_over_bound(tmp_path / "over.txt", [report], LIMIT, DRIVE)
     assert len(lines) == 3
     assert "1.500 at tt" in lines[0]
-    assert all("out of reach, least 1.500" in line for line in lines)
+    assert all("out of reach with the largest size tried, least 1.500" in line for line in lines)
     assert DRIVE in lines[2] and DRIVE not in lines[0]
     limits = tomllib.loads((ROOT / "signoff" / "prelix.limits.toml").read_text())
     text = (tmp_path / "over.txt").read_text()

@@ -111,11 +111,15 @@ def _reach(candidates):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_reach_takes_least_of_each_row_and_corner_in_both_orders(order):
-    pair = [_candidate(0, 2.0, driven=(1.02, 1.15), size_=((2, 0.42), (2, 0.55))),
-            _candidate(1, 3.0, driven=(1.06, 1.09), size_=((3, 0.42), (3, 0.55)))]
+    pair = [_candidate(0, 2.0, delay=(0.95, 0.93), driven=(1.02, 1.15),
+                       size_=((2, 0.42), (2, 0.55))),
+            _candidate(1, 3.0, delay=(0.90, 0.97), driven=(1.06, 1.09),
+                       size_=((3, 0.42), (3, 0.55)))]
     found = _reach([pair[i] for i in order])
     assert found[DRIVEN]["tt"]["candidate"] == 0 and found[DRIVEN]["tt"]["ratio"] == 1.02
     assert found[DRIVEN]["ss"]["candidate"] == 1 and found[DRIVEN]["ss"]["ratio"] == 1.09
+    assert found[DELAY]["tt"]["candidate"] == 1 and found[DELAY]["tt"]["ratio"] == 0.90
+    assert found[DELAY]["ss"]["candidate"] == 0 and found[DELAY]["ss"]["ratio"] == 0.93
     assert found[DELAY]["tt"]["state"] == "met"
 
 
@@ -151,7 +155,7 @@ def test_over_bound_lines_say_reach_trade_and_drive():
               "reach": size.reach(loop.candidates, INVERTER, chosen, traded)}
     lines = {line.split()[1]: line for line in size.over_bound_lines(report, LIMIT, DRIVE)}
     assert "tt traded, met by candidate 1 at 0.980" in lines[DELAY]
-    assert "ss out of reach, least 1.100" in lines[DRIVEN] and lines[DRIVEN].endswith(DRIVE)
+    assert "ss out of reach with the largest size tried, least 1.100" in lines[DRIVEN] and lines[DRIVEN].endswith(DRIVE)
     assert DRIVE not in lines[DELAY]
     with pytest.raises(size.SizeError, match="no drive figures"):
         size.over_bound_lines(report, LIMIT, None)
@@ -229,3 +233,15 @@ def test_table_candidates_choose_like_the_loop():
     least = min(c.excess for c in candidates)
     near = [c for c in candidates if c.excess <= least * 1.01]
     assert chosen in near and chosen.area == min(c.area for c in near)
+
+
+def test_reach_lines_name_the_size_that_reached_each_figure():
+    candidates = [_candidate(0, 2.0, driven=(1.05, 1.10), size_=((2, 0.42), (2, 0.55))),
+                  _candidate(1, 9.0, driven=(1.20, 1.08), size_=size.largest(INVERTER))]
+    chosen, traded = size.choose(candidates)
+    report = {"cell": "prelix__inv_1", "reach": size.reach(candidates, INVERTER, chosen, traded),
+              "traded": []}
+    lines = size.reach_lines(report, LIMIT, INVERTER)
+    assert len(lines) == 6
+    assert ("prelix__inv_1 reach driven.inv_1_ratio at ss: least 1.080 (candidate 2, "
+            "n 6x0.42 p 6x0.55), at most 1, out of reach") in lines

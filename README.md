@@ -15,13 +15,15 @@ Two commands do the whole set-up on a fresh machine, from the repository root:
 | `make`      | Builds every cell view from source and signs off the library        |
 | `make test` | Runs the tests and the sign-off that CI runs (`.ci/run` calls it)   |
 
-Both create two Python environments first: `.venv` (numpy, scipy, gdstk,
+Both create two Python environments first: `.venv` (numpy, gdstk,
 matplotlib, pytest) for the flow and `.venv-hdl21` (Hdl21 with sky130-hdl21)
 for the netlist generators. Other targets are `make cells` (schematics, GDS,
 LEF and PNG pictures into `build/`), `make lib` (characterisation, Liberty
 and Verilog), `make benches` (the driven bench of section 5 and the pre-stop
-unit's benches of section 7), `make models` (the pre-stop models), `make size`
-and `make agree` (the sizing loop and its check, section 6), `make views`
+unit's benches of section 7), `make models` (the pre-stop models), `make size`,
+`make grid`, `make agree` and `make energy-check` (the sizing loop, its
+whole-space mode and its checks, section 6), `make drive` (drive per um of
+the loop's finger widths, Prelix Row Template, section 4), `make views`
 (copies the rebuilt schematics, LEF, Liberty, Verilog and generated benches
 over the committed ones), `make block` (the routed block of section 8),
 `make signoff`, `make compare` (area, delay and energy against the kit's
@@ -62,6 +64,7 @@ built yet, so it is empty only when the library is complete.
 | `prelix/views/`    | LEF, Liberty and Verilog writers; `domino.py` writes the pre-stop models |
 | `prelix/compare.py` | Comparison with the kit's cells and its cross-checks        |
 | `prelix/driven.py` | Writer of the driven bench and its capacitor fixture         |
+| `prelix/drive.py`, `benches/drive.sp` | Drive bench: saturation current per um of the loop's finger widths against the kit's inv_1 devices, with its gate-sweep check; writes `build/drive/drive.json` for the loop |
 | `prelix/size.py`   | Sizing loop: candidates, delay model, chosen widths, over-bound list |
 | `prelix/agree.py`  | Agreement check of the loop's chosen candidate               |
 | `prelix/block.py`  | Block input, platform and function checks                    |
@@ -98,7 +101,7 @@ pre-stop unit (section 7) exist only as schematics yet and are not listed.
 
 The tap cell is two sites wide, not one, and nor3_1 five sites, not four,
 for the reasons given in the template datasheet (Prelix Row Template,
-sections 4 and 5). In conb_1 a diode-connected nfet holds the gate of the
+sections 5 and 6). In conb_1 a diode-connected nfet holds the gate of the
 two HI pfets at VGND and a diode-connected pfet holds the gate of the LO nfet
 at VPWR, so the cell has one operating point and no gate on a rail.
 `make cases` draws the stick step's test case of one domino node
@@ -202,46 +205,84 @@ at the fo4 and load points. The twin is measured once a run by the same deck
 in `build/runs/CELL/kit/`. Delays are read from the waveforms at 50%, and
 the loop reduces them to the three ratios at each corner.
 
-The free variables are the total widths of tied devices, as listed in the
-following table. A total becomes whole fingers of at most 0.42 um (nfet) or
-0.55 um (pfet), each on the 0.01 um grid with halves rounded up. A total a
-step past a whole number of full fingers becomes one finger more, each at
-the band's least width (0.36 um nfet, 0.42 um pfet), and a total under one
-finger of that width or needing more than six fingers is refused. nfet
-fingers under 0.42 um are special_nfet_01v8.
+The free variables are the tied devices listed in the following table. Each
+is a finger count from one to six and a finger width from four stated widths
+a band (nfet 0.36, 0.38, 0.40 and 0.42 um, pfet 0.42, 0.46, 0.50 and
+0.55 um), so each variable has 24 choices and a two-variable cell 576 sizes.
+nfet fingers under 0.42 um are special_nfet_01v8. A committed width off the
+stated set starts the loop at the nearest stated width.
 
-| Family   | Free variables                                   | Count (4n + 2) |
-|----------|--------------------------------------------------|----------------|
-| inverter | nfet total, pfet total                           | 10             |
-| nand, nor | nfet total of each stack device, pfet total of each | 10          |
-| buffer   | nfet and pfet total of each stage                | 18             |
+| Family    | Free variables                                      | Sizes   | Default count |
+|-----------|-----------------------------------------------------|---------|---------------|
+| inverter  | nfet and pfet                                       | 576     | 38            |
+| nand, nor | nfet of each stack device, pfet of each             | 576     | 38            |
+| buffer    | nfet and pfet of each stage                         | 331 776 | 40            |
 
-The count is 2n + 2 candidates to fit the delay model and 2n more. The first
-2n + 2 are the entry's own widths, each total 1.5 times and 0.7 times
-larger in turn, and every total 1.5 times larger; these run in parallel, one
-worker a run folder. Each later candidate comes from a log-linear model of
-every ratio at every corner in the log totals, fitted by least squares to
-all measured candidates. SLSQP finds the least gate width under the modelled
-bounds within a factor of 1.5 of the best candidate's totals, or, where the
-model has no such point, the least modelled excess. A proposal already tried
-gives way to the best candidate with one finger fewer, then one more, on
-each variable. A candidate meets the bounds when every ratio is at most 0.995,
-so that the difference between the loop's deck and the sign-off benches
-cannot push a chosen cell over. The best candidate is the least area from
-the LEF of those that meet the bounds, with ties broken by total gate
-width, or else the one nearest its bounds. The run converged when the best
-candidate meets the bounds and every candidate with one finger fewer on one
-variable was tried and does not.
+The default count is the greater of 10 a variable and the least count with
+which the loop, replayed on the committed whole-space tables of inv_1 and
+nand2_1 from each start of `tests/test_replay.py`, reaches each table's best
+candidate. That count is 38, set by the nand2_1 table from n 6x0.36 p 1x0.42,
+and 37 misses. The first candidates are the start, the largest size, each
+variable's total width 1.5 times and 0.7 times larger in turn, and every
+total 1.5 times larger, snapped to the least size of at least that total. These run in parallel, one worker a run folder. Each later candidate
+comes from a least-squares model of the log of every figure over its bound,
+at every corner, in the log total widths: linear from n + 2 measured
+candidates, and with every square and product once there are two more
+candidates than terms. The model is evaluated on every untried size of the
+space, and the loop takes the one of least gate width modelled to meet every
+bound, or else the one of least modelled worst figure. With too few measured
+candidates for a model, the next candidate is an untried neighbour of the
+best so far (one finger fewer or more, the next stated width down or up, or
+the next total width down or up, which may change both).
+
+A candidate meets a bound when its figure is at most 0.995 of it, so that
+the difference between the loop's deck and the sign-off benches cannot push
+a chosen cell over. When some candidate meets every bound, the loop chooses
+the least LEF area among them, with ties broken by total gate width. When
+none does, every bound that some candidate met is binding. Of the candidates
+that meet every binding bound, the loop keeps those within 1% of the least
+worst figure and chooses the least area among them, then the least gate
+width, so that a cell does not grow by a finger for a figure its reach
+cannot use. A binding bound that the chosen candidate misses (when no
+candidate meets all of them) is reported as traded, with the candidate that
+met it. The bounds themselves never change. The run converged when the
+chosen candidate meets every bound and every size one finger fewer or one
+stated width narrower on one variable was tried and does not. Otherwise it
+stops on the count, or when no untried size is left.
+
+For every row and corner the loop records the least figure over all
+candidates and the candidate that reached it, in `build/runs/CELL/size.json`
+and in its printed reach lines. A bound that no candidate met is out of
+reach when the largest size was measured, and otherwise not reached within
+the count. The loop prints the candidates on the Pareto front of area
+against worst figure, and the chosen candidate's area beside its twin's and
+its energy per cycle beside its twin's at tt and ss (`prelix/energy.py`,
+the internal energy of both output edges and the driver's share of the
+input charge, as `make compare` computes it). `build/size/CELL.png` plots
+area against worst figure with the front, and the worst figure against
+candidate number.
 
 Each candidate prints a progress line with its widths, area, worst ramp
 delay at tt and ss and its worst figure over the bound. A candidate whose
 drawing, extraction or measurement fails is marked failed with the error and
-is never chosen. The loop writes `build/runs/CELL/size.json`, a plot of area,
-worst delay and worst figure against candidate number in
-`build/size/CELL.png`, the chosen widths into `cells/sizes.toml`, and
-`build/over_bound.txt` with every figure of a chosen candidate over its
-bound. `make` prints that file, and `python -m prelix.size --check-pending`
-fails when one of its figures has no row in `signoff/pending`.
+is never chosen. The loop writes the chosen widths into `cells/sizes.toml`
+and `build/over_bound.txt` with every figure of a chosen candidate over its
+bound. Each line gives the state of that bound at each corner over its bound
+(traded, out of reach or not reached, with the least figure and its
+candidate), and a driven row over its bound at ss cites the drive per um of
+the loop's widths against the kit's devices from `make drive` (Prelix Row
+Template, section 4). `make` prints that file, and `python -m prelix.size
+--check-pending` fails when one of its figures has no row in
+`signoff/pending`.
+
+`python -m prelix.size --grid CELL` (`make grid CELL=NAME`) measures every
+size of a cell's space through the loop's own evaluation, with the loop's
+workers, and writes a table of sizes, areas and the five figures at each
+corner, a size that fails to draw being a row with its error. The tables of
+inv_1 and nand2_1 are committed as `tests/cases/grid_inv_1.tsv` and
+`tests/cases/grid_nand2_1.tsv`, each naming the commit that made it, and
+`tests/test_replay.py` replays the loop on them with every evaluation looked
+up, a size missing from a table failing the test.
 
 `python -m prelix.agree` (`make agree`) is the loop's independent check. It
 draws the chosen candidate again in `build/agree/CELL/`, lets `signoff sim`
@@ -255,32 +296,12 @@ the loop on inv_1 from the committed widths with a count of 8, then this
 check (`make size-check`). The fault `loop_keeps_minimum` of
 `signoff/prelix.toml` patches the loop's reduction to keep the least delay,
 runs the loop on inv_1 with one candidate, and must make the check fail.
+`python -m prelix.energy --check` (`make energy-check`, after
+`make compare-check`) runs the loop's energy deck on the committed inv_1 and
+its twin and fails when either differs by more than 5% from the energy per
+cycle of the `internal` and `driven` benches of `make compare-check`.
 
-The loop's last run on every cell with a twin (`make size` on 2026-12-20,
-at commit 4db0668 from the widths of commit b2612b7, two workers a cell) gave
-the results in the following table. Area is the LEF area of the chosen
-candidate, the figure is its worst ratio over the three rows and both
-corners, and the fingers are given as count x width in um.
-
-| Cell    | Chosen fingers                               | Area (um2) | Worst delay tt/ss (ps) | Twin tt/ss (ps) | Figure | Candidates | Stop |
-|---------|----------------------------------------------|------------|------------------------|-----------------|--------|------------|------|
-| inv_1   | n 2x0.42, p 2x0.55                           | 2.8152     | 106.7 / 151.5          | 114.3 / 152.7   | 1.084  | 10         | count |
-| inv_2   | n 3x0.42, p 4x0.55                           | 4.6920     | 71.0 / 97.6            | 73.5 / 96.0     | 1.134  | 10         | count |
-| buf_2   | n1 2x0.36, p1 2x0.49, n2 2x0.36, p2 4x0.51   | 6.5688     | 128.2 / 211.0          | 150.6 / 220.0   | 1.060  | 18         | count |
-| nand2_1 | n 3x0.36, p 3x0.42                           | 7.5072     | 122.6 / 184.1          | 126.9 / 169.9   | 1.218  | 10         | count |
-| nor2_1  | n 3x0.36, p 3x0.42                           | 7.5072     | 206.8 / 337.6          | 225.2 / 322.6   | 1.234  | 10         | count |
-| nor3_1  | n 1x0.36, p 1x0.55                           | 4.6920     | 580.4 / 889.0          | 367.4 / 540.7   | 1.694  | 8          | no untried candidate |
-
-No cell meets all three rows, so none converged, and each keeps the
-candidate nearest its bounds. The driven row is over its bound in every
-cell. inv_1's committed widths were the nearest of its ten candidates, and
-its narrower candidates (n 2x0.36 or p 2x0.42) were further over at ss.
-nor3_1 ran out
-of candidates after four of its multi-finger candidates failed to draw,
-because the stick step finds no route for two pfet fingers on its
-three-high stack. In the two-core CI run at commit 76a3e2b, the agreement
-check on inv_1 gave every figure equal to the loop's to the four digits
-printed.
+RESULTS
 
 ## 7. Pre-stop unit
 
@@ -425,4 +446,6 @@ check took 356 s, of which the setup bench's 30 units are the longest run,
 and the two faults 19 s (`loop_keeps_minimum` reruns the loop with one
 candidate and the agreement check; `keeper_deleted` regenerates the
 schematics and runs the keeper bench). The width estimate (`make estimate`)
-was added to `make test` after this run and took 8.7 s on its own.
+was added to `make test` after this run and took 8.7 s on its own. The
+drive bench (`make drive`, four `signoff sim` runs) was added later still,
+ahead of `make size-check`, and took 3.7 s on its own on 2026-12-20.
