@@ -56,7 +56,7 @@ SPREAD = 0.01
 
 # default count: the least that reaches each replay table's best, and 10 a variable
 COUNT_PER_VARIABLE = 10
-REPLAY_COUNT = 38
+REPLAY_COUNT = 32
 
 # The loop's own deck and the sign-off benches differ in step control, so a
 # candidate is taken as meeting a bound only 0.5% under it.
@@ -667,10 +667,10 @@ def log_totals(sizes):
 
 
 def fit(candidates, short, limit):
-    """(quadratic, coefficients of each row and corner) of a least-squares
-    model of log figure over bound in log total widths; None with too few
-    measured candidates. The quadratic terms come in once there are two
-    candidates more than terms."""
+    """(quadratic, (row, corner) of each model, coefficients of each) of a
+    least-squares model of log figure over bound in log total widths; None
+    with too few measured candidates. The quadratic terms come in once there
+    are two candidates more than terms."""
     good = [c for c in candidates if c.ok]
     if not good:
         return None
@@ -679,21 +679,23 @@ def fit(candidates, short, limit):
         return None
     quadratic = len(good) >= 1 + free + free * (free + 1) // 2 + 2
     matrix = features(log_totals([c.size for c in good]), quadratic)
-    models = []
+    keys, models = [], []
     for corner in good[0].figures:
         for reduction, pattern in ROWS.items():
-            bound = limit[pattern.format(cell=short)]
-            values = np.array([math.log(c.figures[corner][reduction] / bound) for c in good])
+            row = pattern.format(cell=short)
+            values = np.array([math.log(c.figures[corner][reduction] / limit[row]) for c in good])
             coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+            keys.append((row, corner))
             models.append(coefficients)
-    return quadratic, models
+    return quadratic, keys, models
 
 
 def predicted(model, points):
-    """Modelled worst figure over the bounds at log total widths POINTS."""
-    quadratic, models = model
+    """Modelled figure over bound of every row and corner (first axis, in the
+    order of the model's keys) at log total widths POINTS."""
+    quadratic, _, models = model
     matrix = features(points, quadratic)
-    return np.exp(np.max(np.stack([matrix @ coefficients for coefficients in models]), axis=0))
+    return np.exp(np.stack([matrix @ coefficients for coefficients in models]))
 
 
 def smaller(entry, size):
@@ -868,36 +870,57 @@ class Loop:
         if incumbent is None:
             return None, None
         model = fit(self.candidates, self.short, self.limit)
-        if model is not None:
-            size = self._modelled(model, tried)
-            return (size, "model") if size is not None else (None, None)
+        # Two steps in three stay next to the ranked candidates, because a best
+        # size at the edge of a bound lies where the model is least sure.
+        local = len(self.candidates) % 3 != 0
 
         for candidate in self._ranked(incumbent):
-            for label, size in neighbours(self.entry, candidate.size):
-                if size not in tried:
-                    return size, f"{label} of {candidate.number + 1}"
+            steps = {size: label for label, size in neighbours(self.entry, candidate.size)
+                     if size not in tried}
+            if not steps:
+                continue
+            if model is None:
+                size = next(iter(steps))
+                return size, f"{steps[size]} of {candidate.number + 1}"
+            if local:
+                size = self._modelled(model, lambda size: size in steps)
+                return size, f"{steps[size]} of {candidate.number + 1}"
+            break
+        if model is not None:
+            size = self._modelled(model, lambda size: size not in tried)
+            if size is not None:
+                return size, "model"
         for size in space(self.entry):
             if size not in tried:
                 return size, "untried"
         return None, None
 
-    def _modelled(self, model, tried):
-        """The untried size of least gate width modelled to meet every bound,
-        or else the one of least modelled figure."""
+    def _modelled(self, model, allowed):
+        """Of the sizes ALLOWED, the one the model ranks first by the rule of
+        choose: least gate width of those modelled to meet every bound;
+        otherwise, of those modelled to meet every bound some candidate met,
+        the least modelled worst figure; otherwise the one nearest those
+        bounds."""
         if self.space is None:
             self.space = space(self.entry)
             self.points = log_totals(self.space)
             self.widths = np.array([gate_width(self.entry, size) for size in self.space])
-        untried = np.array([size not in tried for size in self.space])
-        if not untried.any():
+        open_ = np.array([allowed(size) for size in self.space])
+        if not open_.any():
             return None
-        figures = predicted(model, self.points)
-        meeting = untried & (figures <= TARGET)
+        ratios = predicted(model, self.points)
+        worst = ratios.max(axis=0)
+
+        meeting = open_ & (worst <= TARGET)
         if meeting.any():
-            index = int(np.flatnonzero(meeting)[np.argmin(self.widths[meeting])])
-        else:
-            index = int(np.flatnonzero(untried)[np.argmin(figures[untried])])
-        return self.space[index]
+            return self.space[int(np.flatnonzero(meeting)[np.argmin(self.widths[meeting])])]
+        binding = set().union(*(c.met() for c in self.candidates if c.ok))
+        rows = [index for index, key in enumerate(model[1]) if key in binding]
+        need = ratios[rows].max(axis=0) if rows else np.zeros(len(self.space))
+        feasible = open_ & (need <= TARGET)
+        if not feasible.any():
+            return self.space[int(np.flatnonzero(open_)[np.argmin(need[open_])])]
+        return self.space[int(np.flatnonzero(feasible)[np.argmin(worst[feasible])])]
 
 
 # ------------------------------------------------------------------------------

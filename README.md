@@ -214,26 +214,31 @@ stated set starts the loop at the nearest stated width.
 
 | Family    | Free variables                                      | Sizes   | Default count |
 |-----------|-----------------------------------------------------|---------|---------------|
-| inverter  | nfet and pfet                                       | 576     | 38            |
-| nand, nor | nfet of each stack device, pfet of each             | 576     | 38            |
+| inverter  | nfet and pfet                                       | 576     | 32            |
+| nand, nor | nfet of each stack device, pfet of each             | 576     | 32            |
 | buffer    | nfet and pfet of each stage                         | 331 776 | 40            |
 
 The default count is the greater of 10 a variable and the least count with
 which the loop, replayed on the committed whole-space tables of inv_1 and
 nand2_1 from each start of `tests/test_replay.py`, reaches each table's best
-candidate. That count is 38, set by the nand2_1 table from n 6x0.36 p 1x0.42,
-and 37 misses. The first candidates are the start, the largest size, each
+candidate. That count is 32, set by the inv_1 table from n 6x0.36 p 1x0.42,
+and 31 misses. The first candidates are the start, the largest size, each
 variable's total width 1.5 times and 0.7 times larger in turn, and every
-total 1.5 times larger, snapped to the least size of at least that total. These run in parallel, one worker a run folder. Each later candidate
-comes from a least-squares model of the log of every figure over its bound,
+total 1.5 times larger, snapped to the least size of at least that total.
+These run in parallel, one worker a run folder. Each later candidate is
+ranked by a least-squares model of the log of every figure over its bound,
 at every corner, in the log total widths: linear from n + 2 measured
 candidates, and with every square and product once there are two more
-candidates than terms. The model is evaluated on every untried size of the
-space, and the loop takes the one of least gate width modelled to meet every
-bound, or else the one of least modelled worst figure. With too few measured
-candidates for a model, the next candidate is an untried neighbour of the
-best so far (one finger fewer or more, the next stated width down or up, or
-the next total width down or up, which may change both).
+candidates than terms. The model ranks sizes by the rule of the choice
+below: least gate width among those modelled to meet every bound, else the
+least modelled worst figure among those modelled to meet every bound that
+some candidate met, else the least modelled excess over those bounds. Two
+candidates in three are the first so ranked among the untried neighbours of
+the best candidate so far (one finger fewer or more, the next stated width
+down or up, or the next total width down or up, which may change both), or
+of the next best where those are all tried. The third is the first so
+ranked among every untried size of the space. Without a model the next
+candidate is the first untried neighbour.
 
 A candidate meets a bound when its figure is at most 0.995 of it, so that
 the difference between the loop's deck and the sign-off benches cannot push
