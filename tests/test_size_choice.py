@@ -245,3 +245,32 @@ def test_reach_lines_name_the_size_that_reached_each_figure():
     assert len(lines) == 6
     assert ("prelix__inv_1 reach driven.inv_1_ratio at ss: least 1.080 (candidate 2, "
             "n 6x0.42 p 6x0.55), at most 1, out of reach") in lines
+
+
+# ------------------------------------------------------------------------------
+# Chosen candidate's energy and twin area
+# ------------------------------------------------------------------------------
+
+def test_energy_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(size.SizeError, match="energy per cycle of prelix__inv_1"):
+        size.cycle_energies("prelix__inv_1", tmp_path, 0, tmp_path / "driver.spice")
+
+
+def test_twin_area_from_a_lef_without_the_twin_fails(tmp_path, monkeypatch):
+    lef = tmp_path / size.KIT_LEF
+    lef.parent.mkdir(parents=True)
+    lef.write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    monkeypatch.setattr(size, "kit_root", lambda: tmp_path)
+    with pytest.raises(size.SizeError, match="area of sky130_fd_sc_hd__inv_1"):
+        size.twin_area("prelix__inv_1")
+
+
+def test_chosen_line_puts_area_and_energy_beside_the_twin():
+    candidate = _candidate(0, 2.8152, driven=(1.056, 1.084))
+    report = {"cell": "prelix__inv_1", "chosen": 0, "evaluated": 32, "stop": "stopped on the count",
+              "candidates": [vars(candidate)], "twin_area": 3.7536,
+              "energy": {"tt": {"cell_fj": 15.86, "twin_fj": 14.31},
+                         "ss": {"cell_fj": 12.69, "twin_fj": 11.57}}}
+    line = size.chosen_line(report, INVERTER)
+    assert "area 2.8152 um2 (twin 3.7536)" in line
+    assert "15.86 fJ at tt (twin 14.31), 12.69 fJ at ss (twin 11.57)" in line
