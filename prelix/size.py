@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import fnmatch
 import itertools
 import json
 import math
@@ -1065,7 +1066,8 @@ def front_lines(report):
 
 
 def pending_misses(over_bound_text, pending_text, limits):
-    """Over-bound figures whose specification row is not in the pending list."""
+    """Over-bound figures whose specification row is not in the pending list,
+    where a row may name it through a * as the sign-off reads them."""
     rows = {row.get("figure"): row.get("name") for row in limits.get("spec", [])}
     listed = {line.split()[0] for line in pending_text.splitlines()
               if line.strip() and not line.startswith("#")}
@@ -1081,8 +1083,9 @@ def pending_misses(over_bound_text, pending_text, limits):
             continue
         if words[1] not in rows:
             raise SizeError(f"over-bound line names {words[1]}, which no specification row bounds")
-        if f"prelix:spec:{rows[words[1]]}" not in listed:
-            missing.append(f"prelix:spec:{rows[words[1]]}")
+        key = f"prelix:spec:{rows[words[1]]}"
+        if not any(fnmatch.fnmatchcase(key, pattern) for pattern in listed):
+            missing.append(key)
     return missing
 
 

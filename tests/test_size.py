@@ -509,3 +509,15 @@ def test_loop_that_runs_out_of_candidates_says_so():
     assert report["evaluated"] == 576
     assert report["stop"] == "stopped with no untried candidate"
     assert report["converged"] is False
+
+
+@pytest.mark.parametrize("pending, missing", [
+    ("prelix:spec:inv_1_delay* reason", []),
+    ("prelix:spec:inv_1_del* reason", []),
+    ("prelix:spec:inv_1_arc_delay* reason", ["prelix:spec:inv_1_delay"]),
+    ("prelix:spec:inv_2_delay reason", ["prelix:spec:inv_1_delay"]),
+])
+def test_pending_row_may_name_an_over_bound_row_through_a_star(pending, missing):
+    limits = tomllib.loads((ROOT / "signoff" / "prelix.limits.toml").read_text())
+    line = "prelix__inv_1    delay.inv_1_ratio        1.2 at tt\n"
+    assert size.pending_misses(line, pending + "\n", limits) == missing

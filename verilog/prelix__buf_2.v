@@ -20,7 +20,7 @@ module prelix__buf_2 (
     buf buffer (X, A);
 
     specify
-        (A => X) = (0.091, 0.128);
+        (A => X) = (0.092, 0.126);
     endspecify
 
 endmodule

@@ -20,7 +20,7 @@ module prelix__inv_2 (
     not inverter (Y, A);
 
     specify
-        (A => Y) = (0.071, 0.044);
+        (A => Y) = (0.067, 0.036);
     endspecify
 
 endmodule

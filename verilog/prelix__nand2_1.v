@@ -21,8 +21,8 @@ module prelix__nand2_1 (
     nand nand2 (Y, A, B);
 
     specify
-        (A => Y) = (0.110, 0.058);
-        (B => Y) = (0.123, 0.061);
+        (A => Y) = (0.103, 0.058);
+        (B => Y) = (0.114, 0.061);
     endspecify
 
 endmodule

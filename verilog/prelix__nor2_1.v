@@ -21,8 +21,8 @@ module prelix__nor2_1 (
     nor nor2 (Y, A, B);
 
     specify
-        (A => Y) = (0.208, 0.046);
-        (B => Y) = (0.191, 0.044);
+        (A => Y) = (0.189, 0.061);
+        (B => Y) = (0.173, 0.057);
     endspecify
 
 endmodule
