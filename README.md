@@ -148,16 +148,16 @@ cycle is the internal energy of a rising and a falling output added, plus
 VDD times the charge that input A draws on its rising edge. The energy of
 one edge is not compared, because the falling internal energy of an
 inverter is negative for both cells. The delay ratios of the last run,
-`make compare` at commit 8265797 on 2026-12-20 with the widths of section 6,
+`make compare` at commit d373755 on 2026-12-20 with the widths of section 6,
 are given in the following table with the area ratio.
 
 | Cell    | Area | Worst arc tt | Worst arc ss | Per arc tt | Per arc ss | Driven tt | Driven ss |
 |---------|------|--------------|--------------|------------|------------|-----------|-----------|
 | inv_1   | 0.75 | 0.93         | 0.99         | 0.93       | 0.99       | 1.06      | 1.08      |
-| inv_2   | 1.25 | 0.97         | 1.02         | 1.05       | 1.13       | 1.10      | 1.12      |
-| buf_2   | 1.31 | 0.85         | 0.96         | 0.85       | 0.96       | 0.99      | 1.06      |
-| nand2_1 | 2.00 | 0.97         | 1.08         | 0.97       | 1.08       | 1.14      | 1.22      |
-| nor2_1  | 2.00 | 0.92         | 1.05         | 0.92       | 1.05       | 1.12      | 1.23      |
+| inv_2   | 1.50 | 0.91         | 0.95         | 0.91       | 0.95       | 1.28      | 1.31      |
+| buf_2   | 1.31 | 0.84         | 0.94         | 0.84       | 0.94       | 0.99      | 1.05      |
+| nand2_1 | 2.00 | 0.90         | 0.97         | 0.90       | 0.97       | 1.11      | 1.22      |
+| nor2_1  | 2.00 | 0.83         | 0.91         | 0.93       | 0.99       | 1.19      | 1.22      |
 | nor3_1  | 0.94 | 1.58         | 1.64         | 1.63       | 1.69       | 1.50      | 1.55      |
 
 The input capacitance and energy per cycle of the same run at tt are given
@@ -166,19 +166,23 @@ in the following table, with the twin's figure after the slash.
 | Cell    | Input capacitance (fF)                         | Energy per cycle (fJ) |
 |---------|------------------------------------------------|-----------------------|
 | inv_1   | A 3.02 / 2.42                                  | 15.85 / 14.31         |
-| inv_2   | A 5.23 / 4.70                                  | 27.53 / 24.68         |
-| buf_2   | A 2.83 / 1.92                                  | 36.51 / 35.87         |
-| nand2_1 | A 3.93 / 2.48, B 3.84 / 2.40                   | 26.18 / 16.05         |
-| nor2_1  | A 3.78 / 2.45, B 3.94 / 2.50                   | 28.56 / 18.96         |
+| inv_2   | A 7.34 / 4.70                                  | 39.41 / 24.68         |
+| buf_2   | A 2.85 / 1.92                                  | 36.41 / 35.87         |
+| nand2_1 | A 4.05 / 2.48, B 3.96 / 2.40                   | 26.96 / 16.05         |
+| nor2_1  | A 3.40 / 2.45, B 3.60 / 2.50                   | 27.14 / 18.96         |
 | nor3_1  | A 1.52 / 2.60, B 1.57 / 2.72, C 1.55 / 2.51    | 15.72 / 25.77         |
 
-Every cell misses its driven row at ss. The chosen widths put 1.11 to 1.59
-times the twin's input capacitance on the driver in every cell but nor3_1,
-whose single fingers are too slow for every row.
-inv_2 misses the per-arc row on its falling output, 1.05 (tt) and 1.13 (ss)
-times its twin's. nand2_1 and nor2_1 pass the ramp rows at tt and miss them
-at ss by 8% and 5%, at twice their twins' area. Every missed row is in
-`signoff/pending` with its figures at both corners.
+Every cell misses its driven row at ss, and every cell but buf_2 at tt.
+inv_1, inv_2, buf_2, nand2_1 and nor2_1 meet both ramp rows at tt and ss,
+because the loop holds every row that some candidate met. The driven rows
+of those five are out of reach over the loop's candidates (section 6): the
+chosen widths put 1.25 to 1.65 times the twin's input capacitance on the
+driver, and the loop's finger widths deliver 0.86 to 0.92 of the kit's
+current per um at ss (Prelix Row Template, section 4). inv_2 keeps five
+fingers a device, because only its larger sizes meet the per-arc row on its
+falling output, and nand2_1 and nor2_1 take twice their twins' area to meet
+the ramp rows at ss. nor3_1's single fingers are too slow for every row.
+Every missed row is in `signoff/pending` with its figures at both corners.
 
 `make compare-check` cross-checks these figures. The per-arc figures the
 benches print are reduced again from their arcs, the capacitor fixture must
@@ -306,7 +310,61 @@ runs the loop on inv_1 with one candidate, and must make the check fail.
 its twin and fails when either differs by more than 5% from the energy per
 cycle of the `internal` and `driven` benches of `make compare-check`.
 
-RESULTS
+The replays of `tests/test_replay.py` reach each table's best candidate
+from every start, after the candidate counts in the following table. The
+best of the inv_1 table is n 2x0.42 p 2x0.55 (worst figure 1.084, 2.8152
+um2) and that of nand2_1 is n 3x0.36 p 3x0.46 (1.216, 7.5072 um2). In both
+the driven row is out of reach and binds nothing, and the ramp rows, met by
+some sizes, bind the choice.
+
+| Start             | inv_1 | nand2_1 |
+|-------------------|-------|---------|
+| n 1x0.36 p 1x0.42 | 24    | 14      |
+| n 6x0.42 p 6x0.55 | 27    | 13      |
+| n 2x0.42 p 2x0.55 | 1     | 13      |
+| n 3x0.36 p 3x0.42 | 15    | 10      |
+| n 1x0.42 p 2x0.46 | 23    | 13      |
+| n 3x0.40 p 4x0.50 | 18    | 10      |
+| n 6x0.36 p 1x0.42 | 32    | 21      |
+| n 1x0.36 p 6x0.55 | 26    | 21      |
+| n 4x0.38 p 3x0.46 | 21    | 4       |
+
+The loop's last run on every cell with a twin (`make size` at commit
+b5660db on 2026-12-20, seven workers, from the widths of the commit before)
+gave the results in the following table. Area is the LEF area of the chosen
+candidate, energy is its energy per cycle at tt and ss, each with the
+twin's after the slash, and the fingers are given as count x width in um.
+Every run stopped on the count.
+
+| Cell    | Chosen fingers                             | Area (um2)      | Energy tt, ss (fJ)          | Candidates |
+|---------|--------------------------------------------|-----------------|-----------------------------|------------|
+| inv_1   | n 2x0.42, p 2x0.55                         | 2.8152 / 3.7536 | 15.86 / 14.31, 12.69 / 11.57 | 32        |
+| inv_2   | n 5x0.42, p 5x0.55                         | 5.6304 / 3.7536 | 39.41 / 24.68, 31.75 / 19.91 | 32        |
+| buf_2   | n1 2x0.36, p1 2x0.50, n2 2x0.36, p2 4x0.50 | 6.5688 / 5.0048 | 36.41 / 35.87, 28.71 / 28.69 | 40        |
+| nand2_1 | n 3x0.36, p 3x0.46                         | 7.5072 / 3.7536 | 26.97 / 16.05, 21.40 / 12.96 | 32        |
+| nor2_1  | n 2x0.42, p 3x0.46                         | 7.5072 / 3.7536 | 27.14 / 18.96, 21.53 / 15.28 | 32        |
+| nor3_1  | n 1x0.36, p 1x0.55                         | 4.6920 / 5.0048 | 15.72 / 25.78, 12.44 / 20.83 | 32        |
+
+The three figures of each chosen candidate at tt and ss, with the least
+figure of each row over the loop's candidates and the state of its bound,
+are given in the following table.
+
+| Cell    | Ramp tt, ss | Per arc tt, ss | Driven tt, ss | Least driven tt, ss | Driven row |
+|---------|-------------|----------------|---------------|---------------------|------------|
+| inv_1   | 0.93, 0.99  | 0.93, 0.99     | 1.06, 1.08    | 1.01, 1.08          | out of reach |
+| inv_2   | 0.91, 0.95  | 0.91, 0.95     | 1.28, 1.31    | 1.05, 1.09          | out of reach |
+| buf_2   | 0.84, 0.94  | 0.84, 0.94     | 0.99, 1.05    | 0.98, 1.05          | met at tt, out of reach at ss |
+| nand2_1 | 0.90, 0.97  | 0.90, 0.97     | 1.11, 1.22    | 1.06, 1.11          | out of reach |
+| nor2_1  | 0.83, 0.91  | 0.93, 0.995    | 1.19, 1.22    | 1.07, 1.10          | out of reach |
+| nor3_1  | 1.58, 1.64  | 1.63, 1.69     | 1.50, 1.55    | 1.50, 1.55          | not reached |
+
+The least of each ramp row lies well under its bound in every cell but
+nor3_1 (0.53 to 0.64, at the largest size), so the ramp rows bind the
+choice. No run traded a row. In inv_2 the per-arc row
+is met only from five fingers a device, which holds its driven figure at
+1.31 against the least 1.09. nor3_1's three rows are not reached, because
+every size with two or more pfet fingers failed to route in the stick step,
+the largest size among them, and its least figures are those of its start.
 
 ## 7. Pre-stop unit
 
