@@ -608,8 +608,6 @@ def reach(candidates, entry, chosen=None, traded=None):
                 state = "met"
             elif (row, corner) in traded:
                 state = "traded"
-            elif ratio <= TARGET:
-                state = "met by another candidate"
             elif whole:
                 state = "out of reach"
             else:

@@ -473,42 +473,42 @@ CI runs `.ci/run`, which installs the two environments and calls `make test`.
 Each step of `make test` writes its time to `build/steps.txt`. The times
 below were measured by one run of `.ci/run` on a clean clone, with an empty
 HOME, held to two cores of the development machine by `taskset -c 0,1`
-(2026-12-20, commit 25977dd). The same kind of run at commit 04a7744 took
+(2026-12-20, commit b46ae8e). The same kind of run at commit 04a7744 took
 1455 s, with the layout, characterisation and block steps four to five times
-longer than here. The layout and cases steps are the stick step, whose router runs on
-one core; the characterisation steps run one ngspice worker a core, and the
-block flow runs OpenROAD on both cores.
+longer than here. The layout and cases steps are the stick step, whose
+router runs on one core. The characterisation steps run one ngspice worker a
+core, and the block flow runs OpenROAD on both cores.
 
 | Step                                   | Time   |
 |----------------------------------------|--------|
-| Python environments (pip), make        | 31 s   |
-| pytest (1262 tests, 5 expected failures) | 70.1 s |
-| schematics (Hdl21), unit netlist       | 0.6 s  |
-| layout (GDS and LEF)                   | 11.8 s |
-| png (KLayout)                          | 10.5 s |
+| Python environments (pip), make        | 30 s   |
+| pytest (1424 tests, 5 expected failures) | 81.7 s |
+| schematics (Hdl21), unit netlist       | 0.5 s  |
+| layout (GDS and LEF)                   | 13.7 s |
+| png (KLayout)                          | 11.8 s |
 | benches (driven, keeper, setup, logic and leakage benches written) | 0.4 s |
-| cases (domino node drawn)              | 8.6 s  |
-| signoff run on the case                | 3.0 s  |
-| extract (`signoff extract`)            | 1.6 s  |
-| char-tt, char-ss (characterisation)    | 12.0 s, 11.1 s |
-| char-check (second deck)               | 1.3 s  |
+| estimate (width of the pre-stop cells) | 9.9 s  |
+| cases (domino node drawn)              | 7.8 s  |
+| signoff run on the case                | 3.5 s  |
+| extract (`signoff extract`)            | 1.7 s  |
+| char-tt, char-ss (characterisation)    | 13.9 s, 14.7 s |
+| char-check (second deck)               | 1.0 s  |
 | liberty, verilog, models               | 0.3 s  |
-| block-inputs, block-platform, block-function | 0.1 s |
-| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 19.9 s |
-| block-pairs, block-png                 | 1.4 s  |
-| size, agree, over-bound-pending (`make size-check`) | 19.2 s |
-| signoff run                            | 375.8 s |
-| compare (delay, driven, internal, tie benches) | 112.5 s |
-| compare-check (second simulations)     | 118.7 s |
-| Whole `.ci/run`                        | 810 s  |
+| block-inputs, block-platform, block-function | 0.3 s |
+| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 23.5 s |
+| block-pairs, block-png                 | 1.3 s  |
+| drive (`make drive`, run again by `make size`) | 4.1 s, 4.2 s |
+| size, agree, over-bound-pending (`make size-check`) | 20.0 s |
+| signoff run                            | 394.6 s |
+| compare (delay, driven, internal, tie benches) | 141.6 s |
+| compare-check (second simulations)     | 114.4 s |
+| energy-check (the loop's energy deck)  | 2.2 s  |
+| Whole `.ci/run`                        | 897 s  |
 
 The driven bench and the delay bench each run at both corners in signoff
 run, compare and compare-check. The delay bench holds 52 fixtures of the
 pre-stop unit besides those of the row cells. Inside `signoff run` the spec
-check took 356 s, of which the setup bench's 30 units are the longest run,
-and the two faults 19 s (`loop_keeps_minimum` reruns the loop with one
+check took 372 s, of which the setup bench's 30 units are the longest run,
+and the two faults 22 s (`loop_keeps_minimum` reruns the loop with one
 candidate and the agreement check; `keeper_deleted` regenerates the
-schematics and runs the keeper bench). The width estimate (`make estimate`)
-was added to `make test` after this run and took 8.7 s on its own. The
-drive bench (`make drive`, four `signoff sim` runs) was added later still,
-ahead of `make size-check`, and took 3.7 s on its own on 2026-12-20.
+schematics and runs the keeper bench).
