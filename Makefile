@@ -194,7 +194,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: pytest cells benches estimate cases lib block drive size-check signoff compare compare-check energy-check over-bound pending
+test: pytest cells benches estimate cases lib block size-check signoff compare compare-check energy-check over-bound pending
 
 clean:
 	rm -rf build

@@ -121,12 +121,15 @@ def figure(table, name, source):
 class Run:
     """One signoff sim run of a bench at one corner."""
 
-    def __init__(self, config, bench, corner, at=None):
+    def __init__(self, config, bench, corner, at=None, runs=None, missed_rows=True):
         self.config = pathlib.Path(config)
         self.bench = bench
         self.corner = corner
         self.at = at
+        self.runs = pathlib.Path(RUNS if runs is None else runs)
+        self.missed_rows = missed_rows
         self.seconds = None
+        self.log = None
 
     @property
     def name(self):
@@ -135,7 +138,7 @@ class Run:
     @property
     def folder(self):
         suffix = "-" + re.sub(r"\W", "", self.at) if self.at else ""
-        return RUNS / f"{self.config.stem}-{self.bench}-{self.corner}{suffix}"
+        return self.runs / f"{self.config.stem}-{self.bench}-{self.corner}{suffix}"
 
     def command(self):
         command = ["signoff", "sim", str(self.config), self.bench, "--corner", self.corner,
@@ -152,12 +155,14 @@ class Run:
 
         # signoff sim exits 1 when a specification row is missed, which a
         # comparison reports rather than refuses
-        if result.returncode not in (0, 1) or "SIGNOFF ERROR" in output:
+        allowed = (0, 1) if self.missed_rows else (0,)
+        if result.returncode not in allowed or "SIGNOFF ERROR" in output:
             raise CompareError(f"{self.name}: signoff sim failed: {output[-600:]}")
         logs = sorted((self.folder / "spec" / self.bench).glob("*/run.log"))
         if len(logs) != 1:
             raise CompareError(f"{self.name}: expected one run.log under {self.folder}, "
                                f"found {len(logs)}: {output[-600:]}")
+        self.log = logs[0]
         return figures(logs[0].read_text(errors="replace"), str(logs[0]))
 
 

@@ -9,13 +9,12 @@ import math
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 
 from prelix import size
 from prelix import template as t
-from prelix.compare import CompareError, check_corners, figure, figures
+from prelix.compare import CompareError, Run, check_corners, figure, figures
 from prelix.netlist import rules
 from prelix.tools import ToolError, require
 
@@ -147,28 +146,17 @@ def check_header(found, corner, source):
 
 def simulate(bench, corner, config=CHECKS, runs=RUNS):
     """Figures of one signoff sim run, after its corner header is checked."""
-    folder = runs / f"{bench}-{corner['name']}"
-    command = ["signoff", "sim", str(config), bench, "--corner", corner["name"],
-               "-j", "1", "--out", str(folder)]
-    print(" ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
-    output = (result.stdout + result.stderr).strip()
-    if result.returncode != 0 or "SIGNOFF ERROR" in output:
-        raise DriveError(f"{bench} at {corner['name']}: signoff sim exited {result.returncode}: "
-                         f"{output[-600:]}")
-
-    logs = sorted((folder / "spec" / bench).glob("*/run.log"))
-    if len(logs) != 1:
-        raise DriveError(f"{bench} at {corner['name']}: expected one run.log under {folder}, "
-                         f"found {len(logs)}")
-    deck = logs[0].with_name("run.sp")
+    run = Run(config, bench, corner["name"], runs=runs, missed_rows=False)
+    print(" ".join(run.command()), flush=True)
     try:
-        deck_text = deck.read_text()
-        log_text = logs[0].read_text(errors="replace")
+        found = run.execute()
+        deck = run.log.with_name("run.sp")
+        check_header(header(deck.read_text(), str(deck)), corner, str(deck))
+    except CompareError as error:
+        raise DriveError(str(error)) from None
     except OSError as error:
         raise DriveError(f"{bench} at {corner['name']}: {error}") from error
-    check_header(header(deck_text, str(deck)), corner, str(deck))
-    return parse(log_text, str(logs[0]))
+    return found
 
 
 def parse(text, source):

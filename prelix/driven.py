@@ -97,12 +97,10 @@ def cell_fixtures(short, kit_spice, schematic=SCHEMATIC):
     fixtures = []
     for kit in (False, True):
         for pin in cell.inputs:
-            found = cell.sensitising(pin, output)
-            if not found:
-                raise BenchError(f"{cell.name}: {output} does not follow {pin}")
-            side, sense = found[0]
-            if sense not in ("negative_unate", "positive_unate"):
-                raise BenchError(f"{cell.name}: {pin} is not unate")
+            try:
+                side, sense = cell.unate_side(pin, output)
+            except logic.LogicError as error:
+                raise BenchError(str(error)) from None
             for point in POINTS:
                 fixtures.append(Fixture(cell, pin, side, output, sense, point, kit))
     return fixtures

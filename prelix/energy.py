@@ -76,14 +76,10 @@ def sensitised(cell):
         raise EnergyError(f"{cell.name}: energy per cycle is taken on cells of one output")
     if PIN not in cell.inputs:
         raise EnergyError(f"{cell.name}: no input {PIN}")
-    output = next(iter(cell.outputs))
-    found = cell.sensitising(PIN, output)
-    if not found:
-        raise EnergyError(f"{cell.name}: {output} does not follow {PIN}")
-    side, sense = found[0]
-    if sense not in ("negative_unate", "positive_unate"):
-        raise EnergyError(f"{cell.name}: {PIN} is not unate")
-    return side, sense
+    try:
+        return cell.unate_side(PIN, next(iter(cell.outputs)))
+    except logic.LogicError as error:
+        raise EnergyError(str(error)) from None
 
 
 def deck_text(cell, subckt, ports, driver_ports, header, includes):

@@ -49,6 +49,16 @@ class Cell:
                 found.append((side, "positive_unate" if high else "negative_unate"))
         return found
 
+    def unate_side(self, pin, output):
+        """(side state, sense) of the first sensitising state of a unate PIN."""
+        found = self.sensitising(pin, output)
+        if not found:
+            raise LogicError(f"{self.name}: {output} does not follow {pin}")
+        side, sense = found[0]
+        if sense not in ("negative_unate", "positive_unate"):
+            raise LogicError(f"{self.name}: {pin} is not unate")
+        return side, sense
+
     def sense(self, pin, output):
         senses = {sense for _, sense in self.sensitising(pin, output)}
         if not senses:

@@ -303,12 +303,10 @@ def arcs_of(cell):
     output = next(iter(cell.outputs))
     found = []
     for pin in cell.inputs:
-        sensitising = cell.sensitising(pin, output)
-        if not sensitising:
-            raise SizeError(f"{cell.name}: {output} does not follow {pin}")
-        side, sense = sensitising[0]
-        if sense not in ("negative_unate", "positive_unate"):
-            raise SizeError(f"{cell.name}: {pin} is not unate")
+        try:
+            side, sense = cell.unate_side(pin, output)
+        except logic.LogicError as error:
+            raise SizeError(str(error)) from None
         for point in POINTS:
             found.append((pin, side, sense, point))
     return found

@@ -903,3 +903,34 @@ def test_real_run_inv_2_passes_worst_arc_and_fails_per_arc():
         assert ("inv_2", "delay.inv_2_arc_ratio", corner) in listed
         assert ("inv_2", "delay.inv_2_ratio", corner) not in listed
         assert ("inv_1", "delay.inv_1_arc_ratio", corner) not in listed
+
+
+# ------------------------------------------------------------------------------
+# One run's exit code
+# ------------------------------------------------------------------------------
+
+def _fake_signoff(tmp_path, code):
+    """A signoff that leaves one run.log and exits CODE."""
+    script = tmp_path / "bin" / "signoff"
+    script.parent.mkdir()
+    script.write_text("#!/bin/sh\nout=\"$(echo \"$@\" | sed 's/.*--out //; s/ .*//')\"\n"
+                      "mkdir -p \"$out/spec/drive/tt\"\n"
+                      "echo 'figure = 1.5' > \"$out/spec/drive/tt/run.log\"\n"
+                      f"exit {code}\n")
+    script.chmod(0o755)
+    return script.parent
+
+
+@pytest.mark.parametrize("code, missed_rows, passes", [
+    (0, True, True), (1, True, True), (0, False, True), (1, False, False), (2, True, False)])
+def test_run_takes_an_exit_of_one_only_where_missed_rows_are_allowed(tmp_path, monkeypatch,
+                                                                     code, missed_rows, passes):
+    monkeypatch.setenv("PATH", f"{_fake_signoff(tmp_path, code)}:{os.environ['PATH']}")
+    run = compare.Run("signoff/checks.toml", "drive", "tt", runs=tmp_path / "runs",
+                      missed_rows=missed_rows)
+    if passes:
+        assert run.execute() == {"figure": 1.5}
+        assert run.log == run.folder / "spec" / "drive" / "tt" / "run.log"
+    else:
+        with pytest.raises(compare.CompareError, match="signoff sim failed"):
+            run.execute()

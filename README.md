@@ -497,8 +497,7 @@ core, and the block flow runs OpenROAD on both cores.
 | block-inputs, block-platform, block-function | 0.3 s |
 | block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 23.5 s |
 | block-pairs, block-png                 | 1.3 s  |
-| drive (`make drive`, run again by `make size`) | 4.1 s, 4.2 s |
-| size, agree, over-bound-pending (`make size-check`) | 20.0 s |
+| drive, size, agree, over-bound-pending (`make size-check`, whose `make size` runs `make drive` first) | 24.2 s |
 | signoff run                            | 394.6 s |
 | compare (delay, driven, internal, tie benches) | 141.6 s |
 | compare-check (second simulations)     | 114.4 s |
