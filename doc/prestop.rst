@@ -413,17 +413,35 @@ only. With the GT cell's keeper removed
 (the ``keeper_deleted`` fault of ``signoff run``) the noise pulse takes its
 node to 0.56 VDD at tt and 0.90 VDD at ss, and the node does not come back.
 
-6. Sign-off
-===========
+6. Sign-off and Layout
+======================
 
-The three cells have no layout yet, so ``signoff run`` judges every row of
-the unit on the schematics in an item ``ROW/schematic``, and lists each row
+The three cells have no layout, so ``signoff run`` judges every row of the
+unit on the schematics in an item ``ROW/schematic``, and lists each row
 itself, and the drawn and timing checks of the three cells, in
 ``signoff/pending``. Because the ``delay`` bench also holds these cells, its
-rows of the other cells are open for the same reason. The
-``keeper_deleted`` fault (``tests/faults/keeper_deleted.patch``) generates
-the GT cell without its keeper, and ``signoff run`` must find the noise row
-failing.
+rows of the other cells are open for the same reason. Two faults of
+``signoff run`` plant bugs in the unit. ``keeper_deleted``
+(``tests/faults/keeper_deleted.patch``) generates the GT cell without its
+keeper, and the noise row must fail. ``ab_swapped``
+(``tests/faults/ab_swapped.patch``) makes the unit's netlist generator swap
+A1 with B1 and A0 with B0 at its inverters and cells, so GT and LT trade
+places, and the unit's logic row must fail. The run of
+``signoff run signoff/prelix.toml --only faults`` on 2026-12-20 caught both
+on the schematic items, ``ab_swapped`` with 24 logic errors at tt.
+
+The stick step does not yet route these cells. GT with one finger a device
+(14 fingers, nine signal pins) is placed in 16 sites, and no placement
+routes in the build's 68 attempts. The same devices route in 16 sites
+when only GT and PRE need a pin (``tests/test_draw_domino.py``). Every pin
+keeps other nets' met1 off its own two tracks and the tracks next to them
+within 0.46 um of its grid line, so nine pins leave the nets of the data
+network about two li1 rows to cross the cell, against four to five nets
+that must cross it. Runs of the same cell with the pin keepout narrowed to
+0.23 um, kept to the pin's own tracks, or removed (2026-12-20, scripts not
+in the repository) routed in none of the 68 attempts either, so the pin rule
+is not the only limit. The router's gate-contact row and its four tracks
+are shared by every net of the cell.
 
 The widths put the cells well past the 13 sites that their layout is to
 fit. ``make estimate`` runs the stick step's read, group, order and place
@@ -458,6 +476,36 @@ in the following table.
      - 13
      - 14.92
      - at least 33
+
+The unit's area is compared with its function mapped onto the kit's static
+cells by ``make compare`` (``doc/compare.rst``, section 2). The figures are
+listed in the following table. The unit's own area is a lower bound from the
+estimates above and four ``prelix__inv_1`` of 2.8152 um2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Area (um2)
+     - Bound (um2)
+   * - Static mapping of GT, LT and EQOUT (Yosys and ABC, tt Liberty)
+     - 51.299
+     -
+   * - ``prelix__prestop2_1`` at the widths of section 3, estimated
+     - at least 107.9
+     - 48
+   * - ``prelix__prestop2_1`` at one finger a device, estimated
+     - at least 56.3
+     - 48
+
+Even one finger a device places each cell in 16 sites, past both the 13
+sites and the unit's 48 um2, and the width study of section 3 found such a
+stack too slow for the delay bound (342 ps at tt with four precharge and
+four output fingers). The widths that meet the bound on the schematics cost
+more than twice the static mapping's area. The one-finger estimates are from
+``python -m prelix.stick.estimate`` on the committed schematics reduced to
+their first fingers (2026-12-20).
 
 7. Special Cases
 ================

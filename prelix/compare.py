@@ -15,7 +15,7 @@ import textwrap
 import time
 import tomllib
 
-from prelix import logic
+from prelix import logic, unitarea
 from prelix.tools import ToolError, kit_root, require
 from prelix.views import lef, liberty
 
@@ -395,7 +395,7 @@ def corner_words(corners):
                         f"{corner['temp']:g} C)" for corner in corners)
 
 
-def rst(table, corners, date, out, found=()):
+def rst(table, corners, date, out, found=(), unit=None):
     rule = ".. " + "-" * 76
     lines = [
         rule,
@@ -459,6 +459,8 @@ def rst(table, corners, date, out, found=()):
     run = (f"Made by ``{COMMAND} --out {out}`` on {date}, from the delay, driven, "
            f"internal-energy and tie benches at {corner_words(corners)}.")
     lines += ["", *textwrap.wrap(run, 76, break_long_words=False, break_on_hyphens=False), ""]
+    if unit is not None:
+        lines += [*unitarea.section(unit, f"``{COMMAND} --out {out}`` on {date}")]
     return "\n".join(lines)
 
 
@@ -723,12 +725,14 @@ def compare(out=None, jobs=PARALLEL):
     table = (rows(areas(), found["delay"], found["driven"], found["internal"], vdd)
              + tie_rows(areas(TIE_CELLS), found["tie"]))
     listed = over_bound(found, bounds(_toml(LIMITS)))
+    unit = unitarea.measure()
     print(text_table(table))
     print(over_bound_text(listed))
+    print(unitarea.text(unit))
     if out:
         out = pathlib.Path(out)
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(rst(table, settings, datetime.date.today().isoformat(), out, listed))
+        out.write_text(rst(table, settings, datetime.date.today().isoformat(), out, listed, unit))
         print(f"wrote {out}")
 
 
@@ -802,7 +806,7 @@ def main(argv=None):
             check(arguments.report, arguments.jobs)
         else:
             compare(arguments.out, arguments.jobs)
-    except (CompareError, ToolError, logic.LogicError) as error:
+    except (CompareError, ToolError, logic.LogicError, unitarea.UnitAreaError) as error:
         sys.exit(f"prelix.compare: {error}")
 
 

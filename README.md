@@ -63,6 +63,7 @@ built yet, so it is empty only when the library is complete.
 | `prelix/char/`     | Characteriser: one ngspice session a cell and corner, on the `signoff extract` netlist |
 | `prelix/views/`    | LEF, Liberty and Verilog writers; `domino.py` writes the pre-stop models |
 | `prelix/compare.py` | Comparison with the kit's cells and its cross-checks        |
+| `prelix/unitarea.py`, `prelix/prestop_static.v` | Pre-stop unit area against its static mapping |
 | `prelix/driven.py` | Writer of the driven bench and its capacitor fixture         |
 | `prelix/drive.py`, `benches/drive.sp` | Drive bench: saturation current per um of the loop's finger widths against the kit's inv_1 devices, with its gate-sweep check; writes `build/drive/drive.json` for the loop |
 | `prelix/size.py`   | Sizing loop: candidates, delay model, chosen widths, over-bound list |
@@ -194,6 +195,17 @@ deck that integrates the supply charge over one whole cycle
 
 conb_1 holds HI at 0.977 VDD (tt) and 0.964 VDD (ss) and LO at 0.013 and
 0.025 VDD under the tie bench's 10 uA loads.
+
+`make compare` also compares the pre-stop unit's area with its function
+mapped onto the kit's static cells (Prelix Architecture, section 9). GT, LT
+and EQOUT as functions of A1, A0, B1, B0 and EQIN (`prelix/prestop_static.v`)
+are mapped by Yosys with `synth` and `abc -liberty` on the kit's tt Liberty,
+and the area is read from `stat -liberty` (`prelix/unitarea.py`). The unit's
+area is the sum of the LEF areas of its three dynamic cells and four inv_1.
+While a cell has no LEF in `build/lef`, the unit's area is not given and the
+missing cells are named instead. The run of
+`python -m prelix.compare --out doc/compare.rst` on 2026-12-20 mapped the
+function onto 10 cells of 51.299 um2 with Yosys 0.69+post.
 
 ## 6. Sizing loop
 
@@ -387,8 +399,13 @@ and 400 ps. The stated data setup time is 50 ps. The figures, with the run
 that made them, are in the Prelix Pre-Stop Comparator datasheet
 (`doc/prestop.rst`). The fault `keeper_deleted` generates the GT cell
 without its keeper, and `signoff run` finds the noise row failing, because
-the node that the pulse takes low never comes back. `make estimate` prints
-each cell's least placed width from the stick step's columns.
+the node that the pulse takes low never comes back. The fault `ab_swapped`
+makes the unit's netlist generator swap A1 with B1 and A0 with B0, and
+`signoff run` finds the unit's logic row failing. `make estimate` prints
+each cell's least placed width from the stick step's columns. The cells are
+not drawn yet, because the stick step's router closes no placement of them
+(section 6 of the datasheet), and the unit's area is compared with its
+static mapping in `doc/compare.rst`.
 
 ## 8. Routed block
 
