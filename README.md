@@ -490,7 +490,7 @@ CI runs `.ci/run`, which installs the two environments and calls `make test`.
 Each step of `make test` writes its time to `build/steps.txt`. The times
 below were measured by one run of `.ci/run` on a clean clone, with an empty
 HOME, held to two cores of the development machine by `taskset -c 0,1`
-(2026-12-20, commit b46ae8e). The same kind of run at commit 04a7744 took
+(2026-12-20, commit 172db84). The same kind of run at commit 04a7744 took
 1455 s, with the layout, characterisation and block steps four to five times
 longer than here. The layout and cases steps are the stick step, whose
 router runs on one core. The characterisation steps run one ngspice worker a
@@ -499,32 +499,33 @@ core, and the block flow runs OpenROAD on both cores.
 | Step                                   | Time   |
 |----------------------------------------|--------|
 | Python environments (pip), make        | 30 s   |
-| pytest (1424 tests, 5 expected failures) | 81.7 s |
-| schematics (Hdl21), unit netlist       | 0.5 s  |
-| layout (GDS and LEF)                   | 13.7 s |
-| png (KLayout)                          | 11.8 s |
-| benches (driven, keeper, setup, logic and leakage benches written) | 0.4 s |
-| estimate (width of the pre-stop cells) | 9.9 s  |
-| cases (domino node drawn)              | 7.8 s  |
-| signoff run on the case                | 3.5 s  |
-| extract (`signoff extract`)            | 1.7 s  |
-| char-tt, char-ss (characterisation)    | 13.9 s, 14.7 s |
-| char-check (second deck)               | 1.0 s  |
-| liberty, verilog, models               | 0.3 s  |
-| block-inputs, block-platform, block-function | 0.3 s |
-| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 23.5 s |
-| block-pairs, block-png                 | 1.3 s  |
-| drive, size, agree, over-bound-pending (`make size-check`, whose `make size` runs `make drive` first) | 24.2 s |
-| signoff run                            | 394.6 s |
-| compare (delay, driven, internal, tie benches) | 141.6 s |
-| compare-check (second simulations)     | 114.4 s |
-| energy-check (the loop's energy deck)  | 2.2 s  |
-| Whole `.ci/run`                        | 897 s  |
+| pytest (1493 tests, 6 expected failures) | 137.8 s |
+| schematics (Hdl21), unit netlist       | 0.4 s  |
+| layout (GDS and LEF)                   | 12.3 s |
+| png (KLayout)                          | 11.9 s |
+| benches (driven, keeper, setup, logic and leakage benches written) | 0.3 s |
+| estimate (width of the pre-stop cells) | 9.0 s  |
+| cases (domino node drawn)              | 6.1 s  |
+| signoff run on the case                | 2.7 s  |
+| extract (`signoff extract`)            | 1.2 s  |
+| char-tt, char-ss (characterisation)    | 12.4 s, 14.0 s |
+| char-check (second deck)               | 1.2 s  |
+| liberty, verilog, models               | 0.2 s  |
+| block-inputs, block-platform, block-function | 0.1 s |
+| block-flow (OpenROAD-flow-scripts, synthesis to GDS) | 21.2 s |
+| block-pairs, block-png                 | 1.7 s  |
+| drive, size, agree, over-bound-pending (`make size-check`, whose `make size` runs `make drive` first) | 25.9 s |
+| signoff run                            | 377.7 s |
+| compare (delay, driven, internal, tie benches, static mapping) | 118.2 s |
+| compare-check (second simulations)     | 150.2 s |
+| energy-check (the loop's energy deck)  | 3.3 s  |
+| Whole `.ci/run`                        | 936 s  |
 
 The driven bench and the delay bench each run at both corners in signoff
 run, compare and compare-check. The delay bench holds 52 fixtures of the
 pre-stop unit besides those of the row cells. Inside `signoff run` the spec
-check took 372 s, of which the setup bench's 30 units are the longest run,
-and the two faults 22 s (`loop_keeps_minimum` reruns the loop with one
+check took 339 s, of which the setup bench's 30 units are the longest run,
+and the three faults 38 s (`loop_keeps_minimum` reruns the loop with one
 candidate and the agreement check; `keeper_deleted` regenerates the
-schematics and runs the keeper bench).
+schematics and runs the keeper bench; `ab_swapped` regenerates the unit
+netlist and runs the logic bench).
