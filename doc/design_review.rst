@@ -514,3 +514,81 @@ built.
      - Medium
      - The loop searches four stated widths a band, and tables of the whole space of inv_1 and nand2_1 are committed.
      - Built. ``size.space`` holds 576 sizes for a two-variable cell (``tests/test_size.py::test_space_of_two_variables_has_576_sizes``), the loop's steps stay in that space (``::test_neighbours_stay_inside_the_space``), and ``tests/test_replay.py`` replays the loop on the committed tables of inv_1 and nand2_1, where a size missing from a table fails the replay (``::test_size_missing_from_the_table_fails_the_replay``).
+
+10. Review of Double-Height Pre-Stop Cells
+==========================================
+
+The stick step routes no placement of the pre-stop cells on the single-row
+template (Prelix Pre-Stop Comparator, section 6), so a change of plan was
+drawn up and reviewed before any design work. In it the three cells are two
+rows high (4.08 um, VPWR shared in the middle), the data network is written
+as two legs of one finger a device, one leg in each N band, and the two
+fingers of each data device share one poly line across both P bands. The
+precharge and output pfets are stacked in both P bands the same way, and the
+only nets that cross the middle rail are on poly (the gate nets, x through
+the output inverter's gate and GT through the keeper's gate). One fresh
+reviewer got the requirements of the pre-stop layout and the changed plan,
+worked concrete cases through it with OpenROAD on placed abstracts,
+ngspice on the schematics and the kit's rules, and reported the findings
+in the following table. The plan is not adopted. H1 to H3 stand against it
+as written, and H4 applies to any layout of the current widths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 7 25 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - H1. Double-height cells land on rails of the wrong polarity
+     - Six 8.28 by 4.08 um abstracts of site prelix_core, placed with the block's tap and power scripts in OpenROAD, five of them with their bottom edge on a VPWR rail, which shorts VPWR to VGND. ``check_placement`` reported nothing.
+     - High
+     - A second site of 0.46 by 4.08 um for these cells, passed to the floorplan as an additional site (ADDITIONAL_SITES in the flow), with which all six landed on VGND-bottom row pairs; an own check that every such cell has VGND at its bottom.
+     - Open
+   * - H2. The area of the pre-stop layout issue is not met
+     - 18 sites at double height, about 34 um2 a cell and about 100 um2 for the unit, against 13 sites a cell and 48 um2 for the unit (51.3 um2 for the static mapping).
+     - High
+     - Carry the area items as unmet rows with their reason (done: ``plan:prestop_13_sites`` and ``plan:prestop_unit_48um2``).
+     - Listed in ``signoff/pending``
+   * - H3. The width estimate is below the rules
+     - From the template's pitches, GT's 19 columns need 9.18 um (20 sites), and 9.42 um (21 sites) once every data line crosses both gate-contact rows, because a head then needs 0.42 um to both neighbours and the 0.36 um shared pitch is lost.
+     - High
+     - Estimate with the head rule of both rows, or jog poly where a shared pitch is kept.
+     - Open
+   * - H4. No capacitance budget on the dynamic node at ss
+     - On the GT schematic at ss, 2 fF more on x adds 57.3 ps (28.7 ps a fF; 14.7 ps a fF at tt). The schematics leave 12 ps at ss, about 0.4 fF for all wiring of x, while a 2 um li1 run alone is about 0.19 fF by Magic's coefficients.
+     - Medium
+     - Size the unit against a stated wiring budget on x before drawing, and place the leg tops next to the precharge columns.
+     - Open
+   * - H5. The keeper bench would check one leg only
+     - ``keeper.internal_nodes`` takes n1 to n6 from the one network text, so with two legs the check of joined nets below 0.1 VDD covers leg 1 or finds no vector.
+     - Medium
+     - The generator names each leg's nets, and the internal nodes and joined nets list both legs.
+     - Open
+   * - H6. The abutment check never flips a double-height cell
+     - For a 4.08 um cell the check's row count is even, so every row is laid upright, while OpenROAD placed three of six such cells flipped.
+     - Low
+     - The routed block must place each double-height cell flipped at least once.
+     - Open
+   * - H7. Routing closure is not shown
+     - Over the 24 Euler orderings of one leg with the P columns on either side, the best has 5 nets crossing its worst cut, against about 4 horizontal resources inside a pin window over both halves; most have 6 to 8.
+     - Medium
+     - A router run on the stacked placement before the plan is adopted.
+     - Open
+
+These cases held. Poly across both halves keeps every margin of the template
+(end caps 0.105 um from the cell edges, the upper poly licon 0.24 um from
+the P band and 0.19 um from the N band, npc.4, and the nwell 0.365 um from
+both N bands), and no rule of the kit's KLayout deck forbids poly over field
+crossing the nwell, hvtp or implant edges. Two legs in parallel keep the
+function and the keeper's set-up vectors. With the committed schematics
+split into legs (each data finger on its own leg's internal nets), the
+delay bench gave 215.0 ps at tt and 388.4 ps at ss (``signoff sim
+signoff/prelix.toml delay --schematic`` on 2026-12-20 in a copy of the
+project), the same as the shared nets. The poly jumpers of x (about
+1.0 kOhm) and GT (about 0.4 kOhm) add about 1 ps. A double-height cell
+beside single-height ones gives legal rails and wells. The OpenROAD result
+comes from one 66-instance test, and no multi-height detailed placement
+documentation was found beyond issues and pull requests of OpenROAD.
