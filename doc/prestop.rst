@@ -444,10 +444,11 @@ is not the only limit. The router's gate-contact row and its four tracks
 are shared by every net of the cell.
 
 A plan with the three cells two rows high, the data network in two legs
-stacked in the two N bands, was reviewed and not adopted (Prelix Design Review, section 10). The review also measured what any
-layout at the widths of section 3 must fit: each fF on the GT cell's
-dynamic node adds 28.7 ps at ss and 14.7 ps at tt, so the 12 ps left at ss
-allow about 0.4 fF of wiring on that node.
+stacked in the two N bands, was reviewed and not adopted (Prelix Design
+Review, section 10). The review also measured what any layout at the
+widths of section 3 must fit: each fF on the GT cell's dynamic node adds
+28.7 ps at ss and 14.7 ps at tt, so the 12 ps left at ss allow about
+0.4 fF of wiring on that node.
 
 The widths put the cells well past the 13 sites that their layout is to
 fit. ``make estimate`` runs the stick step's read, group, order and place

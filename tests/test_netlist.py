@@ -254,3 +254,47 @@ def test_extracted_capacitor_refused_by_the_stick_step():
     extracted = INVERTER.replace(".ends", "Cw0 A Y 1e-17\n.ends")
     with pytest.raises(NetlistError, match="unexpected line 'Cw0"):
         parse(extracted, "prelix__inv_1")
+
+
+# ------------------------------------------------------------------------------
+# Junction estimate of the dynamic cells
+# ------------------------------------------------------------------------------
+
+DOMINO = ('family = "domino"\noutput = "OUT"\nnetwork = "(A1&B1_N|A1_N&B1)&EQIN"\nwn = 0.42\n'
+          'wp_pre = 0.55\nwn_keep = 0.42\nwp_keep = 0.42\nl_keep = 1.0\n'
+          'wn_out = 0.42\nwp_out = 0.55')
+
+
+def _device_lines(tmp_path, entry):
+    result = _generate(tmp_path, f"[x]\n{entry}\n")
+    assert result.returncode == 0, result.stderr
+    return [line for line in (tmp_path / "x.spice").read_text().splitlines()
+            if line.startswith("X")]
+
+
+# Hand figures: each terminal is half of the 0.27 um contacted region between
+# two gates (0.42 pitch less the 0.15 um gate), so 0.135 um long; the
+# perimeter is its two sides plus the width, as Magic counts an inner region.
+@pytest.mark.parametrize("device, figures", [
+    ("Xmpre_f0", "ad=0.07425 as=0.07425 pd=0.82 ps=0.82"),     # 0.55 x 0.135
+    ("Xmna1_1_f0", "ad=0.0567 as=0.0567 pd=0.69 ps=0.69"),        # 0.42 x 0.135
+    ("Xmkp_f0", "ad=0.0567 as=0.0567 pd=0.69 ps=0.69"),
+])
+def test_domino_fingers_carry_the_junction_estimate(tmp_path, device, figures):
+    line = next(line for line in _device_lines(tmp_path, DOMINO) if line.startswith(device + " "))
+    assert line.endswith(figures)
+
+
+def test_every_domino_finger_carries_a_junction_estimate(tmp_path):
+    assert all(" ad=" in line and " ps=" in line for line in _device_lines(tmp_path, DOMINO))
+
+
+def test_static_cells_carry_no_junction_estimate(tmp_path):
+    lines = _device_lines(tmp_path, 'family = "inverter"\nwn = 0.42\nwp = 0.55\nfingers = 2')
+    assert lines and not any("ad=" in line or "pd=" in line for line in lines)
+
+
+def test_junction_estimate_is_read_past(tmp_path):
+    _device_lines(tmp_path, DOMINO)
+    schematic = read(tmp_path / "x.spice", "x")
+    assert {round(f.width, 2) for f in schematic.fingers} == {0.42, 0.55}

@@ -18,6 +18,15 @@ from prelix.netlist import rules
 class MosParams:
     w = h.Param(dtype=float, desc="finger width in um")
     l = h.Param(dtype=float, desc="length in um", default=t.GATE_LENGTH)
+    junction = h.Param(dtype=float, desc="diffusion length of each terminal in um, 0 for none",
+                       default=0.0)
+
+
+# Cells judged on their schematics carry an estimate of their junctions: each
+# terminal is half of a contacted region shared with the next finger, as
+# Magic extracts a strip's inner regions. Strip ends are longer, so the
+# estimate is low where a layout has many strips.
+SHARED_HALF = (t.CONTACTED_PITCH - t.POLY_WIDTH) / 2
 
 
 def _mos(model):
@@ -43,12 +52,13 @@ def _module(name, signal_ports):
     return module
 
 
-def _add_fingers(module, device, model, fingers, width, length, d, g, s, b):
+def _add_fingers(module, device, model, fingers, width, length, d, g, s, b, junction=0.0):
     rules.check_device(model, width, length)
     for index in range(fingers):
         # alternate drain and source so neighbouring fingers share diffusion
         left, right = (d, s) if index % 2 == 0 else (s, d)
-        instance = MODULES[model](MosParams(w=width, l=length))(d=left, g=g, s=right, b=b)
+        params = MosParams(w=width, l=length, junction=junction)
+        instance = MODULES[model](params)(d=left, g=g, s=right, b=b)
         module.add(instance, name=f"{device}_f{index}")
 
 
@@ -216,26 +226,32 @@ def domino(name, output, network, wn, wp_pre, wn_keep, wp_keep, l_keep, wn_out, 
 
     # precharge
     _add_fingers(module, "mpre", rules.pfet_model(wp_pre), fingers_pre, wp_pre, t.GATE_LENGTH,
-                 node, module.PRE, module.VPWR, module.VPB)
+                 node, module.PRE, module.VPWR, module.VPB,
+                 SHARED_HALF)
 
     # evaluation stack, EQIN at the foot
     nmodel = rules.nfet_model(wn)
     for device in stack:
         fingers = fingers_foot if device.pin == networks.FOOT else fingers_n
         _add_fingers(module, device.name, nmodel, fingers, wn, t.GATE_LENGTH,
-                     nets[device.upper], module.get(device.pin), nets[device.lower], module.VNB)
+                     nets[device.upper], module.get(device.pin), nets[device.lower], module.VNB,
+                 SHARED_HALF)
 
     # keeper
     _add_fingers(module, "mkp", rules.pfet_model(wp_keep), 1, wp_keep, l_keep,
-                 node, out, module.VPWR, module.VPB)
+                 node, out, module.VPWR, module.VPB,
+                 SHARED_HALF)
     _add_fingers(module, "mkn", rules.nfet_model(wn_keep), 1, wn_keep, l_keep,
-                 node, out, module.VGND, module.VNB)
+                 node, out, module.VGND, module.VNB,
+                 SHARED_HALF)
 
     # output inverter
     _add_fingers(module, "mon", rules.nfet_model(wn_out), fingers_out_n, wn_out, t.GATE_LENGTH,
-                 out, node, module.VGND, module.VNB)
+                 out, node, module.VGND, module.VNB,
+                 SHARED_HALF)
     _add_fingers(module, "mop", rules.pfet_model(wp_out), fingers_out_p, wp_out, t.GATE_LENGTH,
-                 out, node, module.VPWR, module.VPB)
+                 out, node, module.VPWR, module.VPB,
+                 SHARED_HALF)
     return module
 
 

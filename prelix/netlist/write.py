@@ -8,6 +8,10 @@ def _value(number):
     return f"{number:.3f}".rstrip("0").rstrip(".")
 
 
+def _area(number):
+    return f"{number:.5f}".rstrip("0").rstrip(".")
+
+
 class WriteError(ValueError):
     """A module that would print as a broken or misleading netlist."""
 
@@ -28,7 +32,12 @@ def spice_text(module, banner):
     for name, instance in module.instances.items():
         pins = " ".join(_net(module, instance, name, pin) for pin in ("d", "g", "s", "b"))
         params = instance.of.params
-        lines.append(f"X{name} {pins} {instance.of.module.name} "
-                     f"w={_value(params.w)} l={_value(params.l)}")
+        line = f"X{name} {pins} {instance.of.module.name} w={_value(params.w)} l={_value(params.l)}"
+        junction = getattr(params, "junction", 0.0)
+        if junction:
+            area = _area(params.w * junction)
+            perimeter = _value(2 * junction + params.w)
+            line += f" ad={area} as={area} pd={perimeter} ps={perimeter}"
+        lines.append(line)
     lines += [".ends", ""]
     return "\n".join(lines)
