@@ -226,8 +226,7 @@ def domino(name, output, network, wn, wp_pre, wn_keep, wp_keep, l_keep, wn_out, 
 
     # precharge
     _add_fingers(module, "mpre", rules.pfet_model(wp_pre), fingers_pre, wp_pre, t.GATE_LENGTH,
-                 node, module.PRE, module.VPWR, module.VPB,
-                 SHARED_HALF)
+                 node, module.PRE, module.VPWR, module.VPB, SHARED_HALF)
 
     # evaluation stack, EQIN at the foot
     nmodel = rules.nfet_model(wn)
@@ -235,23 +234,19 @@ def domino(name, output, network, wn, wp_pre, wn_keep, wp_keep, l_keep, wn_out, 
         fingers = fingers_foot if device.pin == networks.FOOT else fingers_n
         _add_fingers(module, device.name, nmodel, fingers, wn, t.GATE_LENGTH,
                      nets[device.upper], module.get(device.pin), nets[device.lower], module.VNB,
-                 SHARED_HALF)
+                     SHARED_HALF)
 
     # keeper
     _add_fingers(module, "mkp", rules.pfet_model(wp_keep), 1, wp_keep, l_keep,
-                 node, out, module.VPWR, module.VPB,
-                 SHARED_HALF)
+                 node, out, module.VPWR, module.VPB, SHARED_HALF)
     _add_fingers(module, "mkn", rules.nfet_model(wn_keep), 1, wn_keep, l_keep,
-                 node, out, module.VGND, module.VNB,
-                 SHARED_HALF)
+                 node, out, module.VGND, module.VNB, SHARED_HALF)
 
     # output inverter
     _add_fingers(module, "mon", rules.nfet_model(wn_out), fingers_out_n, wn_out, t.GATE_LENGTH,
-                 out, node, module.VGND, module.VNB,
-                 SHARED_HALF)
+                 out, node, module.VGND, module.VNB, SHARED_HALF)
     _add_fingers(module, "mop", rules.pfet_model(wp_out), fingers_out_p, wp_out, t.GATE_LENGTH,
-                 out, node, module.VPWR, module.VPB,
-                 SHARED_HALF)
+                 out, node, module.VPWR, module.VPB, SHARED_HALF)
     return module
 
 
