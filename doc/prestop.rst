@@ -189,8 +189,16 @@ table, in um, as fingers times width over length.
      - 6 x 0.55 / 0.15
      - pfet_01v8_hvt
 
-The widths were chosen from a sweep of 30 candidates on the schematics
-(2026-12-20), run with a copy of the delay bench that holds only the unit's
+Every finger of the three cells carries an estimate of its junctions (ad,
+as, pd and ps): each terminal is half of the 0.27 um contacted region that
+it shares with the next finger, 0.135 um long, with the perimeter of its two
+sides and the finger width, as Magic extracts an inner region of a strip
+(0.0567 um2 and 0.69 um for a 0.42 um finger). Strip ends are longer, so the
+estimate is low for a layout of many strips. Without it the kit's models
+give the schematics no junction capacitance at all.
+
+The widths were chosen, before the junction estimate, from a sweep of 30
+candidates on the schematics (2026-12-20), run with a copy of the delay bench that holds only the unit's
 fixtures and with a contention and precharge deck of its own. Its scripts
 are not in the repository, and the chosen widths were measured again by the
 benches of section 4 (section 5). Some of its candidates are listed in the
@@ -242,7 +250,8 @@ and precharge after discharge at tt and ss, in ps.
 The first row is the one-finger stack that kept the floor while EQIN was on
 top. With EQIN at the foot it is too slow for a chain of four units to
 ripple at ss, so the delay bench's chain arcs find no edge. The fourth row
-is the one chosen. It meets every bound with 12 ps to spare at ss, and only
+is the one chosen. Without junctions it met every bound with 12 ps to spare
+at ss (section 5 gives its figures with them), and only
 the last row, with three fingers a data device, reaches 350 ps at ss, at
 eleven more N fingers a cell. The worst arc is PRE rising through a
 five-high path (LT at A = 10, B = 11, and EQOUT at A = 00, B = 00). A wider
@@ -308,13 +317,13 @@ within 10 ns. Without a keeper it never comes back.
 5. Figures
 ==========
 
-The figures below were measured on the schematics (the three cells and the
-unit netlist, with the schematic of ``prelix__inv_1``) by
-``signoff sim signoff/prelix.toml delay keeper setup leakage logic
---schematic`` at each corner, at commit e98fa4d (2026-12-20). The per-arc
-figures come from the run logs of the same benches. The bounds of the first
-rows are the specification's, and the rows from leakage down are the
-project's own.
+The figures below were measured on the schematics (the three cells with the
+junction estimate of section 3, the unit netlist, and the schematic of
+``prelix__inv_1``) by ``signoff sim signoff/prelix.toml delay keeper setup
+leakage logic --schematic`` at both corners, with the schematics of commit
+7060534 (2026-12-20). The per-arc figures come from the run logs of the same
+benches. The bounds of the first rows are the specification's, and the rows
+from leakage down are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -326,48 +335,48 @@ project's own.
      - Bound (tt, ss)
      - Met
    * - Worst delay, PRE or EQIN to any output (ps)
-     - 215
-     - 388
+     - 237
+     - 435
      - 250, 400
-     - yes
+     - tt only
    * - PRE rising, EQIN tied (ps)
-     - 215
-     - 388
+     - 237
+     - 435
      -
      -
    * - EQIN rising (ps)
-     - 205
-     - 371
+     - 227
+     - 418
      -
      -
    * - PRE falling, chain EQIN (ps)
-     - 213
-     - 314
+     - 224
+     - 332
      -
      -
    * - Keeper floor (VDD)
-     - 0.917
-     - 0.877
+     - 0.870
+     - 0.827
      - at least 0.75
      - yes
    * - Highest output in sharing (VDD)
-     - 0.0079
-     - 0.0111
+     - 0.0069
+     - 0.0098
      - at most 0.1
      - yes
    * - Restore to 0.95 VDD (ns)
-     - 0.37
-     - 0.82
+     - 0.58
+     - 1.16
      - at most 10
      - yes
    * - Contention, EQIN to 0.9 VDD (ps)
-     - 268
-     - 463
+     - 290
+     - 509
      - 500, 800
      - yes
    * - Leakage against networks cut (ratio)
-     - 2.01
-     - 2.05
+     - 2.00
+     - 2.23
      - at most 100
      - yes
    * - Logic errors
@@ -376,42 +385,43 @@ project's own.
      - 0
      - yes
    * - Precharge after discharge (ps)
-     - 224
-     - 329
+     - 235
+     - 348
      - 250, 400
      - yes
    * - Noise, lowest node (VDD)
-     - 0.598
-     - 0.818
+     - 0.642
+     - 0.841
      - below 0.95
      - yes
    * - Noise, restore to 0.95 VDD (ns)
-     - 0.90
-     - 0.79
+     - 0.94
+     - 0.81
      - at most 10
      - yes
    * - Data setup time to PRE rising (ps)
-     - 25
-     - 0
+     - 100
+     - 100
      - at most 50
-     - yes
+     - no
+
+The junction estimate costs 22 ps at tt and 47 ps at ss on the worst arc.
+Without it, the same benches gave 215 ps and 388 ps (commit e98fa4d), so the
+widths of section 3, chosen without junctions, miss the ss bound before any
+wiring is added. Each further fF on the GT cell's node adds 28.7 ps at ss
+(Prelix Design Review, section 10).
 
 The stated data setup time is 50 ps, and the keeper bench applies every
-vector under test that long before PRE rises. The setup bench finds every
-output right and every node above 0.75 VDD down to 25 ps at tt and down to
-0 ps at ss. At 0 ps and tt the nodes fell to 0.715 VDD (LT, A = 11, B = 11)
-and 0.730 VDD (GT), because the nets joined to the node had no time to
-charge before evaluation. The floor of the keeper bench is lowest in EQOUT
-at A = 10, B = 11 (0.877 VDD at ss), where the 50 ps setup leaves three
-joined nets partly charged.
-
-The worst delay at tt and ss is the PRE-rising arc, through LT's five-high
-path at tt and EQOUT's at ss (388 ps, against 383 ps for LT). The schematics
-leave 35 ps at tt and 12 ps at ss for the parasitics of layout. The aim of
-220 ps at tt and 350 ps at ss, which would leave 30 and 50 ps, is met at tt
-only. With the GT cell's keeper removed
-(the ``keeper_deleted`` fault of ``signoff run``) the noise pulse takes its
-node to 0.56 VDD at tt and 0.90 VDD at ss, and the node does not come back.
+vector under test that long before PRE rises. The setup bench finds GT and
+LT right with every node above 0.75 VDD down to 25 ps at tt and 0 ps at ss,
+but EQOUT needs 100 ps at both corners. At 50 ps its node falls to
+0.723 VDD at tt and 0.749 VDD at ss in the test of A = 01, B = 00, because
+the nets that vector joins to the node, now with their junctions, are not
+charged by the time PRE rises. The keeper bench's floor (0.827 VDD at ss,
+EQOUT at A = 10, B = 11) stays above 0.75 VDD with its own set-up vectors.
+With the GT cell's keeper removed (the ``keeper_deleted`` fault of
+``signoff run``) the noise pulse takes its node low and it does not come
+back.
 
 6. Sign-off and Layout
 ======================
@@ -447,8 +457,9 @@ A plan with the three cells two rows high, the data network in two legs
 stacked in the two N bands, was reviewed and not adopted (Prelix Design
 Review, section 10). The review also measured what any layout at the
 widths of section 3 must fit: each fF on the GT cell's dynamic node adds
-28.7 ps at ss and 14.7 ps at tt, so the 12 ps left at ss allow about
-0.4 fF of wiring on that node.
+28.7 ps at ss and 14.7 ps at tt. On schematics without junctions the 12 ps
+then left at ss allowed about 0.4 fF of wiring on that node, and with the
+junction estimate of section 3 the ss bound is already missed (section 5).
 
 The widths put the cells well past the 13 sites that their layout is to
 fit. ``make estimate`` runs the stick step's read, group, order and place

@@ -393,9 +393,11 @@ the `delay` bench, `keeper` (floor after a false set-up vector, output,
 restore, noise pulse, contention and precharge after a discharge), `setup`
 (data setup time against PRE rising), `logic` (32 vectors against the
 unit's model) and `leakage` (PRE and EQIN low). The sign-off judges the
-unit's rows on the schematics in the items `ROW/schematic`, and every row is
-met there at tt and ss, the delay at 215 ps (tt) and 388 ps (ss) against 250
-and 400 ps. The stated data setup time is 50 ps. The figures, with the run
+unit's rows on the schematics in the items `ROW/schematic`. The schematics
+carry an estimate of every finger's junctions, and with it the delay is
+237 ps at tt and 435 ps at ss against 250 and 400 ps, so the ss row is
+missed before layout. The stated data setup time is 50 ps, and EQOUT needs
+100 ps. Every other row is met at tt and ss. The figures, with the run
 that made them, are in the Prelix Pre-Stop Comparator datasheet
 (`doc/prestop.rst`). The fault `keeper_deleted` generates the GT cell
 without its keeper, and `signoff run` finds the noise row failing, because
