@@ -260,6 +260,49 @@ foot helps up to about six fingers (four, six and eight gave 390, 383 and
 node. Two output nfets in EQOUT pull its output down while EQIN is still
 high in the chain, at 10 to 20 ps of its rising arc.
 
+A second study ran with the junction estimate (2026-12-20), on 39
+candidates in which the three cells change alike and EQOUT keeps two output
+nfets. Each ran the unit's delay fixtures of the ``delay`` bench alone
+(``benches/prestop2_1_delay.sp`` after a 4.5 ns transient) through
+``signoff sim --schematic`` at both corners in a copy of the project, and
+the two best were run through every bench of section 4. Its scripts are not
+in the repository. Some of its candidates are listed in the following table,
+as data, foot, precharge and output p fingers, with the worst delay in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Fingers
+     - Delay, tt / ss
+     - Other rows
+   * - 2/6/7/6 (section 3 widths)
+     - 237 / 435
+     - setup 100 ps, every other row met (section 5)
+   * - 2/6/5/6
+     - 288 / 414
+     - not run
+   * - 2/8/7/6
+     - 231 / 424
+     - not run
+   * - 3/6/8/5
+     - 232 / 390
+     - keeper floor 0.733 VDD at ss, precharge 260 ps at tt, setup 150 ps
+   * - 3/6/8/6
+     - 238 / 383
+     - keeper floor 0.742 VDD at ss, precharge 266 ps at tt, setup 150 ps
+   * - 3/10/8/6
+     - 256 / 369
+     - not run
+
+No candidate with two fingers a data device meets 400 ps at ss, the best
+being 414 ps. Three fingers meet the delay bound at both corners, but the
+larger junctions of the internal nets take the keeper floor below 0.75 VDD
+at ss and the setup time to 150 ps, and the larger node misses the
+precharge bound at tt. No candidate meets every row, so the widths of
+section 3 are kept, missing two rows where the three-finger candidates miss
+three and cost eight more N columns a cell.
+
 Every finger is a gate column, and only the N and P fingers of the output
 inverter and of the keeper share columns, so GT and LT hold 36 columns and
 EQOUT 34, against 12 at one finger a device (section 6).
