@@ -518,12 +518,8 @@ def compared(floor, hand):
             f"{shown(hand)}; thresholds {thresholds_shown(hand)}")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "misses: the keeper-less bench gives 0.9809 VDD at a01b10 (tt) and the hand estimate is "
-    "0.8167 VDD (x 4.571 fF at VDD, n3 1.245 fF and n4 1.338 fF at 0.49 VDD, thresholds 0.912 V "
-    "of xmna0_1_f0 and 0.915 V of xmnb0_n_1_f0), 20.1% apart. The estimate lets the node share "
-    "its charge fully with nets at VDD less one threshold, but a device whose source sits one "
-    "threshold below its gate barely conducts, so the node keeps most of its charge."))
+# With the junction estimate of the schematics the bench gives 0.9255 VDD at
+# a01b10 (tt) against a hand estimate of 0.8125 VDD, 13.9% apart.
 def test_floor_without_keeper_matches_hand_estimate(bench, hand):
     floor, _ = bench
     difference = apart(hand.floor, floor)
@@ -531,8 +527,10 @@ def test_floor_without_keeper_matches_hand_estimate(bench, hand):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "misses: the keeper-less bench droop is 0.0191 VDD at a01b10 (tt) against a hand droop of "
-    "0.1833 VDD, 9.6 times larger, for the reason of the floor comparison above"))
+    "misses: the keeper-less bench droop is 0.0745 VDD at a01b10 (tt) against a hand droop of "
+    "0.1875 VDD, 2.5 times larger. The estimate lets the node share its charge fully with nets "
+    "at VDD less one threshold, but a device whose source sits one threshold below its gate "
+    "barely conducts, so the node keeps most of its charge"))
 def test_droop_without_keeper_within_a_factor_of_hand_droop(bench, hand):
     floor, _ = bench
     droop, hand_droop = 1 - floor, 1 - hand.floor
