@@ -592,3 +592,87 @@ project), the same as the shared nets. The poly jumpers of x (about
 beside single-height ones gives legal rails and wells. The OpenROAD result
 comes from one 66-instance test, and no multi-height detailed placement
 documentation was found beyond issues and pull requests of OpenROAD.
+
+11. Review of Static Bit Terms in the Pre-Stop Unit
+===================================================
+
+With the junction estimate the pre-stop unit misses its ss delay bound on the
+schematics (Prelix Pre-Stop Comparator, section 5), and its cells do not
+route, so a second change of plan was reviewed. In it the unit makes
+G = A & !B, L = !A & B and X = A XNOR B of each bit from six
+``prelix__nor2_1`` and its four ``prelix__inv_1`` during precharge, and its
+dynamic cells evaluate GT = EQIN (G1 + X1 G0), LT = EQIN (L1 + X1 L0) and
+EQOUT = EQIN X1 X0, three devices high with five or six signal pins a cell.
+One fresh reviewer got the requirements and the changed plan, wrote the new
+cells by hand with the junction estimate, and ran them in ngspice on the
+sign-off's model header (its harness gave 236.6 and 434.4 ps on the
+committed unit, against 237 and 435 ps in the datasheet). Its findings are
+listed in the following table, with sizes written as data, foot,
+precharge, output n and output p fingers. The plan is not adopted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 7 25 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - S1. The unit's area grows
+     - Six nor2_1 and four inv_1 take 56.30 um2 by their LEF views, more than the 48 um2 target and the 51.3 um2 static mapping. At 1/3/5/1/5, the least size found to meet every delay and keeper row, GT and LT place in 20 sites and EQOUT in 18, so the unit is at least 110.7 um2, against at least 107.9 um2 now.
+     - High
+     - Not adopted for the pre-stop layout.
+     - Closed, not adopted
+   * - S2. GT and LT still do not route
+     - With six pins, GT at 1/1/1/1/1 (9 fingers) and at 1/3/5/1/5 (19 fingers) routes in none of the build's 68 attempts. EQOUT, with five pins, routes in 10 and 18 sites. GT routes with GT, PRE, EQIN, G1 and G0 as pins, but not with GT, PRE, EQIN and G1, so the pin count is not the only limit.
+     - High
+     - Draw the cells before a plan claims they route.
+     - Open
+   * - S3. The static path lengthens the data setup
+     - Over all 240 data transitions of the unit at 1/3/5/1/5, 50 ps fails at tt (lowest node 0.526 VDD) and ss (0.465 VDD), 100 ps fails at ss (0.713 VDD), and 150 ps passes at both, against the project's 50 ps row. The worst case is EQOUT from A = 00, B = 00 to A = 01, B = 00, where X0 falls late through the inverter and two nor2 gates. The committed unit passes the same test at 100 ps.
+     - High
+     - Keep the row and list the miss, or change the requirement with a reason.
+     - Open
+   * - S4. The setup bench's vectors miss failures after a true vector
+     - The keeper plan's vector pairs, mapped to the G, L and X terms, pass at ss and 50 ps where the full set of transitions takes a node to 0.465 VDD. The worst cases follow a vector that made the function true, which the false set-up vectors never create.
+     - Medium
+     - The setup bench sweeps every transition.
+     - Open, also for the committed unit
+   * - S5. Generators and benches refuse pins that are not dual-rail
+     - ``domino.cell_pins``, ``keeper_plan``, ``noise_vector``, ``keeper.waves`` and ``prestop.cell_connections`` stop on G1, X1 and G0.
+     - Medium
+     - A mapping from the data to the terms, and the unit-level setup bench as the authority on setup.
+     - Closed, not adopted
+   * - S6. A two-high path fights the precharge harder
+     - At 2/4/6/1/6, PRE rising is 145 and 252 ps (tt, ss), but the chain arc is 300 and 420 ps and precharge after a discharge 479 ps at ss.
+     - Medium
+     - State widths that meet the chain arc and the precharge row.
+     - Closed, not adopted
+   * - S7. The terms cost energy in every compare
+     - At tt with PRE and EQIN low, 34.0 fJ a data change against 10.7 fJ for the committed unit, and every unit of the chain switches its terms in every compare because the block's latches reload each GCLK cycle.
+     - Medium
+     - Count data-change energy in the energy per compare of both chains.
+     - Open for the energy bench
+   * - S8. Longer glitch window in the chain
+     - Unit 4's EQIN falls 298 ps after PRE at ss, against 206 ps, so glitches on the terms meet an enabled foot for longer during precharge. No output was wrong in any run.
+     - Low
+     - None needed beyond S7.
+     - Closed, not adopted
+   * - S9. The unit no longer follows the reference paper
+     - The pre-stop layout issue defines the unit as three cells and four inv_1, and the plan describes dual-rail domino cells fed from the operands, after the reference paper.
+     - Medium
+     - A change of requirements, not of the plan alone.
+     - Closed, not adopted
+
+These cases held. All 32 vectors match the truth table, and every NOR
+identity holds. The worst delay (PRE rising, EQIN rising and the chain arc)
+was 193, 183 and 229 ps at tt and 342, 324 and 342 ps at ss at 1/3/5/1/5,
+and 172, 163 and 199 ps at tt and 302, 287 and 299 ps at ss at 2/2/8/1/6.
+At those sizes precharge after a discharge was 235 and 353 ps, and 207 and
+312 ps, contention 253 and 429 ps, and 221 and 372 ps, and the keeper floor
+at least 0.9997 VDD. The noise pulse on G0 took the GT node to 0.633 VDD at
+tt and 0.872 VDD at ss, and it came back within about 0.7 ns, while without
+the keeper it stayed at 0.559 and 0.927 VDD after 14 ns. Layout, extraction,
+the logic and leakage benches, the A and B fault and the ARC unit were not
+run under this plan.
