@@ -503,6 +503,11 @@ widths of section 3 must fit: each fF on the GT cell's dynamic node adds
 28.7 ps at ss and 14.7 ps at tt. On schematics without junctions the 12 ps
 then left at ss allowed about 0.4 fF of wiring on that node, and with the
 junction estimate of section 3 the ss bound is already missed (section 5).
+A second plan, with the per-bit terms G, L and X made by static nor2 gates
+during precharge and three-high dynamic stacks, met the delay bounds in
+the reviewer's simulations but grew the unit's area, lengthened the data
+setup to 150 ps and still did not route GT, so it was not adopted either
+(Prelix Design Review, section 11).
 
 The widths put the cells well past the 13 sites that their layout is to
 fit. ``make estimate`` runs the stick step's read, group, order and place
