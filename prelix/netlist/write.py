@@ -33,10 +33,9 @@ def spice_text(module, banner):
         pins = " ".join(_net(module, instance, name, pin) for pin in ("d", "g", "s", "b"))
         params = instance.of.params
         line = f"X{name} {pins} {instance.of.module.name} w={_value(params.w)} l={_value(params.l)}"
-        junction = getattr(params, "junction", 0.0)
-        if junction:
-            area = _area(params.w * junction)
-            perimeter = _value(2 * junction + params.w)
+        if params.junction:
+            area = _area(params.w * params.junction)
+            perimeter = _value(2 * params.junction + params.w)
             line += f" ad={area} as={area} pd={perimeter} ps={perimeter}"
         lines.append(line)
     lines += [".ends", ""]
