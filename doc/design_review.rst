@@ -124,8 +124,9 @@ the cover of each, are listed in the following table.
 3. Cases Filed After the First Review
 =====================================
 
-Four cases filed after the first review, from a second reading of the plan
-and specification without simulation, are listed in the following table.
+The cases filed after the first review are listed in the following table.
+Cases 1 to 4 came from a second reading of the plan and specification
+without simulation, and case 5 from the setup bench's figures.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +164,11 @@ and specification without simulation, are listed in the following table.
        node high and reports the worst floor, output and restore. The sharing vector is defined over the lowest data device and must leave the node high. On a node with the pfet below EQIN the deleted keeper must still fail, by a method
        still open (fault 2).
      - The ``keeper`` bench (``prelix/keeper.py``) runs every vector that leaves each node high after discharges chosen to ground its nets in every series order, and fails a run where such a net is above 0.1 VDD. Floor 0.80 VDD at tt and 0.83 at ss in ``signoff run``, row ``prestop2_1_keeper_floor/schematic``. ``tests/test_keeper.py`` counts the vectors (10, 10, 12). No pfet is placed below EQIN, so fault 2 does not arise.
+   * - 5
+     - The keeper bench's complements are ideal. In the unit at 50 ps setup, A = 01, B = 00 after A = 11, B = 01 takes EQOUT's node to 0.749 VDD at ss.
+     - Not met
+     - Floor stated with setup.
+     - Row ``prestop2_1_setup``.
 
 4. Review of the Amendments
 ===========================

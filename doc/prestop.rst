@@ -136,10 +136,11 @@ after table 3 of the same paper. During precharge all outputs are low.
      - 0
      - 0
 
-A1, A0, B1 and B0 must be stable from the data setup time before PRE rises
-(50 ps, section 5) until PRE falls. The complements are made inside the unit,
-so a data edge during evaluation is not monotonic at the cells' pins, and a
-discharged node cannot recharge (section 7).
+A1, A0, B1 and B0 must be stable from 100 ps before PRE rises until PRE
+falls. The stated setup time of 50 ps is missed by EQOUT (section 5). The
+complements are made inside the unit, so a data edge during evaluation is
+not monotonic at the cells' pins, and a discharged node cannot recharge
+(section 7).
 
 The behavioural models in ``verilog/`` are written from the networks by
 ``python -m prelix.views.domino``. Each cell's model sets its output while
@@ -401,7 +402,7 @@ from leakage down are the project's own.
      - 0.870
      - 0.827
      - at least 0.75
-     - yes
+     - with 100 ps setup; at 50 ps no (0.723, 0.749)
    * - Highest output in sharing (VDD)
      - 0.0069
      - 0.0098
@@ -461,7 +462,8 @@ but EQOUT needs 100 ps at both corners. At 50 ps its node falls to
 0.723 VDD at tt and 0.749 VDD at ss in the test of A = 01, B = 00, because
 the nets that vector joins to the node, now with their junctions, are not
 charged by the time PRE rises. The keeper bench's floor (0.827 VDD at ss,
-EQOUT at A = 10, B = 11) stays above 0.75 VDD with its own set-up vectors.
+EQOUT at A = 10, B = 11) stays above 0.75 VDD because that bench drives
+each cell with ideal complements, which switch with the true inputs.
 With the GT cell's keeper removed (the ``keeper_deleted`` fault of
 ``signoff run``) the noise pulse takes its node low and it does not come
 back.

@@ -397,8 +397,9 @@ unit's rows on the schematics in the items `ROW/schematic`. The schematics
 carry an estimate of every finger's junctions, and with it the delay is
 237 ps at tt and 435 ps at ss against 250 and 400 ps, so the ss row is
 missed before layout. The stated data setup time is 50 ps, and EQOUT needs
-100 ps. Every other row is met at tt and ss. The figures, with the run
-that made them, are in the Prelix Pre-Stop Comparator datasheet
+100 ps. Every other row is met at tt and ss, the keeper floor only with
+100 ps of setup. The figures, with the run that made them, are in the
+Prelix Pre-Stop Comparator datasheet
 (`doc/prestop.rst`). The fault `keeper_deleted` generates the GT cell
 without its keeper, and `signoff run` finds the noise row failing, because
 the node that the pulse takes low never comes back. The fault `ab_swapped`
