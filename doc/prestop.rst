@@ -517,8 +517,8 @@ stages and prints the least placed width, which the router can only widen.
 The exact order search is run on cells of up to 24 fingers, because it grew
 past 7 GB on the 38 fingers of GT. A larger cell is placed with one finger a
 device, and each further column adds the shared gate pitch of 0.36 um, which
-is again a lower bound. The estimates at the widths of section 3 are listed
-in the following table.
+is again a lower bound. The estimates at the widths of section 3, from
+``make estimate`` on 2026-12-24, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -537,8 +537,8 @@ in the following table.
    * - ``prelix__prestop2_lt_1``
      - 24
      - 14
-     - 16.00
-     - at least 35
+     - 16.46
+     - at least 36
    * - ``prelix__cmp2_eq_1``
      - 23
      - 13
@@ -561,19 +561,19 @@ estimates above and four ``prelix__inv_1`` of 2.8152 um2.
      - 51.299
      -
    * - ``prelix__prestop2_1`` at the widths of section 3, estimated
-     - at least 107.9
+     - at least 108.9
      - 48
    * - ``prelix__prestop2_1`` at one finger a device, estimated
-     - at least 56.3
+     - at least 57.2
      - 48
 
-Even one finger a device places each cell in 16 sites, past both the 13
-sites and the unit's 48 um2, and the width study of section 3 found such a
-stack too slow for the delay bound (342 ps at tt with four precharge and
-four output fingers). The widths that meet the bound on the schematics cost
+Even one finger a device places GT, LT and EQOUT in 16, 17 and 16 sites,
+past both the 13 sites and the unit's 48 um2, and the width study of
+section 3 found such a stack too slow for the delay bound (342 ps at tt with
+four precharge and four output fingers). The widths that meet the bound on the schematics cost
 more than twice the static mapping's area. The one-finger estimates are from
 ``python -m prelix.stick.estimate`` on the committed schematics reduced to
-their first fingers (2026-12-20).
+their first fingers (2026-12-24).
 
 7. Special Cases
 ================

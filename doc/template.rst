@@ -101,9 +101,12 @@ because ngspice finds no model bin for it. Widths snap to 0.01 um.
 
 Gate columns are placed at the contacted pitch of 0.42 um (poly 0.15, licon
 0.17 and 0.05 to each gate, licon.11 for standard-cell gates) and at 0.36 um
-where the diffusion between them is shared without a contact. Diffusion runs
-0.26 um past the last gate (poly.7, 0.25) and stays 0.135 um from the side
-edges, half of difftap.3. Diffusion contacts are enclosed by 0.06 um across
+where the diffusion between them is shared without a contact. Where the two
+gates of a shared diffusion differ in width, the wider part of the diffusion
+starts 0.075 um from the narrower gate's poly (poly.4) and runs 0.25 um to
+the wider gate (poly.7), so those gates stand 0.325 um apart (a pitch of
+0.475 um). Diffusion runs 0.26 um past the last gate (poly.7, 0.25) and stays
+0.135 um from the side edges, half of difftap.3. Diffusion contacts are enclosed by 0.06 um across
 the band (licon.5c), so a contact strapped to a rail sits next to the rail and
 a signal contact sits next to the gate-contact row.
 
@@ -212,8 +215,9 @@ group       Channel-connected groups, joined through nets other than the supplie
 order       Columns along common Euler paths, fewest strips first, then most strip
             ends on a supply, for the whole cell, its mirror and the groups one by
             one, and an order with the fingers of each input side by side
-place       Column centres at the contacted (0.42 um) or shared (0.36 um) pitch,
-            diffusion contacts, head groups and their windows, the cell width in sites
+place       Column centres at the contacted (0.42 um), shared (0.36 um) or width-step
+            (0.475 um) pitch, diffusion contacts, head groups and their windows, the
+            cell width in sites
 route       The grid graph below, joined by negotiated congestion
 write       Diffusion, poly, heads, contacts, wiring and pins as a cell layout, then
             GDS and LEF

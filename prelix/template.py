@@ -159,6 +159,7 @@ HEAD_HEIGHT       = LICON_SIZE + 2 * POLY_LICON_END                  # 0.33
 HEAD_PITCH_MIN    = HEAD_WIDTH + POLY_SPACE                          # 0.48
 HEAD_TO_POLY_MIN  = HEAD_WIDTH / 2 + POLY_SPACE + POLY_WIDTH / 2     # 0.42
 DIFF_END          = LICON_TO_GATE + LICON_SIZE + DIFF_LICON_END      # 0.26
+STEP_GAP          = POLY_TO_DIFF + DIFF_PAST_GATE                    # 0.325, gates at a width step
 CELL_EDGE_DIFF    = DIFF_SPACE / 2                                   # 0.135
 JOG_MAX           = 0.30       # longest head jog past a group's outer line
 
@@ -263,6 +264,8 @@ MARGINS = [
      lambda c: c["N_BAND_TOP"] - c["N_BAND_BOTTOM"], "N_BAND_TOP", -1),
     ("diffusion past the last gate", "poly.7", DIFF_PAST_GATE,
      lambda c: c["LICON_TO_GATE"] + c["LICON_SIZE"] + c["DIFF_LICON_END"], "DIFF_LICON_END", -1),
+    ("diffusion step past the wider gate", "poly.7", DIFF_PAST_GATE,
+     lambda c: c["STEP_GAP"] - c["POLY_TO_DIFF"], "STEP_GAP", -1),
     ("diffusion to cell side", "difftap.3 / 2", DIFF_SPACE / 2,
      lambda c: c["CELL_EDGE_DIFF"], "CELL_EDGE_DIFF", -1),
     ("N signal contact li1 to head li1", "li.3", LI1_SPACE,

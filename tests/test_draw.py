@@ -12,7 +12,7 @@ import pytest
 
 from prelix import template as t
 from prelix.stick import build, frame, read, tap
-from prelix.stick.shapes import Rect, write_gds
+from prelix.stick.shapes import CellLayout, Rect, write_gds
 from prelix.views import lef
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -214,3 +214,69 @@ def test_poly_shapes_touch_or_keep_poly_2(case, cell):
             if apart <= 1e-9 or apart >= t.POLY_SPACE - 1e-9:
                 continue
             assert min(apart_x, apart_y) < -1e-9 and filled(a, b), (a, b)
+
+# ------------------------------------------------------------------------------
+# Diffusion past each gate (poly.7)
+# ------------------------------------------------------------------------------
+
+
+def _short_source_drain(layout):
+    """Gate sides, as (x, y), where diffusion runs less than poly.7 past the gate."""
+    diffusion = layout.rects(t.DIFF)
+    if not diffusion or not layout.rects(t.POLY):
+        raise ValueError("layout has no diffusion or no poly")
+
+    def inside(x, y):
+        return any(rect.contains_point(x, y) for rect in diffusion)
+
+    reach = [t.snap(step * t.DBU) for step in range(int(round(t.DIFF_PAST_GATE / t.DBU)) + 1)]
+    short = []
+    for poly in layout.rects(t.POLY):
+        x = poly.centre[0]
+        rows = int(round(poly.height / t.DBU))
+        for row in range(rows):
+            # rows between grid points, so a band edge is never sampled
+            y = poly.y0 + (row + 0.5) * t.DBU
+            if not inside(x, y):
+                continue
+            for side, edge in ((-1, poly.x0), (+1, poly.x1)):
+                if not all(inside(edge + side * (d - t.DBU / 2 if d else 0.0), y) for d in reach):
+                    short.append((t.snap(edge), round(y, 4)))
+    return short
+
+
+def _gate_case(left, right, step=None):
+    # one 0.15 um gate at x = 1.0, diffusion LEFT and RIGHT past it; STEP adds a
+    # wider part from that x to the right end
+    layout = CellLayout("gate_case", 3.0)
+    layout.add(t.POLY, Rect(1.0, 0.105, 1.15, 0.785))
+    layout.add(t.DIFF, Rect(t.snap(1.0 - left), 0.235, t.snap(1.15 + right), 0.655))
+    if step is not None:
+        layout.add(t.DIFF, Rect(step, 0.235, t.snap(1.15 + right), 0.745))
+    return layout
+
+
+def test_domino_case_keeps_poly_7_at_its_width_step():
+    layout, _ = build.layout_for("domino_node", "any", CASES / "domino_node.spice")
+    assert _short_source_drain(layout) == []
+
+
+@pytest.mark.parametrize("left, right, short", [
+    (0.25, 0.25, False),
+    (0.245, 0.25, True),
+    (0.25, 0.245, True),
+])
+def test_short_source_drain_at_the_limit(left, right, short):
+    assert bool(_short_source_drain(_gate_case(left, right))) is short
+
+
+@pytest.mark.parametrize("step, short", [(0.75, False), (0.755, True)])
+def test_short_source_drain_beside_a_width_step(step, short):
+    found = _short_source_drain(_gate_case(0.40, 0.25, step=step))
+    assert bool(found) is short
+    assert all(y > 0.655 for _, y in found)
+
+
+def test_short_source_drain_without_diffusion_fails():
+    with pytest.raises(ValueError, match="no diffusion"):
+        _short_source_drain(CellLayout("empty", 1.0))

@@ -240,16 +240,19 @@ def _check_fixed(strips):
 
 def _gap(strip, index):
     """Least space between the poly edges of columns INDEX and INDEX + 1."""
+    gap = t.POLY_SPACE
     for band in BANDS:
         for node in strip.nodes[band]:
             if node.left != index or node.right != index + 1:
                 continue
-            # a width step keeps poly.4 to the narrower gate, so it needs the room of a contact
+            # a width step keeps poly.4 to the narrower gate and poly.7 to the wider
             step = (strip.columns[index].finger(band).width
                     != strip.columns[index + 1].finger(band).width)
-            if node.contact or step:
-                return 2 * t.LICON_TO_GATE + t.LICON_SIZE
-    return t.POLY_SPACE
+            if step:
+                gap = max(gap, t.STEP_GAP)
+            if node.contact:
+                gap = max(gap, 2 * t.LICON_TO_GATE + t.LICON_SIZE)
+    return gap
 
 
 def _positions(strips, extra):
