@@ -487,10 +487,12 @@ on the schematic items, ``ab_swapped`` with 24 logic errors at tt.
 
 The stick step does not yet route these cells. GT with one finger a device
 (14 fingers, nine signal pins) is placed in 16 sites, and no placement
-routes in the build's 68 attempts. The same devices route in 16 sites
-when only GT and PRE need a pin (``tests/test_draw_domino.py``). Every pin
-keeps other nets' met1 off its own two tracks and the tracks next to them
-within 0.46 um of its grid line, so nine pins leave the nets of the data
+routes in the build's 68 attempts. With only GT and PRE as pins the same
+devices route in none of the 64 placements of 16 sites and in one of the 64
+of 17 sites (``tests/test_draw_domino.py`` and a probe run on 2026-12-24,
+not in the repository). Every pin keeps other nets' met1 off its own two
+tracks and the tracks next to them within 0.46 um of its grid line, so nine
+pins leave the nets of the data
 network about two li1 rows to cross the cell, against four to five nets
 that must cross it. Runs of the same cell with the pin keepout narrowed to
 0.23 um, kept to the pin's own tracks, or removed (2026-12-20, scripts not

@@ -26,9 +26,13 @@ def test_single_finger_cell_has_nine_signal_pins(single):
         "A0", "A1", "A1_N", "B0_N", "B1", "B1_N", "EQIN", "GT", "PRE"]
 
 
-# Probe of the router's limit: the same devices and nets route in 16 sites
-# once only two of the nine nets need a pin. Nets with one terminal are
-# not routed then, so the probe stops before drawing.
+# Probe of the router's limit: the same devices and nets with only two of
+# the nine nets as pins. Nets with one terminal are not routed then, so the
+# probe stops before drawing.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss: with gates 0.325 um apart at each width step (poly.7), none "
+    "of the 64 placements of 16 sites routes even with two pins; one of the 64 "
+    "placements of 17 sites (7.82 um) does"))
 def test_single_finger_cell_routes_with_two_pins(single):
     two = replace(single, ports=SUPPLIES + ["GT", "PRE"])
     routed = []
