@@ -626,7 +626,7 @@ precharge, output n and output p fingers. The plan is not adopted.
      - Fix
      - State
    * - S1. The unit's area grows
-     - Six nor2_1 and four inv_1 take 56.30 um2 by their LEF views, more than the 48 um2 target and the 51.3 um2 static mapping. At 1/3/5/1/5, the least size found to meet every delay and keeper row, GT and LT place in 20 sites and EQOUT in 18, so the unit is at least 110.7 um2, against at least 107.9 um2 for the committed unit in the same run; neither figure keeps the 0.475 um width-step pitch of the Prelix Row Template, section 3.
+     - Six nor2_1 and four inv_1 take 56.30 um2 by their LEF views, more than the 48 um2 target and the 51.3 um2 static mapping. At 1/3/5/1/5, the least size found to meet every delay and keeper row, GT and LT place in 20 sites and EQOUT in 18, so the unit is at least 110.7 um2, against at least 107.9 um2 for the committed unit from the same placer, which had no 0.475 um width-step pitch (Prelix Row Template, section 3). With that pitch the committed unit is at least 108.9 um2 (Prelix Pre-Stop Comparator, section 6).
      - High
      - Not adopted for the pre-stop layout.
      - Closed, not adopted

@@ -492,9 +492,8 @@ devices route in none of the 64 placements of 16 sites and in one of the 64
 of 17 sites (``tests/test_draw_domino.py`` and a probe run on 2026-12-24,
 not in the repository). Every pin keeps other nets' met1 off its own two
 tracks and the tracks next to them within 0.46 um of its grid line, so nine
-pins leave the nets of the data
-network about two li1 rows to cross the cell, against four to five nets
-that must cross it. Runs of the same cell with the pin keepout narrowed to
+pins leave the nets of the data network about two li1 rows to cross the
+cell, against four to five nets that must cross it. Runs of the same cell with the pin keepout narrowed to
 0.23 um, kept to the pin's own tracks, or removed (2026-12-20, scripts not
 in the repository) routed in none of the 68 attempts either, so the pin rule
 is not the only limit. The router's gate-contact row and its four tracks
@@ -572,8 +571,8 @@ estimates above and four ``prelix__inv_1`` of 2.8152 um2.
 Even one finger a device places GT, LT and EQOUT in 16, 17 and 16 sites,
 past both the 13 sites and the unit's 48 um2, and the width study of
 section 3 found such a stack too slow for the delay bound (342 ps at tt with
-four precharge and four output fingers). The widths that meet the bound on the schematics cost
-more than twice the static mapping's area. The one-finger estimates are from
+four precharge and four output fingers). The widths that meet the bound on
+the schematics cost more than twice the static mapping's area. The one-finger estimates are from
 ``python -m prelix.stick.estimate`` on the committed schematics reduced to
 their first fingers (2026-12-24).
 

@@ -106,9 +106,10 @@ gates of a shared diffusion differ in width, the wider part of the diffusion
 starts 0.075 um from the narrower gate's poly (poly.4) and runs 0.25 um to
 the wider gate (poly.7), so those gates stand 0.325 um apart (a pitch of
 0.475 um). Diffusion runs 0.26 um past the last gate (poly.7, 0.25) and stays
-0.135 um from the side edges, half of difftap.3. Diffusion contacts are enclosed by 0.06 um across
-the band (licon.5c), so a contact strapped to a rail sits next to the rail and
-a signal contact sits next to the gate-contact row.
+0.135 um from the side edges, half of difftap.3. Diffusion contacts are
+enclosed by 0.06 um across the band (licon.5c), so a contact strapped to a
+rail sits next to the rail and a signal contact sits next to the gate-contact
+row.
 
 One poly contact head (0.27 by 0.33 um) fits in the gate-contact row in
 height. Head centres stay 0.48 um apart, and a head stays 0.42 um from any

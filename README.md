@@ -107,9 +107,10 @@ two HI pfets at VGND and a diode-connected pfet holds the gate of the LO nfet
 at VPWR, so the cell has one operating point and no gate on a rail.
 `make cases` draws the stick step's test case of one domino node
 (`tests/cases/domino_node.spice`) and runs drc and lvs on it with
-`signoff/cases.toml`. The sign-off's drc passes a diffusion width step
-0.195 um from the wider gate, which the kit's KLayout deck (`sky130A.lydrc`
-with its front-end rules switched on) reports under poly.7 (0.25 um), so
+`signoff/cases.toml`. The sign-off's drc passed the case drawn at commit
+9cd8563 with a diffusion width step 0.195 um from the wider gate (`make
+cases`, 2026-12-24), which the kit's KLayout deck (`sky130A.lydrc` with its
+front-end rules switched on) reports under poly.7 (0.25 um), so
 `tests/test_draw.py` also checks on the drawn case that diffusion runs
 0.25 um past each side of every gate.
 
